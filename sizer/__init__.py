@@ -1,0 +1,1 @@
+"""Geometric-programming sizer of the folded-cascode OTA."""
