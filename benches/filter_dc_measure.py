@@ -1,0 +1,111 @@
+"""Filter DC gain from two input levels"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+RECORDS = (("low", "filter_dc_low.txt"), ("high", "filter_dc_high.txt"))
+CLOCK, INPUT, INNER, OUTPUT = "v(clk)", "v(vin)", "v(xdut.v1)", "v(vout)"
+LEAST_READINGS = 90
+BLOCK_PERIODS = 5
+STILL_LIMIT = 1e-4
+
+
+class RecordError(Exception):
+    pass
+
+
+def read_record(path, columns):
+    """The named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path} is missing")
+    lines = [line for line in path.read_text(errors="replace").split("\n") if line.strip()]
+    if len(lines) < 3:
+        raise RecordError(f"{path} holds no data")
+    names = lines[0].split()
+    if names[0] != "time" or any(name not in names for name in columns):
+        raise RecordError(f"{path} has columns {names}, not time and {list(columns)}")
+    try:
+        table = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise RecordError(f"{path} holds a line that is not numbers: {error}") from None
+    if table.ndim != 2 or table.shape[1] != len(names) or not np.all(np.isfinite(table)):
+        raise RecordError(f"{path} has rows of unequal length or values that are not finite")
+    time = table[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise RecordError(f"{path} has a time column that does not rise")
+    return time, {name: table[:, names.index(name)] for name in columns}
+
+
+def sampling_instants(time, clock):
+    """Rising edges of the bench clock at half its swing, where phase 2 ends and the SAR samples vout."""
+    low, high = np.min(clock), np.max(clock)
+    if high - low < 1.0:
+        raise RecordError(f"the clock swings only {high - low:.3f} V")
+    middle = (low + high) / 2
+    edges = np.nonzero((clock[:-1] < middle) & (clock[1:] >= middle))[0]
+    return time[edges] + (middle - clock[edges]) * (time[edges + 1] - time[edges]) / (clock[edges + 1] - clock[edges])
+
+
+def readings(path, columns):
+    time, record = read_record(path, (CLOCK, *columns))
+    instants = sampling_instants(time, record[CLOCK])
+    return instants, {name: np.interp(instants, time, record[name]) for name in columns}
+
+
+def settled_level(values, what):
+    """Mean of the last block of whole periods, after checking it against the block before."""
+    if len(values) < LEAST_READINGS:
+        raise RecordError(f"{what} has {len(values)} readings, fewer than {LEAST_READINGS}")
+    last = np.mean(values[-BLOCK_PERIODS:])
+    before = np.mean(values[-2 * BLOCK_PERIODS:-BLOCK_PERIODS])
+    change = abs(last - before) / abs(last)
+    if change > STILL_LIMIT:
+        raise RecordError(f"{what} is still moving: its last two block means differ by {100 * change:.4f} %")
+    return last, change
+
+
+def measure(folder):
+    levels, inner = {}, []
+    for name, file_name in RECORDS:
+        instants, values = readings(Path(folder) / file_name, (INPUT, INNER, OUTPUT))
+        print(f"{name} level: {len(instants)} readings from {instants[0] * 1e6:.2f} to {instants[-1] * 1e6:.2f} us")
+        source, _ = settled_level(values[INPUT], f"vin at the {name} level")
+        output, change = settled_level(values[OUTPUT], f"vout at the {name} level")
+        print(f"  vin {source:.6f} V, vout {output:.6f} V, last two block means {100 * change:.5f} % apart")
+        levels[name] = (source, output)
+        inner.append(values[INNER])
+
+    step_in = levels["high"][0] - levels["low"][0]
+    step_out = levels["high"][1] - levels["low"][1]
+    if step_in <= 0:
+        raise RecordError(f"the input steps by {step_in:.6f} V from the low to the high level")
+    ratio = step_out / step_in
+    if ratio <= 0:
+        raise RecordError(f"the output steps by {step_out:.6f} V against an input step of {step_in:.6f} V")
+    inner = np.concatenate(inner)
+    return {"gain_db": 20 * math.log10(ratio), "v1_max_v": float(np.max(inner)), "v1_min_v": float(np.min(inner))}
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("filter_dc_measure: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    print(f"Reading the DC records in {folder}")
+    try:
+        figures = measure(folder)
+    except RecordError as error:
+        print(f"filter_dc_measure failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

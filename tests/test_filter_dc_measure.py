@@ -1,0 +1,134 @@
+"""Tests of the filter DC gain measurement"""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "filter_dc_measure.py"
+PERIOD = 200e-9
+FIRST_EDGE = 100e-9
+EDGE = 2.5e-9
+VDD = 3.3
+VCM = 1.5
+
+
+def clock(time):
+    """Bench clock: high (phase 1) from each rising edge for half a period, with linear edges."""
+    into = np.mod(time - FIRST_EDGE, PERIOD)
+    rising = np.clip(into / EDGE, 0, 1)
+    falling = np.clip((into - PERIOD / 2) / EDGE, 0, 1)
+    level = np.where(time < FIRST_EDGE, 0.0, rising - falling)
+    return VDD * level
+
+
+def write_record(path, stop, signals, step=1e-9):
+    """A wrdata file with one time column, the clock, and each named signal as a function of time."""
+    time = np.arange(0, stop, step)
+    columns = {"v(clk)": clock(time), **{name: function(time) for name, function in signals.items()}}
+    lines = [" ".join(["time", *columns])]
+    lines += [" ".join(f"{value:.10e}" for value in row) for row in zip(time, *columns.values())]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def constant(value):
+    return lambda time: np.full_like(time, value)
+
+
+def level_signals(source, output, inner):
+    return {"v(vin)": constant(source), "v(xdut.v1)": constant(inner), "v(vout)": output}
+
+
+def run(folder):
+    done = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
+                          env=os.environ | {"SIGNOFF_DIR": str(folder)})
+    print(done.stdout + done.stderr)
+    figures = {}
+    for line in done.stdout.split("\n"):
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name.strip()] = float(value)
+    return done.returncode, figures
+
+
+def write_levels(folder, low_output, high_output, low_inner=1.0, high_inner=2.0, stop=19.95e-6):
+    write_record(folder / "filter_dc_low.txt", stop, level_signals(VCM - 0.5, low_output, low_inner))
+    write_record(folder / "filter_dc_high.txt", stop, level_signals(VCM + 0.5, high_output, high_inner))
+
+
+def test_known_ratio(tmp_path):
+    print("Levels with a gain of 0.98 and an offset of 3 mV")
+    write_levels(tmp_path, constant(VCM + 0.003 - 0.49), constant(VCM + 0.003 + 0.49))
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert abs(figures["gain_db"] - 20 * math.log10(0.98)) < 1e-4
+
+
+def test_inverted_filter_gives_no_figure(tmp_path):
+    print("Output moving against the input")
+    write_levels(tmp_path, constant(VCM + 0.5), constant(VCM - 0.5))
+    code, figures = run(tmp_path)
+    assert code != 0 and not figures
+
+
+def test_reads_at_the_end_of_phase_2(tmp_path):
+    print("Output 30 % further from vcm in phase 1, which a reading at the falling edge would see")
+
+    def disturbed(level):
+        return lambda time: level + 0.3 * (level - VCM) * (clock(time - 5e-9) > VDD / 2)
+
+    write_levels(tmp_path, disturbed(VCM - 0.5), disturbed(VCM + 0.5))
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert abs(figures["gain_db"]) < 1e-4
+
+
+def test_moving_record_fails(tmp_path):
+    print("High level drifting 0.03 % a microsecond, so its last two block means differ by more than 0.01 %")
+    write_levels(tmp_path, constant(VCM - 0.5), lambda time: (VCM + 0.5) * (1 + 300 * time))
+    code, figures = run(tmp_path)
+    assert code != 0 and not figures
+
+
+def test_slow_drift_passes(tmp_path):
+    print("High level drifting 0.005 % a microsecond, inside the limit")
+    write_levels(tmp_path, constant(VCM - 0.5), lambda time: (VCM + 0.5) * (1 + 50 * time))
+    code, figures = run(tmp_path)
+    assert code == 0 and "gain_db" in figures
+
+
+def test_short_record_fails(tmp_path):
+    print("Levels of 10 us, shorter than the 18 us the filter needs")
+    write_levels(tmp_path, constant(VCM - 0.5), constant(VCM + 0.5), stop=10e-6)
+    code, figures = run(tmp_path)
+    assert code != 0 and not figures
+
+
+def test_inner_extremes_from_either_level(tmp_path):
+    print("v1 extremes with the larger swing at the low level, then at the high level")
+    write_levels(tmp_path, constant(VCM - 0.5), constant(VCM + 0.5), low_inner=0.9, high_inner=2.05)
+    code, figures = run(tmp_path)
+    assert code == 0 and figures["v1_max_v"] == 2.05 and figures["v1_min_v"] == 0.9
+    write_levels(tmp_path, constant(VCM - 0.5), constant(VCM + 0.5), low_inner=2.2, high_inner=1.1)
+    code, figures = run(tmp_path)
+    assert code == 0 and figures["v1_max_v"] == 2.2 and figures["v1_min_v"] == 1.1
+
+
+def test_missing_record_fails(tmp_path):
+    print("High-level record missing")
+    write_record(tmp_path / "filter_dc_low.txt", 19.95e-6, level_signals(VCM - 0.5, constant(VCM - 0.5), 1.0))
+    code, figures = run(tmp_path)
+    assert code != 0 and not figures
+
+
+def test_garbled_record_fails(tmp_path):
+    print("A record with a line of text in its data")
+    write_levels(tmp_path, constant(VCM - 0.5), constant(VCM + 0.5))
+    lines = (tmp_path / "filter_dc_high.txt").read_text().split("\n")
+    lines[500] = "simulation interrupted"
+    (tmp_path / "filter_dc_high.txt").write_text("\n".join(lines))
+    code, figures = run(tmp_path)
+    assert code != 0 and not figures
