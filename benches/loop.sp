@@ -1,0 +1,150 @@
+Loop gain of each OTA in the filter with the clocks held
+.include cells/biquad.spice
+.param clock_level=1 sar_resistance=1m
+
+* supply and bench bias current
+vsupply vdd 0 {vdd}
+ibench vdd ibias {ibias}
+
+* common mode, input and clock through bench source resistances
+vcommon common 0 {vcm}
+rcommon common vcm 200
+vinput input_source 0 {vcm}
+rinput input_source vin 300
+vclock clock_source 0 {vdd * clock_level}
+rclock clock_source clk 100
+
+* the filter's own network, the OTAs outside it
+xnetwork vin vcm clk ibias sum1 v1 sum2 vout vbn vbnc vbp vbpc vdd 0 biquad_network
+xota1 vcm sum1 pin1 sum1 v1 vbn vbnc vbp vbpc vdd 0 ota
+xota2 vcm sum2 pin2 sum2 vout vbn vbnc vbp vbpc vdd 0 ota
+
+* Tian probes between each out pin and its net, transparent until injected
+vprobe1 v1 pin1 dc 0 ac 0
+iprobe1 0 v1 dc 0 ac 0
+vprobe2 vout pin2 dc 0 ac 0
+iprobe2 0 vout dc 0 ac 0
+
+* The integrating arrays block DC, so each is held by 1 MOhm, whose pole near 60 kHz lies three
+* decades below the crossovers. With 1 GOhm the held loops would take milliseconds to settle.
+rhold1 sum1 v1 1meg
+rhold2 sum2 vout 1meg
+
+* SAR input, 2 pF, connected or removed by its bench resistor
+rsar vout sar {sar_resistance}
+xsar1 sar 0 cap_cmim w=5.77u l=5.77u
+xsar2 sar 0 cap_cmim w=5.77u l=5.77u
+xsar3 sar 0 cap_cmim w=5.77u l=5.77u
+xsar4 sar 0 cap_cmim w=5.77u l=5.77u
+xsar5 sar 0 cap_cmim w=5.77u l=5.77u
+xsar6 sar 0 cap_cmim w=5.77u l=5.77u
+xsar7 sar 0 cap_cmim w=5.77u l=5.77u
+xsar8 sar 0 cap_cmim w=5.77u l=5.77u
+xsar9 sar 0 cap_cmim w=5.77u l=5.77u
+xsar10 sar 0 cap_cmim w=5.77u l=5.77u
+xsar11 sar 0 cap_cmim w=5.77u l=5.77u
+xsar12 sar 0 cap_cmim w=5.77u l=5.77u
+xsar13 sar 0 cap_cmim w=5.77u l=5.77u
+xsar14 sar 0 cap_cmim w=5.77u l=5.77u
+xsar15 sar 0 cap_cmim w=5.77u l=5.77u
+xsar16 sar 0 cap_cmim w=5.77u l=5.77u
+xsar17 sar 0 cap_cmim w=5.77u l=5.77u
+xsar18 sar 0 cap_cmim w=5.77u l=5.77u
+xsar19 sar 0 cap_cmim w=5.77u l=5.77u
+xsar20 sar 0 cap_cmim w=5.77u l=5.77u
+xsar21 sar 0 cap_cmim w=5.77u l=5.77u
+xsar22 sar 0 cap_cmim w=5.77u l=5.77u
+xsar23 sar 0 cap_cmim w=5.77u l=5.77u
+xsar24 sar 0 cap_cmim w=5.77u l=5.77u
+xsar25 sar 0 cap_cmim w=5.77u l=5.77u
+xsar26 sar 0 cap_cmim w=5.77u l=5.77u
+xsar27 sar 0 cap_cmim w=5.77u l=5.77u
+xsar28 sar 0 cap_cmim w=5.77u l=5.77u
+xsar29 sar 0 cap_cmim w=5.77u l=5.77u
+xsar30 sar 0 cap_cmim w=5.77u l=5.77u
+xsar31 sar 0 cap_cmim w=5.77u l=5.77u
+xsar32 sar 0 cap_cmim w=5.77u l=5.77u
+xsar33 sar 0 cap_cmim w=5.77u l=5.77u
+xsar34 sar 0 cap_cmim w=5.77u l=5.77u
+xsar35 sar 0 cap_cmim w=5.77u l=5.77u
+xsar36 sar 0 cap_cmim w=5.77u l=5.77u
+xsar37 sar 0 cap_cmim w=5.77u l=5.77u
+xsar38 sar 0 cap_cmim w=5.77u l=5.77u
+xsar39 sar 0 cap_cmim w=5.77u l=5.77u
+xsar40 sar 0 cap_cmim w=5.77u l=5.77u
+
+* Newton fails on the clock generator's chains and latch from a flat start, so the operating point
+* comes from a 15 us pseudo-transient (optran below) that starts with the clock nets at the held phase.
+.ic v(xnetwork.p1)={vdd * clock_level} v(xnetwork.p1b)={vdd * (1 - clock_level)}
+.ic v(xnetwork.p1e)={vdd * clock_level} v(xnetwork.p1eb)={vdd * (1 - clock_level)}
+.ic v(xnetwork.p2)={vdd * (1 - clock_level)} v(xnetwork.p2b)={vdd * clock_level}
+.ic v(xnetwork.p2e)={vdd * (1 - clock_level)} v(xnetwork.p2eb)={vdd * clock_level}
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+foreach phase 1 2
+  foreach sar 1 0
+
+    * hold the clock in the phase, connect or remove the SAR
+    if $phase = 1
+      alterparam clock_level = 1
+    else
+      alterparam clock_level = 0
+    end
+    if $sar = 1
+      alterparam sar_resistance = 1m
+      set sar_name = on
+    else
+      alterparam sar_resistance = 1e12
+      set sar_name = off
+    end
+    reset
+    optran 0 0 0 10n 15u 0
+
+    * check that the clock is held and both outputs sit near VCM
+    op
+    let supply = v(vdd)
+    let held = v(xnetwork.p$phase)
+    let p1 = v(xnetwork.p1)
+    let p2 = v(xnetwork.p2)
+    let first = v(v1)
+    let second = v(vout)
+    echo loop: phase $phase, SAR $sar_name, p1 $&p1 V, p2 $&p2 V, v1 $&first V, vout $&second V
+    if held < supply/2
+      echo loop: error phase $phase is not held high, no data written for it
+      continue
+    end
+
+    foreach ota 1 2
+      if $ota = 1
+        set net = v1
+      else
+        set net = vout
+      end
+
+      * inject voltage, then current
+      alter vprobe$ota acmag=1
+      ac dec 40 10 3g
+      let returned = -v(pin$ota)/v($net)
+      set voltage_plot = "$curplot"
+      alter vprobe$ota acmag=0
+      alter iprobe$ota acmag=1
+      ac dec 40 10 3g
+      alter iprobe$ota acmag=0
+      let forward = -i(vprobe$ota)
+      let current_ratio = -forward/(forward + 1)
+      let voltage_ratio = {$voltage_plot}.returned
+
+      * combine the two injections (Tian)
+      let loop = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
+      set case = ota{$ota}_phase{$phase}_sar_{$sar_name}
+      wrdata loop_{$case}.txt loop
+      echo loop: wrote loop_{$case}.txt
+    end
+  end
+end
+rusage
+.endc
+.end
