@@ -10,7 +10,7 @@ rcommon cmsource cm 200
 vinput insource 0 dc {vcm} ac 1
 rinput insource in 200
 
-* device in unity feedback, SAR input as its load
+* device in unity feedback, with a light load that the 1 kHz noise does not see
 xdut in out out cm cm vbn vbnc vbp vbpc vdd 0 ota
 xload1 out 0 cap_cmim w=5.77u l=5.77u
 xload2 out 0 cap_cmim w=5.77u l=5.77u

@@ -8,7 +8,7 @@ xbias ibias vbn vbnc vbp vbpc vdd 0 bias
 vcommon cmsource 0 {vcm}
 rcommon cmsource cm 200
 
-* device in unity feedback, SAR input as its load
+* device in unity feedback, with one load unit that a DC operating point does not see
 xdut cm out out cm cm vbn vbnc vbp vbpc vdd 0 ota
 xload1 out 0 cap_cmim w=5.77u l=5.77u
 

@@ -10,7 +10,7 @@ The first cut of the clock generator took each early phase from the middle of it
 | ff_cold | 2.22 | 0.96 | 95.9 |
 | ss_hot | 4.79 | 2.17 | 90.9 |
 
-The early-to-late gap at ff_cold was under the plan's 1 ns, and lengthening the chain to fix it would have pushed the ss_hot window (late phase rising to early phase falling) under 90 ns.
+The early-to-late gap at ff_cold was under the architecture's 1 ns, and lengthening the chain to fix it would have pushed the ss_hot window (late phase rising to early phase falling) under 90 ns.
 
 ## Cause
 

@@ -2,7 +2,7 @@
 
 ## What was seen
 
-The first run of `signoff sim signoff/biquad.toml filter_dc --corner tt` stopped before its transient began. The deck started from `.ic` on both integrating arrays, as the plan prescribes. ngspice reported `Transient op failed, timestep too small` and `trouble with node "ibias"`, after dynamic gmin stepping, true gmin stepping and source stepping had all failed. The clock generator alone converged only by source stepping. With the clock generator replaced by ideal phase sources (a debugging run, not a bench) the same filter converged at once.
+The first run of `signoff sim signoff/biquad.toml filter_dc --corner tt` stopped before its transient began. The deck started from `.ic` on both integrating arrays, as the architecture prescribes. ngspice reported `Transient op failed, timestep too small` and `trouble with node "ibias"`, after dynamic gmin stepping, true gmin stepping and source stepping had all failed. The clock generator alone converged only by source stepping. With the clock generator replaced by ideal phase sources (a debugging run, not a bench) the same filter converged at once.
 
 A start with `uic` ran, but v1 and vout reached 2.75 V and 2.68 V in the first 150 ns while the bias came up, so the arrays did not start discharged.
 

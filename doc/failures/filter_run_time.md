@@ -2,7 +2,7 @@
 
 ## What was seen
 
-The whole-filter benches take about twice the plan's 3 minutes of CPU time for one bench run at the slowest corner. These are ngspice's analysis times from `signoff sim signoff/biquad.toml BENCH --corner CORNER` on the schematic:
+The whole-filter benches take about twice the architecture's 3 minutes of CPU time for one bench run at the slowest corner. These are ngspice's analysis times from `signoff sim signoff/biquad.toml BENCH --corner CORNER` on the schematic:
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- |

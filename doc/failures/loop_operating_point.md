@@ -2,7 +2,7 @@
 
 ## What was seen
 
-The first run of `signoff sim signoff/biquad.toml settle --corner tt` stopped before its transient: dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point all failed, although the integrator's nodes were set by `.ic`. The first runs of the loop bench, whose integrators were held by 1 GOhm as the plan proposes, failed the same way in every clock phase.
+The first run of `signoff sim signoff/biquad.toml settle --corner tt` stopped before its transient: dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point all failed, although the integrator's nodes were set by `.ic`. The first runs of the loop bench, whose integrators were held by 1 GOhm as the architecture proposes, failed the same way in every clock phase.
 
 For the loop bench, `.nodeset` on the clock nets, on every node of the clock generator, and even on every node of a solved transient did not help. Looser tolerances (abstol 1e-10, vntol 1e-4) with a 1 TOhm shunt on every node solved tt, ss_hot and ff_cold, but some phase at ss_cold still failed, and which one changed with each option tried. The same network with its clock generator replaced by ideal phase sources (a debugging run, not a bench) solved in all 16 cases, and with the clock generator's NAND latch cut, all but one.
 

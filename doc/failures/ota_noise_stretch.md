@@ -2,7 +2,7 @@
 
 ## What was seen
 
-The plan priced the 60 nV/rtHz stretch row as area, about 280 um2 for each input device, and not power. The OTA program with the noise constraint added was infeasible. Its phase-one problem missed by a factor of 1.17 and named the blocking rows as the phase margin at ff_cold, the noise row itself, the settling at ss_hot, the shortest pMOS cascode length and the mirror's saturation at ss_hot.
+The architecture priced the 60 nV/rtHz stretch row as area, about 280 um2 for each input device, and not power. The OTA program with the noise constraint added was infeasible. Its phase-one problem missed by a factor of 1.17 and named the blocking rows as the phase margin at ff_cold, the noise row itself, the settling at ss_hot, the shortest pMOS cascode length and the mirror's saturation at ss_hot.
 
 `python3 -m sizer.size` prints this in its noise pricing step. The design without the noise row reads 131 nV/rtHz at tt from `signoff sim signoff/biquad.toml ota_noise --corner tt`, against a prediction of 134 nV/rtHz.
 

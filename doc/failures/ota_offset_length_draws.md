@@ -2,7 +2,7 @@
 
 ## What was seen
 
-The sizer's offset model, built from the pair coefficients in the plan (threshold 9.9 and 6.4 mV·um, current factor 0.71 and 0.57 %·um), predicted 1.35 mV for the resized core at tt. Forty seeds of `signoff sim signoff/biquad.toml ota_offset --corner tt` gave a sigma of 2.12 mV, and 200 seeds of the same deck run one at a time gave 1.97 mV.
+The sizer's offset model, built from the pair coefficients in the architecture (threshold 9.9 and 6.4 mV·um, current factor 0.71 and 0.57 %·um), predicted 1.35 mV for the resized core at tt. Forty seeds of `signoff sim signoff/biquad.toml ota_offset --corner tt` gave a sigma of 2.12 mV, and 200 seeds of the same deck run one at a time gave 1.97 mV.
 
 ## Cause
 
