@@ -1,11 +1,12 @@
 """Filter DC gain from two input levels"""
 
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from wrdata import RecordError, read_table, report
 
 RECORDS = (("low", "filter_dc_low.txt"), ("high", "filter_dc_high.txt"))
 CLOCK, INPUT, INNER, OUTPUT = "v(clk)", "v(vin)", "v(xdut.v1)", "v(vout)"
@@ -14,27 +15,11 @@ BLOCK_PERIODS = 5
 STILL_LIMIT = 1e-4
 
 
-class RecordError(Exception):
-    pass
-
-
 def read_record(path, columns):
     """The named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path} is missing")
-    lines = [line for line in path.read_text(errors="replace").split("\n") if line.strip()]
-    if len(lines) < 3:
-        raise RecordError(f"{path} holds no data")
-    names = lines[0].split()
+    names, table = read_table(path, 2)
     if names[0] != "time" or any(name not in names for name in columns):
         raise RecordError(f"{path} has columns {names}, not time and {list(columns)}")
-    try:
-        table = np.array([[float(word) for word in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise RecordError(f"{path} holds a line that is not numbers: {error}") from None
-    if table.ndim != 2 or table.shape[1] != len(names) or not np.all(np.isfinite(table)):
-        raise RecordError(f"{path} has rows of unequal length or values that are not finite")
     time = table[:, 0]
     if np.any(np.diff(time) <= 0):
         raise RecordError(f"{path} has a time column that does not rise")
@@ -91,21 +76,5 @@ def measure(folder):
     return {"gain_db": 20 * math.log10(ratio), "v1_max_v": float(np.max(inner)), "v1_min_v": float(np.min(inner))}
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("filter_dc_measure: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    print(f"Reading the DC records in {folder}")
-    try:
-        figures = measure(folder)
-    except RecordError as error:
-        print(f"filter_dc_measure failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.5f}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(report("filter_dc_measure", measure))

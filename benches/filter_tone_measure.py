@@ -1,13 +1,13 @@
 """Filter response at three tones, and supply power"""
 
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from filter_dc_measure import CLOCK, INNER, INPUT, OUTPUT, RecordError, read_record, sampling_instants
+from filter_dc_measure import CLOCK, INNER, INPUT, OUTPUT, read_record, sampling_instants
+from wrdata import RecordError, report
 
 RECORD = "filter_tone.txt"
 COMMON, SUPPLY_VOLTAGE, SUPPLY_CURRENT = "v(vcm)", "v(vdd)", "i(vsupply)"
@@ -83,21 +83,5 @@ def measure(folder):
             "power_mw": power * 1e3}
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("filter_tone_measure: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    print(f"Reading the tone record in {folder}")
-    try:
-        figures = measure(folder)
-    except RecordError as error:
-        print(f"filter_tone_measure failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.5f}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(report("filter_tone_measure", measure))

@@ -6,41 +6,16 @@ import sys
 
 import numpy as np
 
+from wrdata import RecordError as MeasureError, read_table
+
 CASES = [f"ota{ota}_phase{phase}_sar_{sar}" for ota in (1, 2) for phase in (1, 2) for sar in ("on", "off")]
-
-
-class MeasureError(Exception):
-    pass
 
 
 def read_loop(path):
     """Frequency and complex loop gain from the bench's wrdata file."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().split("\n")
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}")
-
-    # header names frequency and the real and imaginary parts
-    header = lines[0].split()
-    if header[:1] != ["frequency"] or len(header) != 3:
+    names, data = read_table(path, 20)
+    if names[:1] != ["frequency"] or len(names) != 3:
         raise MeasureError(f"{path} does not start with the header 'frequency loop loop'")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            raise MeasureError(f"{path} line {number} is not numbers: {line[:60]!r}")
-        if len(values) != 3 or not all(map(math.isfinite, values)):
-            raise MeasureError(f"{path} line {number} does not hold three finite numbers")
-        rows.append(values)
-    if len(rows) < 20:
-        raise MeasureError(f"{path} holds {len(rows)} points, too few for a sweep")
-
-    data = np.array(rows)
     if np.any(np.diff(data[:, 0]) <= 0) or data[0, 0] <= 0:
         raise MeasureError(f"{path} does not sweep upward in frequency")
     return data[:, 0], data[:, 1] + 1j * data[:, 2]

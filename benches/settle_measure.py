@@ -1,10 +1,11 @@
 # Settling time of the settle bench
 
-import math
 import os
 import sys
 
 import numpy as np
+
+from wrdata import RecordError as MeasureError, read_table
 
 BAND_V = 1e-3
 HELD_PHASE_S = 500e-9
@@ -15,40 +16,11 @@ STEP_RANGE_V = (0.9, 1.1)
 DATA_FILE = "settle.txt"
 
 
-class MeasureError(Exception):
-    pass
-
-
 def read_waveforms(path):
     """Time, gate and output columns of the bench's wrdata file."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().split("\n")
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}")
-
-    # header names the columns
-    header = lines[0].split()
-    if header[:1] != ["time"] or len(header) != 3:
+    names, data = read_table(path, 100)
+    if names[:1] != ["time"] or len(names) != 3:
         raise MeasureError(f"{path} does not start with the header 'time gate output'")
-
-    # every other line holds three numbers
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        fields = line.split()
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path} line {number} is not numbers: {line[:60]!r}")
-        if len(values) != 3 or not all(map(math.isfinite, values)):
-            raise MeasureError(f"{path} line {number} does not hold three finite numbers")
-        rows.append(values)
-    if len(rows) < 100:
-        raise MeasureError(f"{path} holds {len(rows)} points, too few for a transient")
-
-    data = np.array(rows)
     if np.any(np.diff(data[:, 0]) < 0):
         raise MeasureError(f"{path} has time running backwards")
     return data[:, 0], data[:, 1], data[:, 2]

@@ -1,12 +1,10 @@
 """Tests of the filter DC gain measurement"""
 
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
+from measure_run import run_script
 
 SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "filter_dc_measure.py"
 PERIOD = 200e-9
@@ -43,15 +41,8 @@ def level_signals(source, output, inner):
 
 
 def run(folder):
-    done = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
-                          env=os.environ | {"SIGNOFF_DIR": str(folder)})
-    print(done.stdout + done.stderr)
-    figures = {}
-    for line in done.stdout.split("\n"):
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name.strip()] = float(value)
-    return done.returncode, figures
+    code, figures, _ = run_script(SCRIPT, folder=folder)
+    return code, figures
 
 
 def write_levels(folder, low_output, high_output, low_inner=1.0, high_inner=2.0, stop=19.95e-6):

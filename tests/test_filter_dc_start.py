@@ -1,18 +1,12 @@
 """Start and length of the DC gain bench, on the charge model"""
 
 import math
-import sys
-from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "filter"))
-sys.path.insert(0, str(ROOT / "benches"))
-
-from charge_model import CLOCK_HZ, phase_map  # noqa: E402
-from filter_dc_measure import settled_level  # noqa: E402
-from unit_counts import network  # noqa: E402
+from charge_model import CLOCK_HZ, phase_map
+from filter_dc_measure import settled_level
+from unit_counts import network
 
 LEVEL_PERIODS = round(19.95e-6 * CLOCK_HZ)
 TRUE_GAIN_DB = -0.2

@@ -1,14 +1,12 @@
 """Tests of the filter tone measurement"""
 
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from test_filter_dc_measure import VCM, VDD, constant, write_record
+from measure_run import run_script
 
 SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "filter_tone_measure.py"
 TONES_HZ = (50e3, 100e3, 200e3)
@@ -38,15 +36,8 @@ def signals(deviations_db, inner_scale=1.1, current=constant(-1e-3)):
 
 
 def run(folder):
-    done = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
-                          env=os.environ | {"SIGNOFF_DIR": str(folder)})
-    print(done.stdout + done.stderr)
-    figures = {}
-    for line in done.stdout.split("\n"):
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name.strip()] = float(value)
-    return done.returncode, figures
+    code, figures, _ = run_script(SCRIPT, folder=folder)
+    return code, figures
 
 
 def test_known_deviations_in_both_orders(tmp_path):

@@ -3,12 +3,11 @@
 import importlib.util
 import math
 import pathlib
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 from scipy.optimize import brentq
+from measure_run import run_script
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "loop_measure.py"
@@ -53,13 +52,7 @@ def write_cases(folder, second_poles):
 
 
 def run(folder):
-    completed = subprocess.run([sys.executable, str(SCRIPT), str(folder)], capture_output=True, text=True)
-    figures = {}
-    for line in completed.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name.strip()] = float(value)
-    return completed.returncode, figures, completed.stdout + completed.stderr
+    return run_script(SCRIPT, folder)
 
 
 def test_loop_two_pole_known_margin(tmp_path):

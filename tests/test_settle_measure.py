@@ -2,11 +2,10 @@
 
 import importlib.util
 import pathlib
-import subprocess
-import sys
 
 import numpy as np
 import pytest
+from measure_run import run_script
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "settle_measure.py"
@@ -55,13 +54,7 @@ def write_data(path, time_ns, gate, output):
 
 
 def run(path):
-    completed = subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True)
-    figures = {}
-    for line in completed.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name.strip()] = float(value)
-    return completed.returncode, figures, completed.stdout + completed.stderr
+    return run_script(SCRIPT, path)
 
 
 def time_axis():

@@ -1,0 +1,8 @@
+"""Import paths of the project's scripts"""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+for folder in ("benches", "filter"):
+    sys.path.insert(0, str(ROOT / folder))
