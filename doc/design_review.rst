@@ -4,8 +4,11 @@ Design review
 The architecture of logsize-biquad was reviewed before any design work, and a second
 set of cases was raised later against the same architecture. The table keeps each
 finding that held, with the failing case, its severity, the fix in the design
-and the test or run in this project that covers it. Figures in the right-hand
-column come from the runs named there.
+and the test or run in this project that covers it. A row's figure in the
+right-hand column comes from `signoff run signoff/biquad.toml` (make test) of
+2026-12-25 on the schematic with estimated wire loads, since nothing is
+extracted yet. A figure said to be the sizer's is its prediction, and one
+said to be on the charge model comes from the filter's charge equations.
 
 .. list-table::
    :header-rows: 1
@@ -39,7 +42,8 @@ column come from the runs named there.
        the OTA's swing at 3.0 V, and the DC gain error grows to 0.13 to 0.24 dB.
      - serious
      - The biquad is scaled so that v1 peaks at most about 1.15 times vout.
-     - tests/test_filter_counts.py (v1's peak from the unit counts, 1.14);
+     - tests/test_filter_counts.py (v1's peak from the unit counts on the
+       charge model, 1.14);
        filter_dc prints v1 between 0.908 and 2.092 V at every corner.
    * - 4
      - No whole-unit set with 32 to 40-unit integrating arrays holds f0 and Q,
@@ -95,8 +99,9 @@ column come from the runs named there.
      - serious
      - The settle bench carries the fixed load, and the sizer solves the fixed
        load together with gm, the tail current and the loop's phase margin.
-     - Row settling. A copy of the settle bench without the fixed load,
-       run once at ss_hot, read 56.4 ns against 74.5 ns with it.
+     - Row settling. A copy of the settle bench without the fixed load, run
+       once at ss_hot with signoff sim on the schematic, read 56.4 ns against
+       74.5 ns with it.
    * - 11
      - The DC gain bench started each level from .ic at the expected answer
        with no settling check, so a true gain of -0.2 dB read about -0.08 dB
