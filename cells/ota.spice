@@ -1,26 +1,21 @@
 * Folded-cascode OTA with integrating array
 .subckt ota inp inn out cp cn vbn vbnc vbp vbpc vdd vss
-* tail, 361 uA, long enough to copy the bias diode
-xtail tail vbn vss vss sg13_hv_nmos w=72.2u l=1u ng=8
+* tail, 272 uA by design (0.83 to 1.01 of it over the corners), long enough to copy the bias diode
+xtail tail vbn vss vss sg13_hv_nmos w=54.45u l=1u ng=6
 * input pair, gm for settling in the switched-capacitor loop
-xin1 fold1 inp tail vss sg13_hv_nmos w=230.76u l=0.7u ng=24
-xin2 fold2 inn tail vss sg13_hv_nmos w=230.76u l=0.7u ng=24
-* folding sources, 271 uA each, wide for 0.4 V of drop
-xsrc1 fold1 vbp vdd vdd sg13_hv_pmos w=120.47u l=0.8u ng=14
-xsrc2 fold2 vbp vdd vdd sg13_hv_pmos w=120.47u l=0.8u ng=14
+xin1 fold1 inp tail vss sg13_hv_nmos w=243.23u l=0.56u ng=26
+xin2 fold2 inn tail vss sg13_hv_nmos w=243.23u l=0.56u ng=26
+* folding sources, 221 uA each, wide for 0.4 V of drop
+xsrc1 fold1 vbp vdd vdd sg13_hv_pmos w=89.9u l=0.765u ng=10
+xsrc2 fold2 vbp vdd vdd sg13_hv_pmos w=89.9u l=0.765u ng=10
 * pmos cascodes, shortest length for the folding pole
-xcasp1 mirror vbpc fold1 vdd sg13_hv_pmos w=123.76u l=0.5u ng=14
-xcasp2 out vbpc fold2 vdd sg13_hv_pmos w=123.76u l=0.5u ng=14
-* wide-swing nmos cascode mirror, 90 uA, mirror pole and offset
-xcasn1 mirror vbnc low1 vss sg13_hv_nmos w=129.01u l=0.54u ng=14
-xcasn2 out vbnc low2 vss sg13_hv_nmos w=129.01u l=0.54u ng=14
-xmir1 low1 mirror vss vss sg13_hv_nmos w=55.29u l=0.5u ng=6
-xmir2 low2 mirror vss vss sg13_hv_nmos w=55.29u l=0.5u ng=6
-* These stand for the wiring until the core is drawn, and go once it is extracted.
-xwire1 fold1 vss cparasitic c=20f
-xwire2 fold2 vss cparasitic c=20f
-xwire3 out vss cparasitic c=30f
-xwire4 inn vss cparasitic c=15f
+xcasp1 mirror vbpc fold1 vdd sg13_hv_pmos w=98.75u l=0.5u ng=10
+xcasp2 out vbpc fold2 vdd sg13_hv_pmos w=98.75u l=0.5u ng=10
+* wide-swing nmos cascode mirror, 85 uA by design (1.13 to 1.43 times that as the bias delivers it)
+xcasn1 mirror vbnc low1 vss sg13_hv_nmos w=53.43u l=0.555u ng=6
+xcasn2 out vbnc low2 vss sg13_hv_nmos w=53.43u l=0.555u ng=6
+xmir1 low1 mirror vss vss sg13_hv_nmos w=40.05u l=0.5u ng=6
+xmir2 low2 mirror vss vss sg13_hv_nmos w=40.05u l=0.5u ng=6
 * integrating array, 51 units of 50 fF
 xcint1 cp cn cap_cmim w=5.77u l=5.77u
 xcint2 cp cn cap_cmim w=5.77u l=5.77u

@@ -57,8 +57,15 @@ def fingers(width):
     return 2 * max(1, int(np.ceil(width / (2 * FINGER_MAX) - 1e-9)))
 
 
+# The OTA's phase margin is lowest at fast process, low supply and heat with the best-case passives,
+# which is no locked corner, so the program holds every constraint there too.
+CROSSINGS = {
+    "ff_hot": {"process": "ff", "vdd": 3.0, "temp": 105.0, "cap": "bcs"},
+}
+
+
 def corners():
-    """The locked corners: name, process, supply, temperature and passive corner."""
+    """The locked corners and the crossings: name, process, supply, temperature and passive corner."""
     data = tomllib.loads(LIMITS.read_text())
     result = {}
     for corner in data["corner"]:
@@ -68,6 +75,7 @@ def corners():
             "temp": float(corner["temp"]),
             "cap": corner.get("cap", "typ"),
         }
+    result.update(CROSSINGS)
     return result
 
 

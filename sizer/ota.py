@@ -29,10 +29,11 @@ CAP_FACTOR = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
 INTEGRATING_UNITS = 51
 SAR_UNITS = 40
 
-# Estimated wire loads of the core, scaled by the kit's parasitic factor
-WIRE_FOLD_F = 20e-15
-WIRE_OUT_F = 30e-15
-WIRE_SUM_F = 15e-15
+# Wire loads of the drawn core, from its extraction (doc/layout.rst), scaled by the kit's parasitic factor
+WIRE_FOLD_F = 62e-15
+WIRE_MIRROR_F = 47e-15
+WIRE_OUT_F = 42e-15
+WIRE_SUM_F = 37e-15
 
 # Pair mismatch coefficients from the kit's per-device data (times sqrt 2)
 THRESHOLD_PAIR_VUM = {"nmos": 9.9e-3, "pmos": 6.4e-3}
@@ -54,15 +55,15 @@ def unit_capacitance(corner_cap):
 
 @dataclass
 class Specification:
-    gain_db: float = 72.0
+    gain_db: float = 68.0
     ugf_hz: float = 48e6
-    phase_margin_deg: float = 65.0
-    loop_margin_deg: float = 65.0
-    settle_s: float = 60e-9
+    phase_margin_deg: float = 63.0
+    loop_margin_deg: float = 63.0
+    settle_s: float = 80e-9
     step_v: float = 1.0
     band_v: float = 1e-3
     switch_tau_s: float = 1e-9
-    offset_v: float = 2.3e-3
+    offset_v: float = 2.4e-3
     noise_v: float = 60e-9
     swing_v: float = 0.6
     headroom_margin_v: float = 0.1
@@ -92,22 +93,24 @@ def variables():
     return names
 
 
-def device_current(names, device):
+def device_current(names, device, tracking=None):
+    """Drain current of a device, with the bias's tracking factor at the corner where one is given."""
     current = DEVICES[device][1]
     if current == "pair":
-        return 0.5 * names["I_tail"]
-    return names[f"I_{current}"]
+        return 0.5 * (tracking or {}).get("tail", 1.0) * names["I_tail"]
+    return (tracking or {}).get(current, 1.0) * names[f"I_{current}"]
 
 
 class Models:
     """Monomials of every device quantity at one corner, from the fits."""
 
-    def __init__(self, fits, corner, names):
+    def __init__(self, fits, corner, names, tracking=None):
         self.corner = corner
         self.names = names
         self.table = {}
         for device, (role, _, _) in DEVICES.items():
-            inputs = {"W": names[f"W_{device}"], "L": names[f"L_{device}"], "I": device_current(names, device)}
+            inputs = {"W": names[f"W_{device}"], "L": names[f"L_{device}"],
+                      "I": device_current(names, device, tracking)}
             for quantity, fit in fits[corner][role]["fits"].items():
                 self.table[(device, quantity)] = monomial_of(fit, inputs)
 
@@ -118,13 +121,21 @@ class Models:
 class OtaProgram:
     """Builds the folded-cascode program and evaluates its figures at a point."""
 
-    def __init__(self, fits, corners, specification=None, expansion=None):
+    def __init__(self, fits, corners, specification=None, expansion=None, tracking=None, excess_lag_deg=None,
+                 bench_ratio=None):
         self.expansion = expansion
+        self.excess_lag_deg = excess_lag_deg or {}
+        self.bench_ratio = {"settle": 1.0, "offset": 1.0, **(bench_ratio or {})}
         self.fits = fits
         self.corners = corners
         self.spec = specification or Specification()
         self.names = variables()
-        self.models = {name: Models(fits, name, self.names) for name in corners}
+        self.tracking = tracking or {}
+        self.models = {name: Models(fits, name, self.names, self.tracking.get(name)) for name in corners}
+
+    def current(self, corner, name):
+        """A core current in uA as the bias delivers it at the corner."""
+        return self.tracking.get(corner, {}).get(name, 1.0) * self.names[f"I_{name}"]
 
     # node capacitances, in farads
     def capacitances(self, corner):
@@ -132,7 +143,7 @@ class OtaProgram:
         wire = CAP_FACTOR[self.corners[corner]["cap"]]
         return {
             "fold": m("pair", "cdrain") + m("source", "cdrain") + m("pcascode", "csource") + wire * WIRE_FOLD_F,
-            "mirror": m("pcascode", "cdrain") + m("ncascode", "cdrain") + 2 * m("mirror", "cgate"),
+            "mirror": m("pcascode", "cdrain") + m("ncascode", "cdrain") + 2 * m("mirror", "cgate") + wire * WIRE_MIRROR_F,
             "low": m("mirror", "cdrain") + m("ncascode", "csource"),
             "out": m("pcascode", "cdrain") + m("ncascode", "cdrain") + wire * WIRE_OUT_F,
             "input": m("pair", "cgate") + wire * WIRE_SUM_F,
@@ -183,7 +194,7 @@ class OtaProgram:
         for device, kind in (("pair", "nmos"), ("source", "pmos"), ("mirror", "nmos")):
             role = DEVICES[device][0]
             area = n[f"W_{device}"] * n[f"L_{device}"]
-            current = device_current(n, device) * 1e-6
+            current = device_current(n, device, self.tracking.get(corner)) * 1e-6
             width_exponent = abs(self.fits[corner][role]["fits"]["vgs"]["exponents"]["W"])
             width_slope = width_exponent * m(device, "vgs") / n[f"W_{device}"]
             edge = 2 * EDGE_SIGMA_UM ** 2 * (m(device, "length_slope") ** 2 + width_slope ** 2)
@@ -199,7 +210,7 @@ class OtaProgram:
                 + 2 * (m("mirror", "gm") / gm1) ** 2 * m("mirror", "noise"))
 
     def power(self):
-        return 2 * self.names["I_source"] * 1e-6 * self.corners[TYPICAL]["vdd"]
+        return 2 * self.current(TYPICAL, "source") * 1e-6 * self.corners[TYPICAL]["vdd"]
 
     def area(self):
         total = 0
@@ -235,7 +246,7 @@ class OtaProgram:
                         bound_on_left=True, group="gain")
             program.add(f"ugf at {corner}", 2 * math.pi * s.ugf_hz * self.bench_load(corner) / m("pair", "gm"),
                         bound_on_left=True, group="ugf")
-            lag = math.radians(90 - s.phase_margin_deg)
+            lag = math.radians(90 - s.phase_margin_deg - self.excess_lag_deg.get(corner, 0.0))
             program.add(f"phase margin at {corner}",
                         m("pair", "gm") * self.pole_delays(corner)
                         / self.lower_bound(self.bench_load(corner), SAR_UNITS * unit_capacitance(cap)) / lag,
@@ -270,13 +281,15 @@ class OtaProgram:
         weighted, load = self.settle_terms(corner)
         m = self.models[corner]
         count = s.settle_tau_count
-        for name, current in (("tail", n["I_tail"]), ("source", n["I_source"])):
+        for name, current in (("tail", self.current(corner, "tail")), ("source", self.current(corner, "source"))):
             slew = s.step_v * load / (current * 1e-6)
             program.add(f"settling at {corner}, slewing on the {name} current",
-                        (slew + (count - 1) * weighted / m("pair", "gm") + count * 2 * s.switch_tau_s) / s.settle_s,
+                        (slew + (count - 1) * weighted / m("pair", "gm") + count * 2 * s.switch_tau_s)
+                        * self.bench_ratio["settle"] / s.settle_s,
                         group="settling")
 
-        program.add(f"offset sigma at {TYPICAL}", self.offset_variance(TYPICAL), s.offset_v ** 2, group="offset")
+        program.add(f"offset sigma at {TYPICAL}", self.offset_variance(TYPICAL),
+                    (s.offset_v / self.bench_ratio["offset"]) ** 2, group="offset")
         if s.with_noise:
             program.add(f"noise at {TYPICAL}", self.noise_density(TYPICAL), s.noise_v ** 2, group="noise")
 
@@ -302,8 +315,8 @@ class OtaProgram:
         return program
 
 
-def slewing_current(point):
-    return min(point["I_tail"], point["I_source"]) * 1e-6
+def slewing_current(program, point, corner):
+    return min(program.current(corner, "tail").value(point), program.current(corner, "source").value(point)) * 1e-6
 
 
 class Figures:
@@ -336,8 +349,13 @@ class Figures:
             lag += math.atan(crossover / pole) - math.atan(crossover / (2 * pole))
         return math.degrees(lag)
 
-    def phase_margin_deg(self, corner):
+    def model_phase_margin_deg(self, corner):
+        """Phase margin from the three poles alone."""
         return 90 - self._lag(corner, 2 * math.pi * self.ugf_hz(corner))
+
+    def phase_margin_deg(self, corner):
+        """Phase margin with the excess lag that the unity-feedback bench showed over the pole model."""
+        return self.model_phase_margin_deg(corner) - self.program.excess_lag_deg.get(corner, 0.0)
 
     def hold_margin_deg(self, corner):
         cap = self.program.corners[corner]["cap"]
@@ -347,12 +365,17 @@ class Figures:
         return 90 - self._lag(corner, beta * self.gm(corner) / load)
 
     def settling_s(self, corner):
+        """Settling in the settle loop, scaled by what the settle bench showed over the model."""
+        return self.program.bench_ratio["settle"] * self.model_settling_s(corner)
+
+    def model_settling_s(self, corner):
+        """Slewing, then the linear time constants of the settle loop."""
         spec = self.program.spec
         weighted, load = self.program.settle_terms(corner)
         load = self.value(load)
         inverse_beta = self.value(weighted) / load
         tau = load * inverse_beta / self.gm(corner) + 2 * spec.switch_tau_s
-        current = slewing_current(self.point)
+        current = slewing_current(self.program, self.point, corner)
         linear = current * inverse_beta / self.gm(corner)
         if linear >= spec.step_v:
             return tau * math.log(spec.step_v / spec.band_v)
@@ -361,9 +384,13 @@ class Figures:
     def linear_range_v(self, corner):
         weighted, load = self.program.settle_terms(corner)
         inverse_beta = self.value(weighted) / self.value(load)
-        return slewing_current(self.point) * inverse_beta / self.gm(corner)
+        return slewing_current(self.program, self.point, corner) * inverse_beta / self.gm(corner)
 
     def offset_sigma_v(self, corner=TYPICAL):
+        """Offset sigma, scaled by what the offset bench's fixed seeds showed over the model."""
+        return self.program.bench_ratio["offset"] * self.model_offset_sigma_v(corner)
+
+    def model_offset_sigma_v(self, corner=TYPICAL):
         return math.sqrt(self.value(self.program.offset_variance(corner)))
 
     def noise_v(self, corner=TYPICAL):

@@ -11,8 +11,10 @@ from pathlib import Path
 from .bias import BRANCH_UA, bias_devices
 from .characterise import BUILD, corners, fingers
 from .gp import InfeasibleError
-from .ota import DEVICES, MIRROR_VDS, SOURCE_VDS, TYPICAL, Figures, OtaProgram, Specification, unit_capacitance
-from .trim import trim_diodes
+from .ota import (DEVICES, MIRROR_VDS, SOURCE_VDS, TYPICAL, WIRE_FOLD_F, WIRE_MIRROR_F, WIRE_OUT_F, WIRE_SUM_F, Figures, OtaProgram,
+                  Specification, unit_capacitance)
+from .bench import OFFSET_SAMPLES, candidate_cells, offset_sigma, phase_margins, settling
+from .trim import tracking_factors, trim_diodes
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "sizer" / "ota_sizes.toml"
@@ -26,6 +28,7 @@ ORIGIN = {
 
 
 NOISE_STEPS_NV = (130.0, 120.0, 110.0, 60.0)
+TRACKING_ROUNDS = 10
 
 
 def noise_price(bound_nv, program, solution, noise_program, noise_solution):
@@ -48,7 +51,7 @@ def on_grid(value_um):
     return round(value_um / GRID_UM) * GRID_UM
 
 
-def solve_power(fits, table, specification):
+def solve_power(fits, table, specification, tracking=None, excess=None, ratio=None):
     """Minimum power, by a sequence of programs.
 
     Each round condenses the load posynomials under a crossover frequency at the last optimum, and
@@ -60,7 +63,8 @@ def solve_power(fits, table, specification):
         specification = replace(specification, settle_tau_count=count)
         # The first round has no expansion point, so its loads are crude; a looser settling bound keeps it feasible.
         first = replace(specification, settle_s=1.5 * specification.settle_s)
-        program = OtaProgram(fits, table, first if expansion is None else specification, expansion)
+        program = OtaProgram(fits, table, first if expansion is None else specification, expansion, tracking, excess,
+                             ratio)
         solution = program.build().solve()
         linear = Figures(program, solution.point).linear_range_v(specification.settle_corner)
         bounded = min(max(linear, 10 * specification.band_v), specification.step_v)
@@ -92,6 +96,74 @@ def round_design(point):
     units = max(1, round(point["C_load"] / unit_pf))
     rounded["C_load"] = units * unit_pf
     return rounded, layout, units
+
+
+def draw_bias(rounded, layout, fits, program, table, folder):
+    """Bias devices for a rounded core, with the cascode gate diodes set at the typical corner."""
+    bias = bias_devices(rounded, fits, program.spec.headroom_margin_v)
+    bias_layout = {}
+    for name, (kind, width, length) in bias.items():
+        count = fingers(width) if width > 10 else 1
+        bias_layout[name] = (kind, on_grid(width / count) * count, on_grid(length), count)
+    bias_layout, mirror_vds, source_vds = trim_diodes(layout, bias_layout, table[TYPICAL], folder,
+                                                      MIRROR_VDS, SOURCE_VDS)
+    for name in ("diode_vbnc", "diode_vbpc"):
+        kind, width, length, count = bias_layout[name]
+        bias_layout[name] = (kind, on_grid(width / count) * count, length, count)
+    return bias_layout, mirror_vds, source_vds
+
+
+def track_bench(fits, table, specification, folder):
+    """What the project's benches show beyond the program's models, measured on the design they produce.
+
+    Each round solves the program with the last measurements, rounds the core and draws its bias, then takes
+    the core's currents from operating points at every corner (how the bias tracks), ota_ac's phase margin at
+    every corner (the excess lag over the three-pole model), settle's figure at the settle corner and
+    ota_offset's sigma over its 40 fixed seeds (each as a ratio to the model). It stops once no current
+    moves by 1 %, no lag by 0.2 degrees and no ratio by 1 %.
+    """
+    tracking, excess, ratio = {}, {}, {}
+    spec = specification
+    for rounds in range(1, TRACKING_ROUNDS + 1):
+        program, solution, _ = solve_power(fits, table, spec, tracking, excess, ratio)
+        area = solve_area(program, solution.objective)
+        rounded, layout, _ = round_design(area.point)
+        bias_layout, _, _ = draw_bias(rounded, layout, fits, program, table, folder)
+        design = {"tail": rounded["I_tail"], "source": rounded["I_source"], "cascode": rounded["I_cascode"]}
+        measured = tracking_factors(layout, bias_layout, table, folder, design)
+        model = Figures(OtaProgram(fits, table, spec, None, measured), rounded)
+
+        print(f"bench round {rounds}: running ota_ac at every corner, settle at {spec.settle_corner} "
+              f"and ota_offset over {OFFSET_SAMPLES} seeds", flush=True)
+        wires = {"fold1": WIRE_FOLD_F, "fold2": WIRE_FOLD_F, "mirror": WIRE_MIRROR_F, "out": WIRE_OUT_F,
+                 "inn": WIRE_SUM_F}
+        cells = candidate_cells(layout, bias_layout, wires)
+        margins = phase_margins(cells, table, folder / "bench")
+        settled = settling(cells, table[spec.settle_corner], folder / "bench") * 1e-9
+        sigma = offset_sigma(cells, table[TYPICAL], folder / "bench") * 1e-3
+        lags = {c: model.model_phase_margin_deg(c) - margins[c] for c in table}
+        ratios = {"settle": settled / model.model_settling_s(spec.settle_corner),
+                  "offset": sigma / model.model_offset_sigma_v()}
+
+        moved = max(abs(math.log(measured[c][k] / tracking.get(c, {}).get(k, 1.0)))
+                    for c in measured for k in measured[c])
+        turned = max(abs(lags[c] - excess.get(c, 0.0)) for c in table)
+        shifted = max(abs(math.log(ratios[k] / ratio.get(k, 1.0))) for k in ratios)
+        # The lags and ratios move half way each round: the design answers them, and a full step overshoots.
+        tracking = measured
+        excess = {c: lags[c] if rounds == 1 else 0.5 * (excess[c] + lags[c]) for c in table}
+        ratio = {k: ratios[k] if rounds == 1 else math.sqrt(ratio[k] * ratios[k]) for k in ratios}
+        print(f"bench round {rounds}: bias currents over design (tail/source/cascode) " + ", ".join(
+            f"{c} " + "/".join(f"{tracking[c][k]:.3f}" for k in ("tail", "source", "cascode")) for c in tracking))
+        print(f"bench round {rounds}: phase margin " + ", ".join(f"{c} {margins[c]:.2f}" for c in table)
+              + " deg; excess lag " + ", ".join(f"{c} {lags[c]:.2f}" for c in table) + " deg")
+        print(f"bench round {rounds}: settling {settled * 1e9:.1f} ns ({ratios['settle']:.3f} of the model), "
+              f"offset sigma {sigma * 1e3:.3f} mV ({ratios['offset']:.3f} of the model)")
+        print(f"bench round {rounds}: largest moves {100 * moved:.1f} %, {turned:.2f} deg, {100 * shifted:.1f} %",
+              flush=True)
+        if moved < 0.01 and turned < 0.2 and shifted < 0.01:
+            return tracking, excess, ratio, rounds
+    raise InfeasibleError(f"the bench measurements still moved after {TRACKING_ROUNDS} rounds")
 
 
 def figures_table(figures, table):
@@ -167,10 +239,17 @@ def main():
     table = corners()
     base = Specification()
 
+    print("measuring the bias currents and the phase margin of each design on the bench at every corner", flush=True)
+    try:
+        tracking, excess, ratio, tracking_rounds = track_bench(fits, table, base, fits_path.parent / "trim")
+    except InfeasibleError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(2)
+
     print("solving the OTA program for least power", flush=True)
     start = time.process_time()
     try:
-        program, power_solution, rounds = solve_power(fits, table, base)
+        program, power_solution, rounds = solve_power(fits, table, base, tracking, excess, ratio)
     except InfeasibleError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(2)
@@ -186,7 +265,7 @@ def main():
     for bound_nv in NOISE_STEPS_NV:
         noisy = replace(program.spec, with_noise=True, noise_v=bound_nv * 1e-9)
         try:
-            noise_program, noise_solution, _ = solve_power(fits, table, noisy)
+            noise_program, noise_solution, _ = solve_power(fits, table, noisy, tracking, excess, ratio)
         except InfeasibleError as error:
             print(f"noise at most {bound_nv:g} nV/rtHz: {error}")
             if bound_nv == program.spec.noise_v * 1e9:
@@ -205,24 +284,21 @@ def main():
     rounded, layout, units = round_design(area_solution.point)
     figures = Figures(chosen_program, rounded)
     predicted = figures_table(figures, table)
-    bias = bias_devices(rounded, fits, chosen_program.spec.headroom_margin_v)
 
     print(f"{'figure':22s} {'value':>10s}  corner")
     for name, value, corner, note in predicted:
         print(f"{name:22s} {value:10.3f}  {corner:8s} {note}")
     print(f"fixed load at each OTA output: {units} units of cap_cmim ({rounded['C_load']:.3f} pF)")
+    print(f"{'corner':8s} {'gain dB':>8s} {'ugf MHz':>8s} {'PM deg':>7s} {'hold deg':>8s} {'settle ns':>9s}")
+    for corner in table:
+        print(f"{corner:8s} {figures.gain_db(corner):8.2f} {figures.ugf_hz(corner) / 1e6:8.1f} "
+              f"{figures.phase_margin_deg(corner):7.2f} {figures.hold_margin_deg(corner):8.2f} "
+              f"{figures.settling_s(corner) * 1e9:9.1f}")
     print_origin(predicted, rounded)
 
-    bias_layout = {}
-    for name, (kind, width, length) in bias.items():
-        count = fingers(width) if width > 10 else 1
-        bias_layout[name] = (kind, on_grid(width / count) * count, on_grid(length), count)
     print("setting the cascode gate diodes by operating points at the typical corner", flush=True)
-    bias_layout, mirror_vds, source_vds = trim_diodes(layout, bias_layout, table[TYPICAL], fits_path.parent / "trim",
-                                                      MIRROR_VDS, SOURCE_VDS)
-    for name in ("diode_vbnc", "diode_vbpc"):
-        kind, width, length, count = bias_layout[name]
-        bias_layout[name] = (kind, on_grid(width / count) * count, length, count)
+    bias_layout, mirror_vds, source_vds = draw_bias(rounded, layout, fits, chosen_program, table,
+                                                    fits_path.parent / "trim")
     print(f"mirror drain at {mirror_vds:.3f} V, folding sources at {source_vds:.3f} V")
 
     sections = [
@@ -238,6 +314,15 @@ def main():
     sections.append(("predicted", {}))
     for name, value, corner, note in predicted:
         sections.append((f"predicted.{name}", {"value": value, "corner": corner, "note": note}))
+    for corner, factors in tracking.items():
+        sections.append((f"tracking.{corner}", {**factors, "excess_lag_deg": excess[corner]}))
+    for corner in table:
+        sections.append((f"corner.{corner}", {
+            "gain_db": figures.gain_db(corner), "ugf_mhz": figures.ugf_hz(corner) / 1e6,
+            "phase_margin_deg": figures.phase_margin_deg(corner),
+            "model_phase_margin_deg": figures.model_phase_margin_deg(corner),
+            "hold_margin_deg": figures.hold_margin_deg(corner),
+            "settling_ns": figures.settling_s(corner) * 1e9}))
     sections.append(("noise_row", noise_row))
     sections.append(("noise_price", prices))
     rows = []

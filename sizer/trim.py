@@ -1,4 +1,4 @@
-"""Cascode gate diodes of the bias, set by operating points of the core at the typical corner."""
+"""Operating points of the core and its bias: the cascode gate diodes, and how the bias currents track."""
 
 import math
 import re
@@ -12,8 +12,8 @@ def device(name, nodes, kind, width, length, count):
     return f"{name} {nodes} sg13_hv_{kind} w={width:.3f}u l={length:.3f}u ng={count}"
 
 
-def netlist(core, bias):
-    """The core and its bias as simulation subcircuits (wire loads and the array left out)."""
+def netlist(core, bias, wires_f=None):
+    """The core and its bias as simulation subcircuits (the array left out, wire loads where given)."""
     rows = [".subckt ota inp inn out vbn vbnc vbp vbpc vdd vss"]
     for name, nodes, role in (
             ("xtail", "tail vbn vss vss", "tail"), ("xin1", "fold1 inp tail vss", "pair"),
@@ -24,6 +24,8 @@ def netlist(core, bias):
             ("xmir2", "low2 mirror vss vss", "mirror")):
         kind = "pmos" if role in ("source", "pcascode") else "nmos"
         rows.append(device(name, nodes, kind, *core[role]))
+    for net, value in (wires_f or {}).items():
+        rows.append(f"cwire_{net} {net} vss {value:.4g}")
     rows.append(".ends ota")
     rows.append(".subckt bias ibias vbn vbnc vbp vbpc vdd vss")
     for name, nodes in (
@@ -91,3 +93,46 @@ def trim_diodes(core, bias, corner, folder, mirror_vds, source_vds):
     if abs(mirror - mirror_vds) > 0.01 or abs(source - source_vds) > 0.01:
         raise SweepError(f"bias diodes did not reach their voltages: mirror {mirror:.3f} V, sources {source:.3f} V")
     return bias, mirror, source
+
+
+TRACKED = {"tail": "xtail", "source": "xsrc1", "cascode": "xcasp1"}
+
+
+def tracking_factors(core, bias, corners, folder, design_ua):
+    """Each core current over its design value at every corner, from an operating point of the core and its bias.
+
+    The bias copies its pin current with nMOS sinks and pMOS sources whose drain voltages differ from
+    the core's, so the tail, folding and cascode currents drift apart from their design values by corner.
+    """
+    factors = {}
+    for name, corner in corners.items():
+        prints = [f"print @n.xdut.{device}.nsg13_hv_{'nmos' if current == 'tail' else 'pmos'}[ids]"
+                  for current, device in TRACKED.items()]
+        deck = "\n".join([
+            f"core currents at {name}",
+            f".lib cornerMOShv.lib mos_{corner['process']}",
+            f".temp {corner['temp']}",
+            ".option reltol=1e-4 method=gear",
+            netlist(core, bias),
+            f"vsupply vdd 0 {corner['vdd']}",
+            "vcommon cm 0 1.5",
+            "ibench vdd ibias 10u",
+            "xbias ibias vbn vbnc vbp vbpc vdd 0 bias",
+            "xdut cm out out vbn vbnc vbp vbpc vdd 0 ota",
+            ".control",
+            "option num_threads=1",
+            "op",
+            *prints,
+            ".endc",
+            ".end",
+        ]) + "\n"
+        run_deck(deck, folder, f"tracking_{name}")
+        text = (folder / f"tracking_{name}.log").read_text()
+        factors[name] = {}
+        for current, device in TRACKED.items():
+            found = re.search(rf"^@n\.xdut\.{device}\.nsg13_hv_\w+\[ids\] = (\S+)", text, re.M)
+            if not found:
+                raise SweepError(f"{folder}/tracking_{name}.log: the {current} current is missing from the operating point")
+            factors[name][current] = abs(float(found.group(1))) * 1e6 / design_ua[current]
+    return factors
+

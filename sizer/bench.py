@@ -1,0 +1,104 @@
+"""The project's own OTA benches, run on a candidate design for the sizer."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .sweep import SweepError, run_deck
+from .trim import netlist
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
+INTEGRATING_UNITS = 51
+UNIT_SIDE = "5.77u"
+OFFSET_SAMPLES = 40
+WORKERS = 4
+
+
+def header(corner, seed=1, mismatch=False):
+    """Model libraries, options, temperature and parameters of one run, as the sign-off writes them."""
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / MODELS
+    suffix = "_mismatch" if mismatch else ""
+    process, passive = corner["process"], corner["cap"]
+    return "\n".join([
+        f"* {corner['process']}, {corner['vdd']} V, {corner['temp']} C, cap {passive}",
+        f".lib {models}/cornerMOSlv.lib mos_{process}{suffix}",
+        f".lib {models}/cornerMOShv.lib mos_{process}{suffix}",
+        f".lib {models}/cornerRES.lib res_{passive}{suffix}",
+        f".lib {models}/cornerCAP.lib cap_{passive}{suffix}",
+        f".lib {models}/cornerHBT.lib hbt_{passive}{suffix}",
+        f".lib {models}/cornerDIO.lib dio_{process}",
+        f".option seed={seed} reltol=1e-4 method=gear",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+        ".param vcm=1.5",
+        ".param ibias=1e-05",
+        ".include cells.spice",
+    ]) + "\n"
+
+
+def candidate_cells(core, bias, wires_f):
+    """The candidate core with its integrating array and wire loads, its bias, and the project's clock and switch."""
+    text = netlist(core, bias, wires_f)
+    array = "\n".join(f"xcint{k} cp cn cap_cmim w={UNIT_SIDE} l={UNIT_SIDE}" for k in range(1, INTEGRATING_UNITS + 1))
+    text = text.replace(".subckt ota inp inn out vbn vbnc vbp vbpc vdd vss",
+                        ".subckt ota inp inn out cp cn vbn vbnc vbp vbpc vdd vss")
+    text = text.replace(".ends ota", array + "\n.ends ota")
+    for cell in ("clkgen", "tgate"):
+        text += (ROOT / "cells" / f"{cell}.spice").read_text() + "\n"
+    return text
+
+
+def run_bench(bench, corner, folder, cells, seed=1, mismatch=False):
+    """Run benches/BENCH.sp on the candidate in its own folder; return the figures that it printed."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(cells)
+    body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
+    run_deck(header(corner, seed, mismatch) + body, folder, "run")
+    log = (folder / "run.log").read_text()
+    if re.search(r"^\s*error", log, re.M | re.I):
+        raise SweepError(f"{folder}/run.log: the {bench} bench reported an error")
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", log, re.M)}
+
+
+def figure(figures, name, folder):
+    if name not in figures:
+        raise SweepError(f"{folder}: the bench printed no {name}")
+    return figures[name]
+
+
+def phase_margins(cells, corners, folder):
+    """ota_ac's phase margin at every corner."""
+    def one(name):
+        where = Path(folder) / "ota_ac" / name
+        return name, figure(run_bench("ota_ac", corners[name], where, cells), "pm_deg", where)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        return dict(pool.map(one, corners))
+
+
+def settling(cells, corner, folder):
+    """settle's figure at one corner, read by the bench's own measurement script."""
+    where = Path(folder) / "settle"
+    run_bench("settle", corner, where, cells)
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "settle_measure.py")], cwd=ROOT / "benches",
+                          env={**os.environ, "SIGNOFF_DIR": str(where.resolve())}, capture_output=True, text=True)
+    found = re.search(r"^settle_ns = (\S+)$", done.stdout, re.M)
+    if done.returncode != 0 or not found:
+        raise SweepError(f"{where}: the settling measurement failed: {done.stderr.strip()[-200:]}")
+    return float(found.group(1))
+
+
+def offset_sigma(cells, corner, folder):
+    """Sigma of ota_offset over the fixed seeds that the sign-off draws, in mV."""
+    def one(seed):
+        where = Path(folder) / "ota_offset" / f"seed_{seed}"
+        return figure(run_bench("ota_offset", corner, where, cells, seed, mismatch=True), "offset_mv", where)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        offsets = list(pool.map(one, range(1, OFFSET_SAMPLES + 1)))
+    mean = sum(offsets) / len(offsets)
+    return math.sqrt(sum((value - mean) ** 2 for value in offsets) / (len(offsets) - 1))
