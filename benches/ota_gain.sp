@@ -1,0 +1,89 @@
+OTA DC gain in unity feedback
+* supply and bench bias current
+vsupply vdd 0 {vdd}
+ibench vdd ibias {ibias}
+
+* The bias network is not drawn, so its schematic comes in here.
+xbias ibias vbn vbnc vbp vbpc vdd 0 bias
+.include $ROOT/cells/bias.spice
+
+* common mode through the bench source resistance
+vcommon cmsource 0 {vcm}
+rcommon cmsource cm 200
+
+* device in unity feedback, Tian probe at its output
+xdut cm feedback out cm cm vbn vbnc vbp vbpc vdd 0 ota
+vprobe feedback out dc 0 ac 0
+iprobe 0 feedback dc 0 ac 0
+
+* SAR input, 2 pF of cap_cmim units
+xload1 out 0 cap_cmim w=5.77u l=5.77u
+xload2 out 0 cap_cmim w=5.77u l=5.77u
+xload3 out 0 cap_cmim w=5.77u l=5.77u
+xload4 out 0 cap_cmim w=5.77u l=5.77u
+xload5 out 0 cap_cmim w=5.77u l=5.77u
+xload6 out 0 cap_cmim w=5.77u l=5.77u
+xload7 out 0 cap_cmim w=5.77u l=5.77u
+xload8 out 0 cap_cmim w=5.77u l=5.77u
+xload9 out 0 cap_cmim w=5.77u l=5.77u
+xload10 out 0 cap_cmim w=5.77u l=5.77u
+xload11 out 0 cap_cmim w=5.77u l=5.77u
+xload12 out 0 cap_cmim w=5.77u l=5.77u
+xload13 out 0 cap_cmim w=5.77u l=5.77u
+xload14 out 0 cap_cmim w=5.77u l=5.77u
+xload15 out 0 cap_cmim w=5.77u l=5.77u
+xload16 out 0 cap_cmim w=5.77u l=5.77u
+xload17 out 0 cap_cmim w=5.77u l=5.77u
+xload18 out 0 cap_cmim w=5.77u l=5.77u
+xload19 out 0 cap_cmim w=5.77u l=5.77u
+xload20 out 0 cap_cmim w=5.77u l=5.77u
+xload21 out 0 cap_cmim w=5.77u l=5.77u
+xload22 out 0 cap_cmim w=5.77u l=5.77u
+xload23 out 0 cap_cmim w=5.77u l=5.77u
+xload24 out 0 cap_cmim w=5.77u l=5.77u
+xload25 out 0 cap_cmim w=5.77u l=5.77u
+xload26 out 0 cap_cmim w=5.77u l=5.77u
+xload27 out 0 cap_cmim w=5.77u l=5.77u
+xload28 out 0 cap_cmim w=5.77u l=5.77u
+xload29 out 0 cap_cmim w=5.77u l=5.77u
+xload30 out 0 cap_cmim w=5.77u l=5.77u
+xload31 out 0 cap_cmim w=5.77u l=5.77u
+xload32 out 0 cap_cmim w=5.77u l=5.77u
+xload33 out 0 cap_cmim w=5.77u l=5.77u
+xload34 out 0 cap_cmim w=5.77u l=5.77u
+xload35 out 0 cap_cmim w=5.77u l=5.77u
+xload36 out 0 cap_cmim w=5.77u l=5.77u
+xload37 out 0 cap_cmim w=5.77u l=5.77u
+xload38 out 0 cap_cmim w=5.77u l=5.77u
+xload39 out 0 cap_cmim w=5.77u l=5.77u
+xload40 out 0 cap_cmim w=5.77u l=5.77u
+
+.control
+option num_threads=1
+save out feedback vprobe#branch
+
+* inject voltage, then current, at low frequency only
+alter vprobe acmag=1
+ac dec 5 1 100
+let returned = -v(out)/v(feedback)
+set voltage_plot = "$curplot"
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 5 1 100
+let forward = -i(vprobe)
+let current_ratio = -forward/(forward + 1)
+let voltage_ratio = {$voltage_plot}.returned
+
+* combine the two injections (Tian)
+let loop = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
+
+* the DC gain is the loop gain at 1 Hz, printed only for a sound loop
+if real(loop[0]) <= 0
+  echo error the loop gain is not positive at low frequency, no figure
+else
+  let gain_db = db(loop[0])
+  print gain_db
+end
+rusage time
+.endc
+.end

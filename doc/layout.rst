@@ -1,0 +1,248 @@
+OTA core layout
+===============
+
+The OTA core (the folded-cascode OTA of cells/ota.spice with its 51-unit
+integrating array) is drawn by one Magic Tcl script, layout/ota.tcl, from
+the kit's device generators (sg13g2::sg13_hv_nmos_draw, sg13_hv_pmos_draw
+and cap_cmim_draw). The script reads w, l and ng of every transistor and
+the count and size of the cap_cmim units from cells/ota.spice each time it
+runs, so the layout follows the schematic. It places the units and draws
+straight wires between them, and writes build/layout/ota.gds.
+
+.. image:: ota_layout.png
+   :width: 100%
+
+Building the layout
+-------------------
+
+Run both commands from the project root:
+
+.. code-block:: sh
+
+   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ota.tcl
+   build/venv/bin/python layout/plot.py
+
+The first writes build/layout/ota.gds (and ota.mag beside it) in about
+5 s. The second renders the GDS to doc/ota_layout.png with KLayout and
+fails if the picture grows past 200 kB.
+
+Floorplan
+---------
+
+The transistors stand in horizontal rows on the left, the capacitor array
+on the right. From the bottom up the rows are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 22 22 22
+
+   * - Row
+     - Devices
+     - Gate bar
+     - Strips at unit ends
+     - Middle strips
+   * - tail
+     - xtail, one unit of all its fingers
+     - vbn, top
+     - vss, straight into the rail
+     - tail
+   * - pair, one or two rows
+     - xin1, xin2, dummy unit at each end
+     - inp top, inn bottom
+     - tail
+     - fold1, fold2
+   * - mirror
+     - xmir1, xmir2
+     - mirror, top
+     - vss, straight into the tap
+     - low1, low2
+   * - nMOS cascodes
+     - xcasn1, xcasn2
+     - vbnc, top
+     - low1, low2
+     - mirror, out
+   * - pMOS cascodes
+     - xcasp1, xcasp2
+     - vbpc, bottom
+     - mirror, out
+     - fold1, fold2
+   * - folding sources
+     - xsrc1, xsrc2
+     - vbp, bottom
+     - vdd, straight into the rail
+     - fold1, fold2
+
+Each unit has two fingers that share their middle strip, so the noisiest
+and most capacitive node of a device (the folding node, the mirror node or
+the output) sits on the shared strip. Source and drain strips rise on
+Via1 and Via2 to Metal3 tracks that run along the row, each strip's Metal2
+only as long as it must be to reach its own track. The tracks run left
+into a channel of vertical Metal4 trunks, one a net, with fold1, fold2
+and out nearest the rows. The gate bars run on Metal1 along the row
+edge and leave it on Metal2 to their trunks.
+
+The pair takes two rows when one row would stand more than 1.4 times as
+long as the widest other row, which is the case with the present sizes
+(22 fingers of 9.745 um each in the schematic, drawn as 9.75 um).
+
+Matching and dummies
+--------------------
+
+Each pair is drawn point-symmetric. A device's fingers come as two-finger
+units, with one of them split into two single fingers where the count of
+two-finger units would be odd, so every kind of unit comes in pairs. Half
+of the units go left to right in ABBA order, single fingers last, and the
+other half follow in reverse. In one row the pair is then mirror-symmetric
+about the row's centre. The input pair in two rows has the second row
+reversed, so both centroids sit at the centre of the pair in both
+directions. A device with an odd finger count would leave one unit without
+a partner, and the script then interdigitates that pair only.
+
+Each input pair row has one two-finger dummy unit at each end, with its
+gate, drain and source strapped into the substrate tap, so LVS drops it.
+
+The integrating array holds its 51 units in an active block of odd width
+and height (7 by 9 with the present count), with the 12 spare positions
+taken in point-symmetric pairs from the block's corners. A full ring of
+dummy units surrounds the block. The script picks the block that gives the
+smallest cell. The bottom plates form one Metal5 mesh (cn) and the active
+top plates one TopMetal1 net (cp) of row straps and a spine down the
+middle column. Each dummy has both plates on cn, the ring units through a
+TopVia1 on a Metal5 tab outside the ring, the inner spares through the
+ring unit beside them.
+
+Ties, wells and rails
+---------------------
+
+A p+ tap strip of 0.8 um runs below and above every nMOS row, and two
+vertical strips close them into a guard ring around each row. Every N+
+diffusion then lies within a finger width plus 1 um of a substrate tie,
+far inside LU.b's 20 um. The two pMOS rows sit in one n-well with n+ tap
+strips between and around them, tied to vdd. The supply rails are 4 um
+of Metal1 and Metal2 along the bottom (vss) and top (vdd) of the rows.
+
+Ports
+-----
+
+Every port is a labelled pin on metal of the top cell:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Port
+     - Layer
+     - Place
+   * - inp, inn, out, vbn, vbnc, vbp, vbpc
+     - Metal4
+     - bottom end of the net's trunk in the left channel
+   * - vdd, vss
+     - Metal2
+     - left end of the top and bottom rail
+   * - cp
+     - TopMetal1
+     - row strap beside the array's centre unit
+   * - cn
+     - Metal5
+     - mesh strap in the array's middle row
+
+The inner nets fold1, fold2, mirror, tail, low1 and low2 carry labels on
+their trunks too, so that probes and the extracted netlist use the
+schematic's names.
+
+Results
+-------
+
+The figures below come from `signoff run signoff/ota.toml -j 2 --out
+build/signoff/layout_ota` on the layout drawn from the present
+cells/ota.spice. The run ended SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Check
+     - Result
+   * - Size
+     - 145.4 um by 98.7 um, 14348 um2 (ota.area_um2)
+   * - DRC, the kit's KLayout deck
+     - no violation (density and antenna rules not run)
+   * - LVS
+     - 62 devices and 11 ports match, the shorted dummies dropped
+   * - Extraction, capacitance only
+     - 484.1 fF of wiring capacitance (ota.wiring_fF)
+   * - Planted layout fault tail_gate_on_vbnc
+     - caught by lvs
+
+The ota_gain row simulates the extracted core, with the bias network on
+its schematic, in unity feedback into 2 pF (benches/ota_gain.sp):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - DC gain
+     - Limit
+     - Source
+   * - tt
+     - 73.35 dB
+     - at least 66 dB
+     - extracted
+   * - ss_hot
+     - 73.17 dB
+     - at least 66 dB
+     - extracted
+   * - ss_cold
+     - 72.21 dB
+     - at least 66 dB
+     - extracted
+   * - ff_cold
+     - 72.99 dB
+     - at least 66 dB
+     - extracted
+
+Extraction found this wiring capacitance on the OTA's inner nets, summed
+over every coupling, beside the estimates that the schematic carried
+before the core was drawn:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - Net
+     - Extracted
+     - Largest parts
+   * - fold1
+     - 62.1 fF
+     - 15.9 fF to tail, 9.5 fF to fold2 (estimate 20 fF)
+   * - fold2
+     - 61.8 fF
+     - 17.6 fF to tail, 10.6 fF to out (estimate 20 fF)
+   * - out
+     - 42.0 fF
+     - 11.9 fF to mirror, 10.6 fF to fold2 (estimate 30 fF)
+   * - inn
+     - 37.0 fF
+     - 17.9 fF to vss, 7.8 fF to tail (estimate 15 fF)
+   * - mirror
+     - 46.7 fF
+     - 11.9 fF to out, 8.8 fF to vss
+
+The array adds 54.6 fF between cp and cn (about 2 % of its 2.55 pF) and
+81.3 fF from cn to vss.
+
+Note that the bench includes cells/bias.spice itself, since the bias
+network is not drawn and not listed in signoff/ota.toml. signoff copies
+that subcircuit into the deck as it stands and notes the 52 kit devices
+that lie in no layout (the bias network and the 2 pF load).
+
+Following the schematic
+-----------------------
+
+The layout was drawn once more in a copy with the input pair 10 % wider
+(235.83 um in 22 fingers) and checked with `signoff run --only drc,lvs`
+on a copy of the configuration that points at it. DRC and LVS passed, with
+the same cell size. Finger widths are rounded to 10 nm and lengths land on
+Magic's 5 nm grid about the finger's centre (a length of 1.135 um, which an earlier sizing gave, was drawn as 1.14 um),
+both well inside LVS's 1 %.
