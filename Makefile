@@ -1,40 +1,66 @@
 # logsize-biquad
-PYTHON ?= python3
+VENV := build/venv
+PYTHON ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# The benches' measurement scripts run as python3, so the environment's interpreter comes first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ota_ac ota_offset ota_noise filter_dc filter_tone settle loop
+BENCHES := ota_ac ota_offset ota_noise clkgen filter_dc filter_tone settle loop
 
-.PHONY: all size characterise benches test pytest signoff pending clean
+.PHONY: all venv size characterise layout layout-plot rules benches test pytest signoff pending \
+        crossings mismatch clean
 
-all: size benches
+all: size layout benches
+
+# Python packages in a virtual environment of the project's own
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # Device fits and the sizer's result
-characterise:
+characterise: venv
 	$(PYTHON) -m sizer.characterise --out build/sizer
 
 size: characterise
 	$(PYTHON) -m sizer.size --fits build/sizer/fits.json --out build/sizer/ota_sizes.toml
 	cp build/sizer/ota_sizes.toml sizer/ota_sizes.toml
 
-# Typical-corner benches, one after another
-benches:
-	@for bench in $(BENCHES); do \
-	  echo "make: bench $$bench at tt"; \
-	  $(SIGNOFF) sim signoff/biquad.toml $$bench --corner tt || exit 1; \
-	done
+# OTA core layout, its picture and the project's own rule measurement
+layout:
+	$(MAGIC) layout/ota.tcl
 
-test: pytest signoff pending
+layout-plot: layout venv
+	$(PYTHON) layout/plot.py
 
-pytest:
+rules: layout venv
+	$(PYTHON) layout/rules.py build/layout/ota.gds
+
+# Typical-corner benches, run side by side
+benches: layout
+	$(SIGNOFF) sim signoff/biquad.toml $(BENCHES) --corner tt -j $(JOBS)
+
+test: pytest rules signoff pending
+
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 # The sizer's result is rebuilt first, so that signoff compares it with the committed copy
-signoff: characterise
+signoff: characterise layout
 	$(PYTHON) -m sizer.size --fits build/sizer/fits.json --out build/sizer/ota_sizes.toml
 	@for config in $(CONFIGS); do \
 	  echo "make: signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
+	  $(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
 	done
+
+# Filter DC gain over 10 fixed-seed mismatch samples at tt, beside the charge model's spread (outside CI)
+mismatch: layout venv
+	$(SIGNOFF) sim benches/mismatch.toml filter_dc --corner tt -j $(JOBS) --out build/signoff/mismatch
+	$(PYTHON) filter/mismatch_spread.py
 
 pending:
 	@echo "make: open items in signoff/pending"
