@@ -57,6 +57,11 @@ signoff: characterise layout
 	  $(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
 	done
 
+# Each block's shortest bench, and the DC gain from power-up, at the crossings of the specification's ranges (outside CI)
+crossings: layout venv
+	$(SIGNOFF) sim benches/crossings.toml ota_ac settle clkgen loop -j $(JOBS) --corner ff_hot_low,ss_hot_bcs,ff_cold_wcs --out build/signoff/crossings
+	$(SIGNOFF) sim benches/crossings.toml filter_dc -j $(JOBS) --corner ff_hot_low,ss_hot_bcs,ff_cold_wcs --out build/signoff/crossings_filter_dc
+
 # Filter DC gain over 10 fixed-seed mismatch samples at tt, beside the charge model's spread (outside CI)
 mismatch: layout venv
 	$(SIGNOFF) sim benches/mismatch.toml filter_dc --corner tt -j $(JOBS) --out build/signoff/mismatch

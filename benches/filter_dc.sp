@@ -1,18 +1,23 @@
-Filter DC gain from two input levels
+Filter DC gain from two input levels, each from power-up
 .include cells/biquad.spice
+.param ramp=1u
 
-* supply, with the bench bias current drawn from vdd
-vsupply vdd 0 {vdd}
-ireference vdd ibias {ibias}
+* supply, ramped from zero with the clock running, and the bench bias current drawn from it
+vsupply vdd 0 pwl(0 0 {ramp} {vdd})
+vshape shape 0 pwl(0 0 {ramp} 1)
+breference vdd ibias i = {ibias} * v(shape)
 
-* common mode, input level and clock through bench source resistances
-vcommon common 0 {vcm}
+* The board's clock buffer, its common-mode reference and the signal source sit on the same rail,
+* so each bench source follows the supply's ramp to its level.
+vpulse pulse 0 pulse(0 1 100n 2.5n 2.5n 97.5n 200n)
+bclock clock 0 v = v(vdd) * v(pulse)
+rclock clock clk 100
+bcommon common 0 v = {vcm} * v(shape)
 rcommon common vcm 200
 vlow low 0 {vcm - 0.5}
-vlevel source low 0
+vlevel level low 0
+bsource source 0 v = v(level) * v(shape)
 rsource source vin 300
-vclock clock 0 pulse(0 {vdd} 100n 2.5n 2.5n 97.5n 200n)
-rclock clock clk 100
 
 xdut vin vout vcm clk ibias vdd 0 biquad
 
@@ -58,29 +63,25 @@ xsar38 vout 0 cap_cmim w=5.77u l=5.77u
 xsar39 vout 0 cap_cmim w=5.77u l=5.77u
 xsar40 vout 0 cap_cmim w=5.77u l=5.77u
 
-* Both integrating arrays start discharged. A start near the expected state would let the initial condition
-* stand in for the gain, so each level instead runs 19.95 us, past the filter's 16 us settling to 0.1 %.
-.ic v(xdut.sum1)={vcm} v(xdut.v1)={vcm} v(xdut.sum2)={vcm} v(vout)={vcm}
-
-* The operating point of the clock generator's delay chains converges only with its outputs held. They are
-* held in phase 2, where clk low puts them, and released at the start of the transient.
-.ic v(xdut.xnetwork.p1)=0 v(xdut.xnetwork.p1b)={vdd} v(xdut.xnetwork.p1e)=0 v(xdut.xnetwork.p1eb)={vdd}
-.ic v(xdut.xnetwork.p2)={vdd} v(xdut.xnetwork.p2b)=0 v(xdut.xnetwork.p2e)={vdd} v(xdut.xnetwork.p2eb)=0
+* No net has an initial condition. Every source starts at zero, so the operating point is trivial, and the
+* clock generator and both integrators start from the supply ramp. The Butterworth step rings once more below
+* 1 mV, and its last two 1 us blocks differ by 0.013 % at 20 us, more than the DC gain measurement allows.
+* At 24 us that ring has turned, and the charge model puts them under 0.002 % apart (tests/test_filter_dc_start.py).
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(vin) v(xdut.v1) v(vout)
 
-echo Low level at VCM - 0.5 V
-tran 5n 19.95u
+echo Low level at VCM - 0.5 V, from power-up
+tran 5n 23.95u
 wrdata filter_dc_low.txt v(clk) v(vin) v(xdut.v1) v(vout)
-rusage time
+rusage time traniter accept rejected
 
-echo High level at VCM + 0.5 V
+echo High level at VCM + 0.5 V, from power-up
 alter vlevel dc 1
-tran 5n 19.95u
+tran 5n 23.95u
 wrdata filter_dc_high.txt v(clk) v(vin) v(xdut.v1) v(vout)
-rusage time
+rusage time traniter accept rejected
 .endc
 .end

@@ -13,6 +13,9 @@ CLOCK, INPUT, INNER, OUTPUT = "v(clk)", "v(vin)", "v(xdut.v1)", "v(vout)"
 LEAST_READINGS = 90
 BLOCK_PERIODS = 5
 STILL_LIMIT = 1e-4
+# The Butterworth's second lobe is 0.19 % of the step that a level starts with, about 1 mV after power-up,
+# so a 1 mV band would read on either side of it by chance. 2 mV is 0.2 % of the 1 V input span.
+BAND_V = 2e-3
 
 
 def read_record(path, columns):
@@ -54,14 +57,26 @@ def settled_level(values, what):
     return last, change
 
 
+def start_up(instants, values, level, what):
+    """Time from the start of the record, where the supply starts to ramp, after which every reading stays in the band."""
+    outside = np.nonzero(np.abs(values - level) > BAND_V)[0]
+    if len(outside) == 0:
+        return float(instants[0])
+    if outside[-1] + 1 >= len(values):
+        raise RecordError(f"{what} is {1e3 * (values[-1] - level):+.3f} mV from its level at the last reading")
+    return float(instants[outside[-1] + 1])
+
+
 def measure(folder):
-    levels, inner = {}, []
+    levels, inner, start = {}, [], {}
     for name, file_name in RECORDS:
         instants, values = readings(Path(folder) / file_name, (INPUT, INNER, OUTPUT))
         print(f"{name} level: {len(instants)} readings from {instants[0] * 1e6:.2f} to {instants[-1] * 1e6:.2f} us")
         source, _ = settled_level(values[INPUT], f"vin at the {name} level")
         output, change = settled_level(values[OUTPUT], f"vout at the {name} level")
+        start[name] = start_up(instants, values[OUTPUT], output, f"vout at the {name} level")
         print(f"  vin {source:.6f} V, vout {output:.6f} V, last two block means {100 * change:.5f} % apart")
+        print(f"  vout stays within {BAND_V * 1e3:g} mV of its level from {start[name] * 1e6:.2f} us")
         levels[name] = (source, output)
         inner.append(values[INNER])
 
@@ -73,7 +88,9 @@ def measure(folder):
     if ratio <= 0:
         raise RecordError(f"the output steps by {step_out:.6f} V against an input step of {step_in:.6f} V")
     inner = np.concatenate(inner)
-    return {"gain_db": 20 * math.log10(ratio), "v1_max_v": float(np.max(inner)), "v1_min_v": float(np.min(inner))}
+    return {"gain_db": 20 * math.log10(ratio), "v1_max_v": float(np.max(inner)), "v1_min_v": float(np.min(inner)),
+            "startup_low_us": start["low"] * 1e6, "startup_high_us": start["high"] * 1e6,
+            "startup_us": max(start.values()) * 1e6}
 
 
 if __name__ == "__main__":

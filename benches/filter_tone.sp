@@ -1,19 +1,24 @@
 Filter response at 50, 100 and 200 kHz
 .include cells/biquad.spice
+.param ramp=1u
 
-* supply, with the bench bias current drawn from vdd so that power_mw includes it
-vsupply vdd 0 {vdd}
-ireference vdd ibias {ibias}
+* supply, ramped from zero with the clock running, and the bench bias current drawn from it so that power_mw includes it
+vsupply vdd 0 pwl(0 0 {ramp} {vdd})
+vshape shape 0 pwl(0 0 {ramp} 1)
+breference vdd ibias i = {ibias} * v(shape)
 
-* common mode, three 0.3 Vpp tones and clock through bench source resistances
-vcommon common 0 {vcm}
+* The board's clock buffer, its common-mode reference and the signal source sit on the same rail,
+* so each bench source follows the supply's ramp. The source carries three 0.3 Vpp tones about VCM.
+vpulse pulse 0 pulse(0 1 100n 2.5n 2.5n 97.5n 200n)
+bclock clock 0 v = v(vdd) * v(pulse)
+rclock clock clk 100
+bcommon common 0 v = {vcm} * v(shape)
 rcommon common vcm 200
 vtone50 tone50 0 sin({vcm} 0.15 50k)
 vtone100 tone100 tone50 sin(0 0.15 100k)
-vtone200 source tone100 sin(0 0.15 200k)
+vtone200 tones tone100 sin(0 0.15 200k)
+bsource source 0 v = v(tones) * v(shape)
 rsource source vin 300
-vclock clock 0 pulse(0 {vdd} 100n 2.5n 2.5n 97.5n 200n)
-rclock clock clk 100
 
 xdut vin vout vcm clk ibias vdd 0 biquad
 
@@ -59,14 +64,10 @@ xsar38 vout 0 cap_cmim w=5.77u l=5.77u
 xsar39 vout 0 cap_cmim w=5.77u l=5.77u
 xsar40 vout 0 cap_cmim w=5.77u l=5.77u
 
+* No net has an initial condition: the filter starts from the supply ramp, as the DC gain bench shows it can.
 * The start-up from discharged arrays moves a tone's DFT gain by under 0.01 dB from a window start of 11.5 us
-* (python3 filter/tone_window.py). The window starts at 18 us for margin and spans 20 us, whole periods of all three tones.
-.ic v(xdut.sum1)={vcm} v(xdut.v1)={vcm} v(xdut.sum2)={vcm} v(vout)={vcm}
-
-* The operating point of the clock generator's delay chains converges only with its outputs held. They are
-* held in phase 2, where clk low puts them, and released at the start of the transient.
-.ic v(xdut.xnetwork.p1)=0 v(xdut.xnetwork.p1b)={vdd} v(xdut.xnetwork.p1e)=0 v(xdut.xnetwork.p1eb)={vdd}
-.ic v(xdut.xnetwork.p2)={vdd} v(xdut.xnetwork.p2b)=0 v(xdut.xnetwork.p2e)={vdd} v(xdut.xnetwork.p2eb)=0
+* (python3 filter/tone_window.py), and the ramp delays the start by about 1 us. The window starts at 18 us
+* for margin and spans 20 us, whole periods of all three tones.
 
 * v1_peak_ratio compares the peaks of this three-tone record, for which the charge model gives 1.28.
 * The peak over frequency of a single tone is 1.14 (python3 filter/unit_counts.py).
@@ -75,9 +76,9 @@ set wr_singlescale
 set wr_vecnames
 save v(clk) v(vin) v(vcm) v(xdut.v1) v(vout) v(vdd) i(vsupply)
 
-echo Three tones for 38.2 us
+echo Three tones for 38.2 us from power-up
 tran 5n 38.2u
 wrdata filter_tone.txt v(clk) v(vin) v(vcm) v(xdut.v1) v(vout) v(vdd) i(vsupply)
-rusage time
+rusage time traniter accept rejected
 .endc
 .end

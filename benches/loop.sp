@@ -74,11 +74,8 @@ xsar39 sar 0 cap_cmim w=5.77u l=5.77u
 xsar40 sar 0 cap_cmim w=5.77u l=5.77u
 
 * Newton fails on the clock generator's chains and latch from a flat start, so the operating point
-* comes from a 15 us pseudo-transient (optran below) that starts with the clock nets at the held phase.
-.ic v(xnetwork.p1)={vdd * clock_level} v(xnetwork.p1b)={vdd * (1 - clock_level)}
-.ic v(xnetwork.p1e)={vdd * clock_level} v(xnetwork.p1eb)={vdd * (1 - clock_level)}
-.ic v(xnetwork.p2)={vdd * (1 - clock_level)} v(xnetwork.p2b)={vdd * clock_level}
-.ic v(xnetwork.p2e)={vdd * (1 - clock_level)} v(xnetwork.p2eb)={vdd * clock_level}
+* comes from a 15 us pseudo-transient (optran below). It needs no initial condition: with the clock
+* held, the latch has one state, and the pseudo-transient reaches it from zero as a power-up does.
 
 .control
 set wr_singlescale

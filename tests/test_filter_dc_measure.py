@@ -123,3 +123,57 @@ def test_garbled_record_fails(tmp_path):
     (tmp_path / "filter_dc_high.txt").write_text("\n".join(lines))
     code, figures = run(tmp_path)
     assert code != 0 and not figures
+
+
+def settling_output(level, error, time_constant):
+    return lambda time: level + error * np.exp(-time / time_constant)
+
+
+def test_known_start_up(tmp_path):
+    print("Both levels 10 mV off at the start, decaying with 2 us, so inside 2 mV from 3.22 us")
+    write_levels(tmp_path, settling_output(VCM - 0.5, -0.01, 2e-6), settling_output(VCM + 0.5, 0.01, 2e-6))
+    code, figures = run(tmp_path)
+    assert code == 0
+    crossing = 2 * math.log(5)
+    print(f"reads {figures['startup_us']:.3f} us against a band entry at {crossing:.3f} us")
+    assert crossing <= figures["startup_us"] <= crossing + PERIOD * 1e6
+    assert abs(figures["gain_db"]) < 1e-3
+
+
+def test_start_up_worst_in_both_orders(tmp_path):
+    print("The slower start at the low level, then at the high level")
+    write_levels(tmp_path, settling_output(VCM - 0.5, -0.01, 3e-6), settling_output(VCM + 0.5, 0.01, 1.5e-6))
+    code, first = run(tmp_path)
+    write_levels(tmp_path, settling_output(VCM - 0.5, -0.01, 1.5e-6), settling_output(VCM + 0.5, 0.01, 3e-6))
+    code_again, second = run(tmp_path)
+    assert code == 0 and code_again == 0
+    slow = 3 * math.log(5)
+    print(f"the slower level enters the band at {slow:.3f} us, less the 14 uV left at the last block")
+    for figures in (first, second):
+        assert slow - 0.05 <= figures["startup_us"] <= slow + PERIOD * 1e6
+    assert first["startup_low_us"] > first["startup_high_us"] and second["startup_high_us"] > second["startup_low_us"]
+
+
+def test_start_up_takes_the_last_exit(tmp_path):
+    print("Output inside the band at once, then a 5 mV excursion from 9 to 10 us")
+
+    def excursion(level):
+        return lambda time: level + 0.005 * ((time > 9e-6) & (time < 10e-6))
+
+    write_levels(tmp_path, excursion(VCM - 0.5), constant(VCM + 0.5))
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert 10.0 <= figures["startup_us"] <= 10.0 + PERIOD * 1e6
+
+
+def test_second_lobe_stays_inside_the_band(tmp_path):
+    print("A 1.2 mV lobe from 14 to 16 us after entering the band at 5 us stays inside the 2 mV band")
+
+    def lobe(level):
+        return lambda time: level + 0.05 * np.exp(-time / 1e-6) + 0.0012 * ((time > 14e-6) & (time < 16e-6))
+
+    write_levels(tmp_path, lobe(VCM - 0.5), lobe(VCM + 0.5))
+    code, figures = run(tmp_path)
+    assert code == 0
+    entry = math.log(0.05 / 0.002)
+    assert entry <= figures["startup_us"] <= entry + PERIOD * 1e6

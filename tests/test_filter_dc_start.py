@@ -5,10 +5,11 @@ import math
 import numpy as np
 
 from charge_model import CLOCK_HZ, phase_map
-from filter_dc_measure import settled_level
+from filter_dc_measure import BAND_V, settled_level
 from unit_counts import network
 
-LEVEL_PERIODS = round(19.95e-6 * CLOCK_HZ)
+LEVEL_PERIODS = round(23.95e-6 * CLOCK_HZ)
+RAMP_PERIODS = 5
 TRUE_GAIN_DB = -0.2
 
 
@@ -51,3 +52,44 @@ def test_start_at_the_expected_state_hides_the_error():
     high = level_readings(0.5, True, 10)[-1]
     print(f"reads {gain_db(low, high):+.4f} dB")
     assert -0.1 < gain_db(low, high) < -0.05
+
+
+def block_change(periods, delay):
+    """Share by which the last two 5-period block means differ, for a level reached from discharged arrays after delay periods."""
+    design = network(5, 5, 9, 10)
+    outputs = run(design, np.zeros(design.state_size()), -0.5, periods - delay)[1] + 1.5
+    last, before = np.mean(outputs[-5:]), np.mean(outputs[-10:-5])
+    return abs(last - before) / abs(last)
+
+
+def test_level_outlasts_the_power_up():
+    print(f"Low level of {LEVEL_PERIODS} periods that starts {RAMP_PERIODS} periods late, as after the supply ramp")
+    for delay in range(0, 2 * RAMP_PERIODS + 1):
+        change = block_change(LEVEL_PERIODS, delay)
+        print(f"  start {delay} periods late: last two blocks {100 * change:.5f} % apart")
+        assert change < 2e-5
+
+
+def test_former_level_length_misses_after_power_up():
+    change = block_change(round(19.95e-6 * CLOCK_HZ), RAMP_PERIODS)
+    print(f"Former 100-period level after the ramp: last two blocks {100 * change:.5f} % apart")
+    assert change > 1e-4
+
+
+def band_entry_periods(outputs, band=BAND_V):
+    """Readings before the first one from which every reading stays within band of the last block's mean."""
+    level = np.mean(outputs[-5:])
+    outside = np.nonzero(np.abs(outputs - level) > band)[0]
+    return outside[-1] + 1
+
+
+def test_start_up_limit_keeps_the_block_check_margin():
+    limit_us = 14.0
+    design = network(5, 5, 9, 10)
+    discharged = run(design, np.zeros(design.state_size()), -0.5, LEVEL_PERIODS)[1] + 1.5
+    entry = band_entry_periods(discharged)
+    delay = int((limit_us * 1e-6 * CLOCK_HZ) - entry)
+    change = block_change(LEVEL_PERIODS, delay)
+    print(f"From discharged arrays vout enters the {BAND_V * 1e3:g} mV band after {entry} periods. A start {delay} periods later "
+          f"enters it at {limit_us} us and leaves the last two blocks {100 * change:.5f} % apart")
+    assert change < 1e-4 / 3

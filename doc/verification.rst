@@ -1,0 +1,693 @@
+Verification
+============
+
+The filter is verified by plain ngspice benches that `signoff` runs at the
+four locked corners (tt, ss_hot, ss_cold, ff_cold). This page covers the
+clock generator's bench, the filter's power-up, the CPU time of the
+whole-filter benches and the runs at the crossings of the specification's
+ranges. Every figure names the run that made it and whether it comes from
+the schematic or from the OTA core's extracted layout.
+
+Clock generator
+---------------
+
+benches/clkgen.sp drives the clock generator (cells/clkgen.spice) from a
+5 MHz bench clock with 2.5 ns edges through 100 Ohm. Its load is the
+filter's own switches: each phase net carries exactly as many tgate
+instances as it does in cells/biquad.spice (4 on p1 and p2, 3 on p1e and
+p2e, each with its complement), with the switched capacitors between them
+and their far sides on bench sources at VCM and VCM ± 0.5 V, as in the
+filter. tests/test_clkgen_load.py holds the counts to the filter's. Each
+phase net also carries 30 fF of estimated wiring. The supply ramps from
+zero in 1 us with the clock running and no initial condition, so the
+bench shows the clock generator starting as well. The transient's largest
+step is 0.5 ns. Against 0.1 ns it moved the non-overlap by 0.008 ns and
+the levels by 0.03 mV, and took 31 to 34 s in place of 53 to 62 s.
+benches/clkgen_measure.py reads ten periods from 2 us and prints:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 54 20
+
+   * - Figure
+     - Definition
+     - Row
+   * - nonoverlap_ns
+     - p1 falling to p2 rising and p2 falling to p1 rising, at half
+       supply, the shortest of both gaps in every period
+     - clock_nonoverlap, at least 1.5 ns
+   * - early_lead_ns
+     - p1e falling before p1 and p2e falling before p2, at half supply,
+       the shortest
+     - clock_early_lead, at least 1.0 ns
+   * - settle_window_ns
+     - each late phase rising to its early phase falling, the shortest
+     - clock_settle_window, at least 90 ns
+   * - low_level_mv
+     - the highest level of any phase net while low, 2 ns or more from
+       its own edges
+     - clock_low_level, at most 30 mV
+   * - high_level_drop_mv
+     - the largest drop below vdd of any phase net while high, 2 ns or
+       more from its own edges
+     - clock_high_level, at most 30 mV
+   * - complement_skew_ns, edge_ns
+     - the largest time between a phase and its complement crossing half
+       supply, and the slowest 10 to 90 % edge of any phase net
+     - printed only
+
+The limits come from what the switches need. A tgate turns off, and the
+other phase's tgate turns on, within one edge of the half-supply crossing,
+so the non-overlap must exceed the slowest phase edge. Bottom-plate
+sampling holds when the top-plate switch is off before the bottom-plate
+switch starts to open, which takes half the early fall, half the late fall
+and the complement skew. The settling row counts its 90 ns from the late
+phase rising, and charge transfer ends when the early phase falls. A gate
+30 mV short of its rail costs a tgate under 5 % of its conductance at VCM
+and 3.0 V, where both of its devices have the least overdrive.
+
+The figures below come from ``signoff sim signoff/biquad.toml clkgen
+--corner tt,ss_hot,ss_cold,ff_cold`` on the schematic (the clock generator
+and the switches are not drawn). Every row is met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 26
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Limit
+   * - nonoverlap_ns
+     - 4.10
+     - 6.09
+     - 3.81
+     - 2.82
+     - at least 1.5
+   * - early_lead_ns
+     - 1.63
+     - 2.42
+     - 1.47
+     - 1.08
+     - at least 1.0
+   * - settle_window_ns
+     - 94.20
+     - 91.45
+     - 94.59
+     - 96.03
+     - at least 90
+   * - low_level_mv
+     - 4.49
+     - 4.00
+     - 3.64
+     - 4.83
+     - at most 30
+   * - high_level_drop_mv
+     - 2.54
+     - 2.52
+     - 2.63
+     - 2.45
+     - at most 30
+   * - complement_skew_ns
+     - 0.064
+     - 0.141
+     - 0.081
+     - 0.033
+     - 
+   * - edge_ns
+     - 0.93
+     - 1.31
+     - 0.87
+     - 0.71
+     - 
+
+The early lead is the tightest row, 0.08 ns above its limit at ff_cold.
+What the switches need there is smaller: half the early fall (0.35 ns),
+half the late fall (0.06 ns) and the skew (0.03 ns) add up to 0.44 ns. The
+limit of 1.0 ns covers the 0.9 ns that the same sum reaches at ss_hot, where
+the edges are slowest. The slowest edge of every corner is the early phase
+falling (p1e and p2e), whose driver's input passes through the always-on
+pass gate. The clock generator's first cut, checked with 16 and 8 tgate
+instances on the late and early phases, read 2.4 to 5.4 ns of non-overlap
+and 1.2 to 2.7 ns of lead (the design failure note "Clock generator first
+cut misses the early-to-late gap at ff_cold"). With the filter's own 4 and
+3 instances the late phases are faster, so the lead is shorter at ff_cold.
+
+Power-up
+--------
+
+Each level of the DC gain bench (benches/filter_dc.sp) now starts from
+power-up. The supply ramps from zero to its corner value in 1 us with the
+clock running, and no net has an initial condition. The bench clock's high
+level, the common-mode reference, the input level and the bias current
+follow the same ramp, as they would on a board where they come from the
+same rail. Every source starts at zero, so the operating point is trivial,
+and Newton never meets the clock generator's latch.
+
+benches/filter_dc_measure.py reads vout where the SAR samples it and
+prints startup_us, the time from the start of the ramp after which every
+reading stays within 2 mV (0.2 % of the 1 V input span) of the level's
+settled value, the worse of the two levels. The band is 2 mV because the
+Butterworth step response has a second lobe of 0.19 % of its initial step,
+about 1 mV after power-up, and a 1 mV band would read on either side of it
+by chance. The row filter_startup holds startup_us to 14 us at every
+corner. On the charge model, a filter that enters the band at 14 us still
+leaves the DC gain's last two 1 us blocks within 0.0021 %, a fifth of the
+measurement's own 0.01 % check (tests/test_filter_dc_start.py). The DC
+gain is read from the same two runs as before, so power-up costs no extra
+whole-filter run. Each level now runs 23.95 us in place of 19.95 us, for
+the reason in the design failure note "DC gain levels from power-up
+outlast 20 us".
+
+The filter starts at every corner that was run. The clock generator runs
+from the first periods of the ramp, and vout overshoots VCM by about 0.5 V
+before it settles as the Butterworth step response does from discharged
+arrays, about 1 us later. The figures below come from ``signoff sim
+signoff/biquad.toml filter_dc --corner CORNER``; the extracted rows use the
+trtol=20 options of the next section. Every corner meets filter_startup
+and filter_dc_gain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 20 22 28
+
+   * - Corner
+     - OTA core
+     - gain_db
+     - startup_us
+     - Last two blocks apart, low and high level
+   * - ff_cold
+     - schematic
+     - -0.00402
+     - 12.10
+     - 0.00070 % and 0.00030 %
+   * - ss_hot
+     - schematic
+     - -0.00424
+     - 12.10
+     - 0.00088 % and 0.00034 %
+   * - tt
+     - extracted
+     - -0.00604
+     - 12.50
+     - 0.00108 % and 0.00004 %
+   * - ff_cold
+     - extracted
+     - -0.00653
+     - 12.50
+     - 0.00077 % and 0.00030 %
+   * - ss_hot
+     - extracted
+     - -0.00656
+     - 12.50
+     - 0.00063 % and 0.00014 %
+   * - ss_cold
+     - extracted
+     - -0.00734
+     - 12.50
+     - 0.00044 % and 0.00026 %
+
+The former decks, which started from discharged arrays by .ic and ran
+19.95 us a level, read -0.00737 dB at ff_cold and -0.0067 dB at ss_hot on
+the schematic, with the last two blocks 0.0078 to 0.0080 % apart. Their levels had
+not quite settled, which moved the gain by about 0.003 dB. v1_min_v now
+includes the start-up, where v1 dips to about 0.8 V.
+
+The tone bench (benches/filter_tone.sp) starts from the same ramp with no
+initial condition. Its window starts at 18 us, well after the start-up. On
+the extracted core at ss_hot it read 0.28198 dB against 0.28232 dB for the
+former deck with .ic, and 2.9368 mW in both.
+
+The loop bench (benches/loop.sp) needs a DC operating point for its AC
+analyses, which a supply ramp can't give. It takes that operating point
+from a 15 us pseudo-transient with the clock held in each phase, and with
+the clock held the latch has one state. Without the former initial
+conditions on the eight phase nets, the pseudo-transient reaches the same
+state from zero. The eight margins agreed within 0.001 deg with the former
+deck and options at ff_cold, at ss_cold and at ff, 3.0 V, 105 C with cap
+bcs (``signoff sim signoff/biquad.toml loop --corner ff_cold,ss_cold``
+against the former deck and options on the same extracted netlist), so the
+loop bench now has no initial condition either. The settle bench holds one
+OTA and not the whole filter, and keeps its initial conditions on the phase
+nets and the integrator.
+
+Run time
+--------
+
+A whole-filter transient spends its time in device evaluation. The runs
+below come from a 4 us excerpt of the DC gain bench at ff_cold (the first
+level, with ``rusage all``), once on the schematic and once with the OTA
+core extracted:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22
+
+   * - Statistic, 4 us at ff_cold
+     - Schematic OTA
+     - Extracted OTA
+   * - Circuit equations
+     - 1347
+     - 3099
+   * - Accepted and rejected time points
+     - 9370 and 3711
+     - 9314 and 3663
+   * - Newton iterations
+     - 48177
+     - 47795
+   * - CPU time, of which device evaluation
+     - 32.1 s, 80 %
+     - 92.3 s, 81 %
+
+Each 200 ns clock period takes about 500 accepted time points, and about
+460 of them fall within 10 ns of a clock edge, where the clock generator's
+chains and drivers switch and the switches close. The quiet part of each
+phase takes one point every 5 ns, the transient's step. The extracted core
+costs three times as much for each iteration because the extraction
+simulates every finger and dummy as its own transistor (130 instances for
+each OTA against 11 in the schematic), and the matrix grows with the
+wiring capacitance.
+
+Each option was first tried on the same 4 us excerpt, and a candidate was
+then run in full at ff_cold and ss_hot against the same netlist with the
+former options:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 52
+
+   * - Options (with method=gear)
+     - Iterations, 4 us
+     - Outcome
+   * - reltol=1e-4, the former options
+     - 47795
+     - reference
+   * - reltol=1e-4 trtol=20
+     - 36709 (schematic), 24 % fewer in full runs
+     - taken; figures moved as in the next table
+   * - reltol=1e-4 trtol=70
+     - 24648
+     - rejected: the DC readings at the low level jumped by 0.1 to 0.2 mV
+       from period to period at ff_cold (43 uV rms about a smooth fit,
+       against 12 uV), and the last two blocks differed by 0.009 %
+   * - reltol=1e-3
+     - 23452
+     - rejected without a full run, because its steps loosen as far as
+       trtol=70's and its Newton tolerance too
+   * - reltol=1e-4 chgtol=1e-13
+     - 27426
+     - rejected: two of four full runs stopped with "timestep too small"
+       at node ibias
+   * - reltol=1e-4 chgtol=1e-12 and 1e-11
+     - none
+     - the excerpt stopped with "timestep too small"
+   * - reltol=1e-4 with KLU (schematic)
+     - 50338
+     - no gain, since factoring is 12 % of the time
+   * - reltol=1e-4 method=trap (schematic)
+     - 36747
+     - 7 % faster, not taken, since gear is what keeps the kit's models
+       converging
+
+The transient step (5 ns) stays: it sets only the quiet part of each phase,
+about 20 points a period. Each deck saves only the nodes that its
+measurement reads. The tone bench keeps its 38.2 us record, because its
+window must start after the start-up and span whole periods of all three
+tones. The DC gain bench grew from 2 × 19.95 us to 2 × 23.95 us for
+power-up. The figures that each bench prints moved as follows with
+trtol=20, on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 22 22 22
+
+   * - Figure
+     - Corner
+     - reltol=1e-4
+     - with trtol=20
+     - Limit
+   * - filter_dc.gain_db
+     - ff_cold
+     - -0.00652 dB
+     - -0.00653 dB
+     - ±0.1 dB
+   * - filter_dc.gain_db
+     - ss_hot
+     - -0.00646 dB
+     - -0.00656 dB
+     - ±0.1 dB
+   * - filter_dc.startup_us
+     - both
+     - 12.50 us
+     - 12.50 us
+     - at most 14 us
+   * - filter_tone.response_error_db
+     - ff_cold
+     - 0.34781 dB
+     - 0.34698 dB
+     - at most 0.2 dB (missed, see below)
+   * - filter_tone.response_error_db
+     - ss_hot
+     - 0.28198 dB
+     - 0.28193 dB
+     - at most 0.2 dB (missed, see below)
+   * - filter_tone.power_mw
+     - ss_hot
+     - 2.9368 mW
+     - 2.9369 mW
+     - at most 7 mW
+   * - settle.settle_ns
+     - ss_hot
+     - 81.466 ns
+     - 81.476 ns
+     - at most 90 ns
+   * - settle.settle_ns
+     - ff_cold
+     - 49.112 ns
+     - 49.111 ns
+     - at most 90 ns
+   * - ota_ac gain, ugf, pm
+     - both
+     - unchanged
+     - unchanged
+     - 
+   * - clkgen.nonoverlap_ns
+     - ff_cold
+     - 2.819 ns
+     - 2.822 ns
+     - at least 1.5 ns
+   * - clkgen.early_lead_ns
+     - ff_cold
+     - 1.0779 ns
+     - 1.0782 ns
+     - at least 1.0 ns
+   * - clkgen.low_level_mv
+     - ff_cold
+     - 5.08 mV
+     - 4.83 mV
+     - at most 30 mV
+   * - loop.pm_deg
+     - ff_cold
+     - 70.829 deg
+     - 70.829 deg
+     - at least 60 deg
+
+The DC readings kept their period-to-period scatter (11 uV rms about a
+smooth fit at the low level, against 12 uV), and the DC gain's last two
+blocks stayed within 0.0008 %.
+
+CPU times are ngspice's own analysis time for the whole run. They depend on
+how many other simulations share the machine, between four and seven on
+its eight cores for these runs, so the iteration counts are the better
+comparison.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 14 26 16 10 12
+
+   * - Bench
+     - Corner
+     - OTA core
+     - Deck
+     - Options
+     - CPU s
+     - Iterations
+   * - filter_dc
+     - ff_cold
+     - schematic
+     - former, 2 × 19.95 us from .ic
+     - reltol=1e-4
+     - 380
+     - 
+   * - filter_dc
+     - ss_hot
+     - schematic
+     - former
+     - reltol=1e-4
+     - 336
+     - 
+   * - filter_tone
+     - ff_cold
+     - schematic
+     - former, 38.2 us from .ic
+     - reltol=1e-4
+     - 358
+     - 
+   * - filter_tone
+     - ss_hot
+     - schematic
+     - former
+     - reltol=1e-4
+     - 323
+     - 
+   * - filter_dc
+     - ff_cold
+     - schematic
+     - power-up, 2 × 23.95 us
+     - reltol=1e-4
+     - 412
+     - 
+   * - filter_dc
+     - ss_hot
+     - schematic
+     - power-up
+     - reltol=1e-4
+     - 363
+     - 
+   * - filter_dc
+     - ff_cold
+     - extracted
+     - power-up
+     - reltol=1e-4
+     - 1280
+     - 609375
+   * - filter_dc
+     - ss_hot
+     - extracted
+     - power-up
+     - reltol=1e-4
+     - 1156
+     - 560374
+   * - filter_dc
+     - ff_cold
+     - extracted
+     - power-up
+     - trtol=20
+     - 949
+     - 460248
+   * - filter_dc
+     - ss_hot
+     - extracted
+     - power-up
+     - trtol=20
+     - 914
+     - 433331
+   * - filter_dc
+     - tt
+     - extracted
+     - power-up
+     - trtol=20
+     - 909
+     - 450456
+   * - filter_dc
+     - ss_cold
+     - extracted
+     - power-up
+     - trtol=20
+     - 1037
+     - 430104
+   * - filter_tone
+     - ss_hot
+     - extracted
+     - former
+     - reltol=1e-4
+     - 892
+     - 
+   * - filter_tone
+     - ff_cold
+     - extracted
+     - power-up, 38.2 us
+     - reltol=1e-4
+     - 1029
+     - 
+   * - filter_tone
+     - ss_hot
+     - extracted
+     - power-up
+     - reltol=1e-4
+     - 934
+     - 
+   * - filter_tone
+     - ff_cold
+     - extracted
+     - power-up
+     - trtol=20
+     - 822
+     - 367918
+   * - filter_tone
+     - ss_hot
+     - extracted
+     - power-up
+     - trtol=20
+     - 718
+     - 346282
+   * - filter_tone
+     - tt
+     - extracted
+     - power-up
+     - trtol=20
+     - 801
+     - 361239
+
+The schematic runs are ``signoff sim signoff/biquad.toml BENCH --corner
+CORNER`` on the cells before the OTA was resized and drawn. The extracted
+runs are the same command on a copy of signoff/biquad.toml under build/
+that points at a frozen copy of the cells and of build/layout/ota.gds, equal
+to the working tree's, with only the [spice] options changed. The tt and
+ss_cold rows are ``signoff sim signoff/biquad.toml filter_dc --corner
+tt,ss_cold`` on the working tree itself, with trtol=20.
+
+With trtol=20 and the extracted core, the eight whole-filter runs of a sign-off
+take about 7000 CPU s (filter_dc about 950 s and filter_tone about 770 s at
+each corner). The loop bench takes about 230 s at each of its five corners,
+and every other bench under 30 s. Summed, signoff/biquad.toml needs
+about 8200 CPU s (137 CPU minutes) with trtol=20, against about 10300
+with the former options, and the longest single run (filter_dc at ss_cold,
+about 17 minutes) sets the wall time on eight cores. This is a sum of the
+runs above, not a timed ``make test``, which was not run.
+
+Crossings
+---------
+
+Before the corners count as closed, each block's shortest bench is run
+once at the crossings that the specification's ranges allow. Slow and cold
+is the locked corner ss_cold. The other three are corners of
+benches/crossings.toml, which includes signoff/biquad.toml (and through it
+the locked limits) and adds them. It lies outside signoff/, so CI does not
+run it. ``signoff sim --at`` can set the supply and temperature but not the
+passive corner, hence the separate configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 12 12 12 32
+
+   * - Corner
+     - Process
+     - vdd
+     - Temperature
+     - Passives
+     - Crossing
+   * - ff_hot_low
+     - ff
+     - 3.0 V
+     - 105 C
+     - bcs
+     - fast and hot at low supply
+   * - ss_hot_bcs
+     - ss
+     - 3.0 V
+     - 105 C
+     - bcs
+     - slow transistors, best-case passives
+   * - ff_cold_wcs
+     - ff
+     - 3.6 V
+     - -40 C
+     - wcs
+     - fast transistors, worst-case passives
+
+The shortest bench of each block is ota_ac for the OTA and its bias, settle
+for the switch, clkgen for the clock generator and loop for the whole
+filter. ``make crossings`` runs them, and the DC gain bench with its
+power-up as well:
+
+.. code-block:: sh
+
+   signoff sim benches/crossings.toml ota_ac settle clkgen loop -j N \
+       --corner ff_hot_low,ss_hot_bcs,ff_cold_wcs --out build/signoff/crossings
+   signoff sim benches/crossings.toml filter_dc -j N \
+       --corner ff_hot_low,ss_hot_bcs,ff_cold_wcs --out build/signoff/crossings_filter_dc
+
+The recorded results come from these two commands, run once with N of 1
+and 2 (the number of jobs changes no figure). They ran with the OTA core
+extracted and trtol=20, and every row was met. The rows that name a corner of their own (ota_pm_fast_hot and
+loop_stability_fast_hot) ran a second time at each crossing with 3.0 V and
+105 C. That repeats ff_hot_low and ss_hot_bcs, and adds ff with cap wcs
+at 3.0 V and 105 C (OTA phase margin 69.23 deg, loop 71.70 deg).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 17 19
+
+   * - Figure
+     - ff_hot_low
+     - ss_hot_bcs
+     - ff_cold_wcs
+     - Limit
+   * - ota_ac.gain_db
+     - 70.15
+     - 69.64
+     - 69.20
+     - at least 66
+   * - ota_ac.ugf_mhz
+     - 144.3
+     - 137.2
+     - 159.7
+     - at least 40
+   * - ota_ac.pm_deg
+     - 65.88
+     - 66.81
+     - 70.37
+     - at least 60
+   * - settle.settle_ns
+     - 61.30
+     - 66.40
+     - 59.41
+     - at most 90
+   * - clkgen.nonoverlap_ns
+     - 5.41
+     - 6.07
+     - 2.83
+     - at least 1.5
+   * - clkgen.early_lead_ns
+     - 2.24
+     - 2.47
+     - 1.05
+     - at least 1.0
+   * - clkgen.settle_window_ns
+     - 92.34
+     - 91.41
+     - 96.05
+     - at least 90
+   * - clkgen.low_level_mv
+     - 4.12
+     - 4.17
+     - 4.67
+     - at most 30
+   * - clkgen.high_level_drop_mv
+     - 2.48
+     - 2.72
+     - 2.43
+     - at most 30
+   * - loop.pm_deg
+     - 69.21
+     - 69.83
+     - 73.16
+     - at least 60
+   * - filter_dc.gain_db
+     - -0.00609
+     - -0.00635
+     - -0.00651
+     - ±0.1
+   * - filter_dc.startup_us
+     - 12.50
+     - 12.50
+     - 12.30
+     - at most 14
+
+The OTA's phase margin at ff_hot_low, 65.88 deg on the extracted core,
+compares with 62.5 deg on the first cut's schematic. The early lead at
+ff_cold_wcs, 1.05 ns, is the closest figure to its limit, as it is at
+ff_cold.
