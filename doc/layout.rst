@@ -12,6 +12,9 @@ straight wires between them, and writes build/layout/ota.gds.
 .. image:: ota_layout.png
    :width: 100%
 
+The picture draws every layer from NWell to TopMetal2, with the TopMetal2
+straps that join the array's top plates (cp) on top.
+
 Building the layout
 -------------------
 
@@ -83,7 +86,7 @@ edge and leave it on Metal2 to their trunks.
 
 The pair takes two rows when one row would stand more than 1.4 times as
 long as the widest other row, which is the case with the present sizes
-(22 fingers of 9.745 um each in the schematic, drawn as 9.75 um).
+(26 fingers of 9.355 um each in the schematic, drawn as 9.36 um).
 
 Matching and dummies
 --------------------
@@ -105,11 +108,42 @@ The integrating array holds its 51 units in an active block of odd width
 and height (7 by 9 with the present count), with the 12 spare positions
 taken in point-symmetric pairs from the block's corners. A full ring of
 dummy units surrounds the block. The script picks the block that gives the
-smallest cell. The bottom plates form one Metal5 mesh (cn) and the active
-top plates one TopMetal1 net (cp) of row straps and a spine down the
-middle column. Each dummy has both plates on cn, the ring units through a
-TopVia1 on a Metal5 tab outside the ring, the inner spares through the
-ring unit beside them.
+smallest cell.
+
+The array's wiring keeps cp and cn apart, so that the capacitance between
+them is the units' own:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Plates
+     - Net
+     - Wiring
+   * - Active top plates
+     - cp
+     - TopVia2 in the middle of each plate, TopMetal2 straps along the
+       rows and a spine down the middle column
+   * - Active bottom plates
+     - cn
+     - Metal5 links down each column and along the middle row, at the
+       left and bottom edges of the bottom plates, outside the span of
+       the top plates
+   * - Dummy top and bottom plates
+     - vss
+     - ring units through a TopVia1 on a Metal5 tab outside the ring and
+       a Metal5 link in each gap of the ring, inner spares through the
+       unit beside them on both metals, the ring to the vss rail through
+       a Metal5 strap and a via stack at the rail's right end
+
+Thus cp and cn meet only in the units: no cp strap runs over a bottom
+plate's margin or beside a cn link, and no dummy beside an active unit
+sits on cn. A TopMetal1 strap between two top plates would cross both
+bottom plate margins: a version of the script with such straps gave 6.7 fF
+of wiring between cp and cn in `signoff extract`, about 0.13 fF for each
+of its 50 straps. The dummies have both plates on vss, so LVS drops them.
+Keep other routing of the level above off TopMetal2 over the array, where
+it would couple to cp.
 
 Ties, wells and rails
 ---------------------
@@ -140,11 +174,11 @@ Every port is a labelled pin on metal of the top cell:
      - Metal2
      - left end of the top and bottom rail
    * - cp
-     - TopMetal1
+     - TopMetal2
      - row strap beside the array's centre unit
    * - cn
      - Metal5
-     - mesh strap in the array's middle row
+     - link between the first two units of the array's middle row
 
 The inner nets fold1, fold2, mirror, tail, low1 and low2 carry labels on
 their trunks too, so that probes and the extracted netlist use the
@@ -153,8 +187,8 @@ schematic's names.
 Results
 -------
 
-The figures below come from `signoff run signoff/ota.toml -j 2 --out
-build/signoff/layout_ota` on the layout drawn from the present
+The figures below come from `signoff run signoff/ota.toml -j 3 --out
+build/signoff/layout_fix_ota` on the layout drawn from the present
 cells/ota.spice. The run ended SIGNOFF PASS.
 
 .. list-table::
@@ -164,13 +198,13 @@ cells/ota.spice. The run ended SIGNOFF PASS.
    * - Check
      - Result
    * - Size
-     - 145.4 um by 98.7 um, 14348 um2 (ota.area_um2)
+     - 151.9 um by 98.7 um, 14991 um2 (ota.area_um2)
    * - DRC, the kit's KLayout deck
      - no violation (density and antenna rules not run)
    * - LVS
      - 62 devices and 11 ports match, the shorted dummies dropped
    * - Extraction, capacitance only
-     - 484.1 fF of wiring capacitance (ota.wiring_fF)
+     - 462.6 fF of wiring capacitance (ota.wiring_fF)
    * - Planted layout fault tail_gate_on_vbnc
      - caught by lvs
 
@@ -186,19 +220,19 @@ its schematic, in unity feedback into 2 pF (benches/ota_gain.sp):
      - Limit
      - Source
    * - tt
-     - 73.35 dB
+     - 69.64 dB
      - at least 66 dB
      - extracted
    * - ss_hot
-     - 73.17 dB
+     - 69.64 dB
      - at least 66 dB
      - extracted
    * - ss_cold
-     - 72.21 dB
+     - 68.33 dB
      - at least 66 dB
      - extracted
    * - ff_cold
-     - 72.99 dB
+     - 69.20 dB
      - at least 66 dB
      - extracted
 
@@ -214,23 +248,50 @@ before the core was drawn:
      - Extracted
      - Largest parts
    * - fold1
-     - 62.1 fF
-     - 15.9 fF to tail, 9.5 fF to fold2 (estimate 20 fF)
+     - 70.0 fF
+     - 17.6 fF to tail, 10.3 fF to fold2 (estimate 20 fF)
    * - fold2
-     - 61.8 fF
-     - 17.6 fF to tail, 10.6 fF to out (estimate 20 fF)
+     - 68.5 fF
+     - 17.6 fF to tail, 10.7 fF to out (estimate 20 fF)
    * - out
-     - 42.0 fF
-     - 11.9 fF to mirror, 10.6 fF to fold2 (estimate 30 fF)
+     - 42.6 fF
+     - 11.2 fF to mirror, 10.7 fF to fold2 (estimate 30 fF)
    * - inn
-     - 37.0 fF
-     - 17.9 fF to vss, 7.8 fF to tail (estimate 15 fF)
+     - 45.0 fF
+     - 22.2 fF to vss, 9.5 fF to tail (estimate 15 fF)
    * - mirror
-     - 46.7 fF
-     - 11.9 fF to out, 8.8 fF to vss
+     - 49.9 fF
+     - 11.3 fF to vss, 11.2 fF to out
 
-The array adds 54.6 fF between cp and cn (about 2 % of its 2.55 pF) and
-81.3 fF from cn to vss.
+The array's plates carry this capacitance besides the 51 cap_cmim
+devices:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Between
+     - Extracted
+     - Parts
+   * - cp and cn
+     - 27.6 fF
+     - 27.5 fF of the units' own edge fringe (51 times the 0.540 fF that
+       Magic finds on one lone unit) and 0.05 fF of wiring
+   * - cp and vss
+     - 22.1 fF
+     - mostly active top plates beside the dummies' top plates
+   * - cn and vss
+     - 34.2 fF
+     - active bottom plates beside the dummies, and the substrate
+
+Magic extracts the units' own edge fringe besides the devices, while the
+kit's cap_cmim model carries the same edge as its perimeter term, so the
+extracted netlist counts it twice and simulations of the extracted core
+see the integrating array about 1.1 % high. The wiring part is 0.002 % of
+the array's 2.55 pF. The earlier drawing, with the dummies on cn and cp on
+TopMetal1 straps, gave 54.6 fF between cp and cn in the same extraction,
+27.0 fF of it wiring (see "Integrating array wiring added 1 % between its
+plates" in doc/failures).
 
 Note that the bench includes cells/bias.spice itself, since the bias
 network is not drawn and not listed in signoff/ota.toml. signoff copies

@@ -161,6 +161,12 @@ whole-filter run. Each level now runs 23.95 us in place of 19.95 us, for
 the reason in the design failure note "DC gain levels from power-up
 outlast 20 us".
 
+The 0.1 % band itself is shown by the DC gain row. Every level starts from
+power-up, and filter_dc_gain gives a figure only when the last two 1 us
+block means of vout lie within 0.01 % of each other, ten times tighter than
+the band. A filter that did not reach its DC level after power-up gives no
+figure and fails that row.
+
 The filter starts at every corner that was run. The clock generator runs
 from the first periods of the ramp, and vout overshoots VCM by about 0.5 V
 before it settles as the Butterworth step response does from discharged
@@ -557,6 +563,57 @@ about 8200 CPU s (137 CPU minutes) with trtol=20, against about 10300
 with the former options, and the longest single run (filter_dc at ss_cold,
 about 17 minutes) sets the wall time on eight cores. This is a sum of the
 runs above, not a timed ``make test``, which was not run.
+
+DC gain under mismatch
+----------------------
+
+The DC gain is the ratio of the 5-unit input branch to the 5-unit feedback
+branch, so it moves with the mismatch of those ten cap_cmim units. signoff's
+samples draw the kit's cap_cmim mismatch as well as the MOS mismatch.
+``make mismatch`` runs the DC gain bench over 10 fixed-seed samples at tt,
+through benches/mismatch.toml, which adds the row filter_dc_gain_mismatch
+(every sample within 0 ± 0.1 dB) to signoff/biquad.toml. It runs outside CI
+because each sample is a whole-filter run of about 16 CPU minutes. It then
+runs filter/mismatch_spread.py, which draws every unit of the charge model
+4000 times with the kit's unit sigma (its area coefficient of 1 %um over
+the 5.77 um unit, 0.173 %).
+
+.. code-block:: sh
+
+   signoff sim benches/mismatch.toml filter_dc --corner tt -j N --out build/signoff/mismatch
+   build/venv/bin/python filter/mismatch_spread.py
+
+The run below was made with the OTA core extracted, before the array's
+plate wiring was redrawn. That wiring changes the integrating arrays and not
+the two branches that set the DC gain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - 10 samples, extracted core
+     - Charge model, 4000 draws
+   * - Sigma of the DC gain
+     - 0.0095 dB
+     - 0.0097 dB
+   * - Mean
+     - -0.0050 dB
+     - 0.0001 dB
+   * - Extremes
+     - -0.0196 and +0.0101 dB
+     - -0.034 and +0.038 dB
+   * - Samples outside 0 ± 0.1 dB
+     - none
+     - none
+
+The samples read -0.01957, -0.01080, -0.01055, -0.00343, -0.00950,
+-0.00464, +0.01009, +0.00505, +0.00600 and -0.01269 dB (seeds 1 to 10).
+The nominal run at tt, without mismatch, read -0.00604 dB, which accounts
+for the mean: it is the OTAs' finite gain, which the charge model leaves
+out. The spread agrees with the charge model's to within the scatter of a
+10-sample sigma (about ± 22 %), and the 5-unit ratio alone would give
+0.0095 dB, so the capacitor ratio, not the transistors, sets it.
 
 Crossings
 ---------

@@ -523,7 +523,7 @@ load ota
 set unit_count [llength $caps]
 set bottom_plate [expr {$cap_w + 1.2}]
 set top_plate [expr {$cap_w - 0.4}]
-# 1.6 um between bottom plates leaves room for 2 um straps on both metals
+# 1.6 um between bottom plates holds the Metal5 links and TopMetal1 straps
 set cap_pitch [expr {$bottom_plate + 1.6}]
 set cap_pitch_y [expr {$cap_l + 1.2 + 1.6}]
 set height [expr {$vdd_high - $vss_low}]
@@ -571,43 +571,78 @@ for {set r -1} {$r <= $rows} {incr r} {
     }
 }
 
-# Bottom plates on one Metal5 mesh (cn), its straps beside the line of
-# the TopMetal1 straps rather than under them
+# Plates of the active units.  Each top plate (cp) rises through TopVia2
+# to TopMetal2 straps along the rows and a spine down the middle column;
+# a TopMetal1 strap between two top plates would cross both bottom plate
+# margins and add about 0.13 fF to cp-cn for each strap.  The bottom plates
+# (cn) join through Metal5 links down each column and along the middle
+# row, at the left and bottom edges of the bottom plates and so outside
+# the span of the top plates.  The two nets then meet only in the units.
 set half_bottom [expr {$bottom_plate / 2.0}]
 set half_top [expr {$top_plate / 2.0}]
-for {set r -1} {$r <= $rows} {incr r} {
-    for {set c -1} {$c <= $columns} {incr c} {
+set strap_half 1.0
+set link_width 0.6
+set middle [expr {($columns - 1) / 2}]
+set middle_row [expr {($rows - 1) / 2}]
+
+# Units joined so far on each net
+proc join_units {net a b} {
+    global joined
+    set root_a [find_unit $net $a]
+    set root_b [find_unit $net $b]
+    if {$root_a ne $root_b} {set joined($net,$root_a) $root_b}
+}
+proc find_unit {net unit} {
+    global joined
+    while {[info exists joined($net,$unit)]} {set unit $joined($net,$unit)}
+    return $unit
+}
+
+# Straps, links and TopVia2
+for {set r 0} {$r < $rows} {incr r} {
+    for {set c 0} {$c < $columns} {incr c} {
+        if {![active $r $c]} continue
         set x [cap_x $c]
         set y [cap_y $r]
-        set low [expr {$y - $cap_l / 2.0 - 0.4}]
-        set left [expr {$x - $cap_w / 2.0 - 0.4}]
-        if {$c < $columns} {
-            rect m5 [expr {$x + $half_bottom - 0.1}] $low [expr {[cap_x [expr {$c + 1}]] - $half_bottom + 0.1}] [expr {$low + 2.0}]
+        set right [expr {$c + 1}]
+        set up [expr {$r + 1}]
+        via via6 [expr {$x - $strap_half}] [expr {$y - $strap_half}] [expr {$x + $strap_half}] [expr {$y + $strap_half}]
+        if {[active $r $right]} {
+            rect m7 $x [expr {$y - $strap_half}] [cap_x $right] [expr {$y + $strap_half}]
+            join_units cp "$r $c" "$r $right"
+            if {$r == $middle_row} {
+                rect m5 [expr {$x + $half_bottom - 0.1}] [expr {$y - $half_bottom}] \
+                    [expr {[cap_x $right] - $half_bottom + 0.1}] [expr {$y - $half_bottom + $link_width}]
+                join_units cn "$r $c" "$r $right"
+            }
         }
-        if {$r < $rows} {
-            rect m5 $left [expr {$y + $cap_l / 2.0 + 0.5}] [expr {$left + 2.0}] [expr {[cap_y [expr {$r + 1}]] - $cap_l / 2.0 - 0.5}]
+        if {[active $up $c]} {
+            if {$c == $middle} {
+                rect m7 [expr {$x - $strap_half}] $y [expr {$x + $strap_half}] [cap_y $up]
+                join_units cp "$r $c" "$up $c"
+            }
+            rect m5 [expr {$x - $half_bottom}] [expr {$y + $half_bottom - 0.1}] \
+                [expr {$x - $half_bottom + $link_width}] [expr {[cap_y $up] - $half_bottom + 0.1}]
+            join_units cn "$r $c" "$up $c"
         }
     }
 }
 
-# Top plates of the active units on one TopMetal1 net (cp): row straps
-# and a spine down the middle column
-set middle [expr {($columns - 1) / 2}]
-for {set r 0} {$r < $rows} {incr r} {
-    for {set c 0} {$c < $columns - 1} {incr c} {
-        if {[active $r $c] && [active $r [expr {$c + 1}]]} {
-            rect m6 [expr {[cap_x $c] + $half_top}] [expr {[cap_y $r] - 1.0}] \
-                [expr {[cap_x [expr {$c + 1}]] - $half_top}] [expr {[cap_y $r] + 1.0}]
+# Every active unit on one cp and one cn net
+foreach net {cp cn} {
+    set roots {}
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            if {[active $r $c]} {lappend roots [find_unit $net "$r $c"]}
         }
     }
-    if {$r < $rows - 1} {
-        rect m6 [expr {[cap_x $middle] - 1.0}] [expr {[cap_y $r] + $half_top}] \
-            [expr {[cap_x $middle] + 1.0}] [expr {[cap_y [expr {$r + 1}]] - $half_top}]
-    }
+    if {[llength [lsort -unique $roots]] != 1} {error "the $net wiring leaves the array's units apart"}
 }
 
-# Dummy top plates to the bottom plate mesh: ring units through TopVia1 on
-# a Metal5 tab outside the ring, inner spares through the ring unit beside them
+# Dummies with both plates on vss, kept off cp and cn.  Ring units tie
+# their top plate through TopVia1 on a Metal5 tab outside the ring, and
+# a Metal5 link in each gap of the ring joins their bottom plates.
+# Inner spares join the ring unit or spare beside them on both metals.
 for {set r -1} {$r <= $rows} {incr r} {
     for {set c -1} {$c <= $columns} {incr c} {
         if {[active $r $c]} continue
@@ -615,9 +650,20 @@ for {set r -1} {$r <= $rows} {incr r} {
         set y [cap_y $r]
         if {$r >= 0 && $r < $rows && $c >= 0 && $c < $columns} {
             set step [expr {$c < $columns / 2.0 ? -1 : 1}]
+            if {[active $r [expr {$c + $step}]]} {error "spare $r $c lies beside an active unit toward the ring"}
             set x2 [cap_x [expr {$c + $step}]]
             rect m6 [expr {min($x, $x2) + $half_top}] [expr {$y - 1.0}] [expr {max($x, $x2) - $half_top}] [expr {$y + 1.0}]
+            rect m5 [expr {min($x, $x2) + $half_bottom - 0.1}] [expr {$y - 1.0}] \
+                [expr {max($x, $x2) - $half_bottom + 0.1}] [expr {$y + 1.0}]
             continue
+        }
+        if {($r == -1 || $r == $rows) && $c < $columns} {
+            rect m5 [expr {$x + $half_bottom - 0.1}] [expr {$y - 1.0}] \
+                [expr {[cap_x [expr {$c + 1}]] - $half_bottom + 0.1}] [expr {$y + 1.0}]
+        }
+        if {($c == -1 || $c == $columns) && $r < $rows} {
+            rect m5 [expr {$x - 1.0}] [expr {$y + $half_bottom - 0.1}] \
+                [expr {$x + 1.0}] [expr {[cap_y [expr {$r + 1}]] - $half_bottom + 0.1}]
         }
         if {$c < 0 || $c >= $columns} {
             set dx [expr {$c < 0 ? -1 : 1}]
@@ -638,6 +684,20 @@ for {set r -1} {$r <= $rows} {incr r} {
         via via5 [expr {$tx - 0.32}] [expr {$ty - 0.32}] [expr {$tx + 0.32}] [expr {$ty + 0.32}]
     }
 }
+
+# Dummy ring to the vss rail: Metal5 from the lower left ring unit's tab
+# to a via stack on the rail's right end
+set tie_x [expr {$rail_right - 1.5}]
+set tie_y [expr {($vss_low + $p_low + $tap_height) / 2.0}]
+set ring_y [cap_y -1]
+rect m5 [expr {$tie_x - 1.0}] [expr {$ring_y - 1.3}] [cap_x -1] [expr {$ring_y + 1.3}]
+rect m5 [expr {$tie_x - 1.0}] [expr {min($ring_y, $tie_y) - 1.0}] [expr {$tie_x + 1.0}] [expr {max($ring_y, $tie_y) + 1.0}]
+rect m3 [expr {$tie_x - 1.0}] [expr {$tie_y - 1.0}] [expr {$tie_x + 1.0}] [expr {$tie_y + 1.0}]
+rect m4 [expr {$tie_x - 1.0}] [expr {$tie_y - 1.0}] [expr {$tie_x + 1.0}] [expr {$tie_y + 1.0}]
+foreach kind {via2 via3 via4} {
+    via $kind [expr {$tie_x - 0.7}] [expr {$tie_y - 0.7}] [expr {$tie_x + 0.7}] [expr {$tie_y + 0.7}]
+}
+
 # Pins on metal of the top cell, in the schematic's order
 proc pin {net layer x y index} {
     box values [expr {$x - 0.25}]um [expr {$y - 0.25}]um [expr {$x + 0.25}]um [expr {$y + 0.25}]um
@@ -648,13 +708,13 @@ proc pin {net layer x y index} {
     select clear
 }
 set strap_x [expr {[cap_x $middle] + $half_top + 0.8}]
-set strap_y [cap_y [expr {($rows - 1) / 2}]]
+set strap_y [cap_y $middle_row]
 set mesh_x [expr {[cap_x 0] + $half_bottom + 0.8}]
-set mesh_y [expr {$strap_y - $cap_l / 2.0 + 0.6}]
+set mesh_y [expr {$strap_y - $half_bottom + $link_width / 2.0}]
 set index 1
 foreach net {inp inn out cp cn vbn vbnc vbp vbpc vdd vss} {
     switch $net {
-        cp {pin cp m6 $strap_x $strap_y $index}
+        cp {pin cp m7 $strap_x $strap_y $index}
         cn {pin cn m5 $mesh_x $mesh_y $index}
         vss {pin vss m2 [expr {$ring_left + 1.0}] [expr {$vss_low + 1.0}] $index}
         vdd {pin vdd m2 [expr {$ring_left + 1.0}] [expr {$vdd_high - 1.0}] $index}

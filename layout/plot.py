@@ -19,6 +19,7 @@ LAYERS = [
     ("Metal5", 67, 0, "#808080"),
     ("MIM", 36, 0, "#ff80c0"),
     ("TopMetal1", 126, 0, "#ffb000"),
+    ("TopMetal2", 134, 0, "#00a060"),
 ]
 
 
@@ -50,7 +51,7 @@ def main():
         node.name = name
         node.fill_color = int(color[1:], 16)
         node.frame_color = int(color[1:], 16)
-        node.dither_pattern = 5 if layer in (31, 67, 126) else 2
+        node.dither_pattern = 5 if layer in (31, 67, 126, 134) else 2
         node.width = 1
         view.insert_layer(view.end_layers(), node)
 

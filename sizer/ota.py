@@ -29,7 +29,8 @@ CAP_FACTOR = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
 INTEGRATING_UNITS = 51
 SAR_UNITS = 40
 
-# Wire loads of the drawn core, from its extraction (doc/layout.rst), scaled by the kit's parasitic factor
+# Wire loads of the drawn core, from the extraction of the drawing before the last sizing; the present
+# drawing reads 70, 50, 43 and 45 fF on these nets (doc/layout.rst), which the bench rows carry
 WIRE_FOLD_F = 62e-15
 WIRE_MIRROR_F = 47e-15
 WIRE_OUT_F = 42e-15

@@ -14,8 +14,12 @@ The DC gain on the same netlist stays within 0.007 dB of 0 dB, so the error lies
 
 ## Cause
 
-Not yet found. A pole frequency and Q both about 1 to 2 % low would give deviations of this shape. The candidates are capacitance that the layout adds in parallel with the integrating arrays or at the summing nodes, and the resized OTA's settling in the filter's own loops.
+Extraction found 54.6 fF between the integrating array's plates (cp and cn) beside its 51 cap_cmim devices, 2.1 % of the array. The filter's pole frequency and Q are set by the switched capacitors against the integrating arrays, and the charge model (filter/charge_model.py with 52.09 units in each array) gives -0.30 dB at 200 kHz and a pole 2 % low for that much, as the benches showed.
+
+Half of it was the layout's wiring: cp's TopMetal1 straps beside and across the Metal5 mesh of cn, and dummy units with their plates on cn beside cp. The other half, 0.540 fF a unit, is the fringe between each unit's own plates. Magic extracts it from a lone unit drawn by the kit's generator, while the kit's cap_cmim model already carries the plate perimeter as its CJSW term (40 aF/um), so the sign-off's extracted netlist counts it twice.
 
 ## Fix
 
-None yet. The rows function and function_typical stand in signoff/pending until the cause is found in the OTA core or its layout.
+The array's wiring was redrawn (design failure note "Integrating array wiring added 1 % between its plates"): cp now runs on TopMetal2, cn on narrow Metal5 links outside the top plates, and every dummy has both plates on vss. The cp–cn capacitance beyond the units' own fringe fell from 27.0 fF to 0.05 fF. With the redrawn core, filter_tone read 0.149 dB at tt and 0.168 dB at ff_cold (`signoff sim signoff/biquad.toml filter_tone --corner tt,ff_cold`, extracted), and the function rows are met.
+
+The doubly counted fringe, 27.5 fF or 1.1 % of each array, still stands in every extracted whole-filter run. It is the extraction's and not the design's, and it makes the response rows read about 0.13 dB worse at 200 kHz than the kit's own cap_cmim model would with the real wiring alone. The rows are judged with it, so their figures carry that margin.
