@@ -1,13 +1,14 @@
 Design review
 =============
 
-The architecture of logsize-biquad was reviewed before any design work, and a second
-set of cases was raised later against the same architecture. The table keeps each
-finding that held, with the failing case, its severity, the fix in the design
-and the test or run in this project that covers it. A row's figure in the
-right-hand column comes from `signoff run signoff/biquad.toml` (make test) of
-2026-12-25 on the schematic with estimated wire loads, since nothing is
-extracted yet. A figure said to be the sizer's is its prediction, and one
+The architecture of logsize-biquad was reviewed before any design work, and two
+more sets of cases were raised later, the second against the first cut as built.
+The table keeps each finding that held, with the failing case, its severity, the
+fix in the design and the test or run in this project that covers it. Rows 1 to
+11 name the first cut's figures where they were raised. The right-hand column
+gives the present figure from `signoff run signoff/biquad.toml` (make test, run
+by .ci/run on a clean clone, 2026-12-25) with the OTA core extracted, unless it
+names another run. A figure said to be the sizer's is its prediction, and one
 said to be on the charge model comes from the filter's charge equations.
 
 .. list-table::
@@ -35,8 +36,9 @@ said to be on the charge model comes from the filter's charge equations.
      - serious
      - The sizer holds a settling constraint written on the settle loop
        itself (β, effective load, slewing, 2·Ron·Cs) at ss_hot with cap wcs.
-     - Row settling (74.5 ns worst, at ss_hot). The sizer predicts 51.7 ns
-       at tt against 56.2 ns from the settle bench, 8 % apart.
+     - Row settling (81.5 ns worst, at ss_hot, extracted). The sizer,
+       calibrated on its own run of the settle bench, predicts 79.9 ns at
+       ss_hot.
    * - 3
      - Without dynamic-range scaling v1 swings 1.41 to 1.48 times vout, past
        the OTA's swing at 3.0 V, and the DC gain error grows to 0.13 to 0.24 dB.
@@ -44,7 +46,8 @@ said to be on the charge model comes from the filter's charge equations.
      - The biquad is scaled so that v1 peaks at most about 1.15 times vout.
      - tests/test_filter_counts.py (v1's peak from the unit counts on the
        charge model, 1.14);
-       filter_dc prints v1 between 0.908 and 2.092 V at every corner.
+       filter_dc prints v1 between 0.801 and 2.085 V over both levels,
+       power-up included, at every corner.
    * - 4
      - No whole-unit set with 32 to 40-unit integrating arrays holds f0 and Q,
        and compensating errors can pass a single 100 kHz gain point.
@@ -58,16 +61,19 @@ said to be on the charge model comes from the filter's charge equations.
        ff_cold with cap bcs (1.8 pF).
      - serious
      - Fits at all four corners, phase margin held at ff_cold with 1.8 pF.
-     - Rows ota_pm (64.1 deg) and loop_stability (70.3 deg), both worst at
-       ff_cold.
+     - Rows ota_pm (67.14 deg) and loop_stability (70.64 deg), both worst
+       at ff_cold among the locked corners, extracted; row 12 holds the
+       crossing.
    * - 6
      - The offset budget used per-device threshold sigma for the pair and left
        out current-factor mismatch, giving a 40-seed sigma near 3 mV.
      - serious
      - Pair coefficients (9.9 and 6.4 mV·um, 0.71 and 0.57 %·um) with the
        current-factor terms, aiming at 2.3 mV.
-     - Row ota_offset: 2.12 mV over 40 seeds. The sizer predicts 1.45 mV;
-       the gap is the kit's length draws, noted in doc/failures.
+     - Row ota_offset: 1.72 mV over 40 seeds on the extracted core (2.41 mV
+       on the schematic, design failure note "Offset sigma differs between
+       the schematic and the extracted core"). The sizer holds the
+       schematic's 40-seed figure to 2.4 mV.
    * - 7
      - The SAR's 2 pF leaves vout while the SAR converts, and the first OTA
        has almost no load in its hold phase, so phase margin falls to about
@@ -76,7 +82,7 @@ said to be on the charge model comes from the filter's charge equations.
      - A fixed cap_cmim load at each OTA output, solved by the sizer together
        with gm and the tail current.
      - Row loop_stability: each OTA, each phase, SAR load connected and
-       removed, 70.3 deg worst (ff_cold, first OTA, phase 2, SAR removed).
+       removed, 70.64 deg worst (ff_cold, first OTA, phase 2, SAR removed).
    * - 8
      - Long whole-filter transients at four corners with fault reruns would
        take about 40 minutes of CI on two cores.
@@ -99,9 +105,9 @@ said to be on the charge model comes from the filter's charge equations.
      - serious
      - The settle bench carries the fixed load, and the sizer solves the fixed
        load together with gm, the tail current and the loop's phase margin.
-     - Row settling. A copy of the settle bench without the fixed load, run
-       once at ss_hot with signoff sim on the schematic, read 56.4 ns against
-       74.5 ns with it.
+     - Row settling. On the first cut's schematic, a copy of the settle bench
+       without the fixed load, run once at ss_hot with signoff sim, read
+       56.4 ns against 74.5 ns with it.
    * - 11
      - The DC gain bench started each level from .ic at the expected answer
        with no settling check, so a true gain of -0.2 dB read about -0.08 dB
@@ -114,3 +120,69 @@ said to be on the charge model comes from the filter's charge equations.
        tests/test_filter_dc_start.py (on the charge model, a true -0.2 dB
        reads -0.078 dB after 10 periods from the expected state, and within
        0.01 dB from the bench's start); row filter_dc_gain.
+   * - 12
+     - Phase margin binds at a crossing, not at a locked corner. ota_ac at
+       ff, 3.0 V, 105 C with cap bcs read 62.5 deg on the first cut's
+       schematic, against 64.1 deg at ff_cold, and extraction adds
+       capacitance on the folding nodes. The sizer put its lowest phase
+       margin at ff_cold.
+     - serious
+     - Rows ota_pm_fast_hot and loop_stability_fast_hot hold the crossing
+       on the extracted core. The sizer fits the devices there too and
+       holds every constraint at it, with the bias currents and the excess
+       lag that the bench shows on each design (design failure note "Sizer
+       put the binding phase margin at the wrong corner"). Sizer and bench
+       now both put the lowest margin at the crossing.
+     - Rows ota_pm_fast_hot (65.87 deg, extracted) and loop_stability_fast_hot
+       (69.00 deg); make crossings, recorded in doc/verification.rst.
+   * - 13
+     - The clock generator had no bench in signoff, so nothing caught a
+       change that closes the non-overlap or the early-to-late gap.
+     - serious
+     - benches/clkgen.sp loads the clock generator with the filter's own
+       switches and prints non-overlap, early lead, settling window and
+       levels, with rows of the project's own at every corner whose limits
+       come from what the switches need.
+     - Rows clock_nonoverlap (2.82 ns at ff_cold), clock_early_lead
+       (1.078 ns at ff_cold), clock_settle_window (91.45 ns at ss_hot), clock_low_level
+       and clock_high_level; tests/test_clkgen_measure.py and
+       tests/test_clkgen_load.py.
+   * - 14
+     - Every whole-filter deck started from .ic on the clock nets, so the
+       filter had never been shown to start from power-up.
+     - serious
+     - Each level of filter_dc starts from a supply ramp with the clock
+       running and no initial condition, and the tone and loop benches
+       dropped their .ic. Each level runs 23.95 us (design failure note
+       "DC gain levels from power-up outlast 20 us").
+     - Row filter_startup (12.30 us at every corner), and filter_dc_gain, whose
+       0.01 % stillness check at the end of each level starts from
+       power-up; tests/test_filter_dc_start.py.
+   * - 15
+     - The DC gain had never been run under mismatch, though signoff's
+       samples draw cap_cmim mismatch as well as MOS mismatch.
+     - moderate
+     - make mismatch runs the DC gain over 10 fixed-seed samples at tt and
+       the charge model's spread from the kit's unit sigma.
+     - make mismatch (doc/verification.rst): sigma 0.0095 dB over 10
+       samples, extremes -0.0196 and +0.0101 dB, against 0.0097 dB on the
+       charge model.
+   * - 16
+     - .ci/run stopped at "externally-managed-environment" with a Python
+       that refuses pip installs.
+     - moderate
+     - .ci/run installs python3-venv and make builds build/venv from
+       requirements.txt; every target runs that environment's Python, and
+       the benches' measurement scripts find it first on PATH.
+     - .ci/run on a clean clone with an empty HOME.
+   * - 17
+     - Whole-filter transients took 530 to 915 CPU-s each, 87 CPU minutes
+       of CI on the schematic, and extraction adds to it.
+     - moderate
+     - ngspice's trtol=20 cuts whole-filter iterations by 24 % with every
+       figure moved by under 0.001 dB, 0.01 ns or 0.3 mV; each deck saves
+       only the nodes it reads. The extracted core simulates each finger as
+       a transistor, which triples each run's cost.
+     - doc/verification.rst, Run time (each whole-filter run's CPU time
+       before and after extraction); .ci/run on a clean clone took 21
+       minutes and 131 CPU-minutes on eight cores.

@@ -298,6 +298,65 @@ network is not drawn and not listed in signoff/ota.toml. signoff copies
 that subcircuit into the deck as it stands and notes the 52 kit devices
 that lie in no layout (the bias network and the 2 pF load).
 
+Rule script
+-----------
+
+layout/rules.py measures two of the kit's rules on the GDS, as well as the
+kit's DRC. `make rules` runs it on build/layout/ota.gds, and CI runs it in
+`make test`. Add the top cell's name as a second argument if a file has
+more than one top cell.
+
+For LU.b, the script takes N+ active outside a well and the substrate ties
+(P+ active outside a well) as the kit's DRC deck defines them. It grows the
+ties in a circle by a radius found by bisection, so lu_b_worst_um is the
+largest distance from any point of N+ to its nearest tie, to about 1 nm.
+Note that this is stricter than the kit's deck, which passes a whole N+
+shape once any part of it lies within 20 um of a tie. For the wide-metal
+rules it finds the wide parts of each metal as the kit's deck does, by
+shrinking by half the width and growing back, and reports the smallest
+space beside a wide part over a parallel run longer than the rule's as
+RULE_space_um beside RULE_limit_um. A space is printed only when it is
+under twice its limit, and TopMetal2 under the inductor marker is left out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Rule
+     - Wide line
+     - Parallel run
+     - Space at least
+   * - LU.b
+     - N+ outside a well
+     - 
+     - within 20 um of a tie
+   * - M1.e
+     - wider than 0.3 um
+     - above 1 um
+     - 0.22 um
+   * - M2.e to M5.e
+     - wider than 0.39 um
+     - above 1 um
+     - 0.24 um
+   * - M1.f, M2.f to M5.f
+     - wider than 10 um
+     - above 10 um
+     - 0.6 um
+   * - TM2.bR
+     - wider than 5 um
+     - above 50 um
+     - 5 um
+
+The last line reads RULES PASS (exit 0) or RULES FAIL with the broken
+rules (exit 1). A missing or unreadable file, a missing top cell, or a
+layout with no N+ outside a well ends with RULES FAIL: cannot measure
+(exit 2), and a layout with N+ but no tie fails LU.b. tests/test_layout_rules.py
+draws its own small layouts on each side of every limit.
+
+On the present core (`make rules`), lu_b_worst_um reads 5.58 um against
+20 um and the only wide-metal space under twice its limit is M1.e, 0.40 um
+against 0.22 um. The verdict is RULES PASS.
+
 Following the schematic
 -----------------------
 

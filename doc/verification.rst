@@ -353,12 +353,12 @@ trtol=20, on the extracted core:
      - ff_cold
      - 0.34781 dB
      - 0.34698 dB
-     - at most 0.2 dB (missed, see below)
+     - at most 0.2 dB (missed before the array's plate wiring was redrawn)
    * - filter_tone.response_error_db
      - ss_hot
      - 0.28198 dB
      - 0.28193 dB
-     - at most 0.2 dB (missed, see below)
+     - at most 0.2 dB (missed before the array's plate wiring was redrawn)
    * - filter_tone.power_mw
      - ss_hot
      - 2.9368 mW
@@ -561,8 +561,11 @@ each corner). The loop bench takes about 230 s at each of its five corners,
 and every other bench under 30 s. Summed, signoff/biquad.toml needs
 about 8200 CPU s (137 CPU minutes) with trtol=20, against about 10300
 with the former options, and the longest single run (filter_dc at ss_cold,
-about 17 minutes) sets the wall time on eight cores. This is a sum of the
-runs above, not a timed ``make test``, which was not run.
+about 17 minutes) sets the wall time on eight cores. That estimate is a sum
+of the runs above. The timed run that followed, .ci/run on a clean clone
+with the redrawn core (make test: pytest, the rule script, the sizer with
+its bench runs, and signoff run on both configurations), took 21 minutes
+of wall time and 131 CPU-minutes on eight cores.
 
 DC gain under mismatch
 ----------------------
@@ -669,7 +672,8 @@ power-up as well:
 
 The recorded results come from these two commands, run once with N of 1
 and 2 (the number of jobs changes no figure). They ran with the OTA core
-extracted and trtol=20, and every row was met. The rows that name a corner of their own (ota_pm_fast_hot and
+extracted and trtol=20, before the integrating array's plate wiring was
+redrawn, and every row was met. The rows that name a corner of their own (ota_pm_fast_hot and
 loop_stability_fast_hot) ran a second time at each crossing with 3.0 V and
 105 C. That repeats ff_hot_low and ss_hot_bcs, and adds ff with cap wcs
 at 3.0 V and 105 C (OTA phase margin 69.23 deg, loop 71.70 deg).

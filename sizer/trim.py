@@ -40,9 +40,10 @@ def netlist(core, bias, wires_f=None):
     return "\n".join(rows) + "\n"
 
 
-def operating_point(core, bias, corner, folder):
-    deck = "\n".join([
-        "core operating point for the bias diodes",
+def operating_point_deck(title, core, bias, corner, prints):
+    """The core in unity feedback at VCM with its bias, and an operating point that prints the given lines."""
+    return "\n".join([
+        title,
         f".lib cornerMOShv.lib mos_{corner['process']}",
         f".temp {corner['temp']}",
         ".option reltol=1e-4 method=gear",
@@ -55,10 +56,15 @@ def operating_point(core, bias, corner, folder):
         ".control",
         "option num_threads=1",
         "op",
-        "print v(xdut.low1) v(xdut.fold1) v(vdd)",
+        *prints,
         ".endc",
         ".end",
     ]) + "\n"
+
+
+def operating_point(core, bias, corner, folder):
+    deck = operating_point_deck("core operating point for the bias diodes", core, bias, corner,
+                                ["print v(xdut.low1) v(xdut.fold1) v(vdd)"])
     run_deck(deck, folder, "trim")
     text = (folder / "trim.log").read_text()
     values = {}
@@ -108,24 +114,7 @@ def tracking_factors(core, bias, corners, folder, design_ua):
     for name, corner in corners.items():
         prints = [f"print @n.xdut.{device}.nsg13_hv_{'nmos' if current == 'tail' else 'pmos'}[ids]"
                   for current, device in TRACKED.items()]
-        deck = "\n".join([
-            f"core currents at {name}",
-            f".lib cornerMOShv.lib mos_{corner['process']}",
-            f".temp {corner['temp']}",
-            ".option reltol=1e-4 method=gear",
-            netlist(core, bias),
-            f"vsupply vdd 0 {corner['vdd']}",
-            "vcommon cm 0 1.5",
-            "ibench vdd ibias 10u",
-            "xbias ibias vbn vbnc vbp vbpc vdd 0 bias",
-            "xdut cm out out vbn vbnc vbp vbpc vdd 0 ota",
-            ".control",
-            "option num_threads=1",
-            "op",
-            *prints,
-            ".endc",
-            ".end",
-        ]) + "\n"
+        deck = operating_point_deck(f"core currents at {name}", core, bias, corner, prints)
         run_deck(deck, folder, f"tracking_{name}")
         text = (folder / f"tracking_{name}.log").read_text()
         factors[name] = {}
