@@ -7,10 +7,11 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 # The benches' measurement scripts run as python3, so the environment's interpreter comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ota_ac ota_offset ota_noise clkgen filter_dc filter_tone settle loop
+BENCHES := ota_ac ota_offset ota_noise clkgen filter_dc filter_tone settle loop model
+CORNERS := tt,ss_hot,ss_cold,ff_cold
 
 .PHONY: all venv size characterise layout layout-plot rules benches test pytest signoff pending \
-        crossings mismatch clean
+        crossings mismatch model-sweep sizer-compare datasheet clean
 
 all: size layout benches
 
@@ -66,6 +67,25 @@ crossings: layout venv
 mismatch: layout venv
 	$(SIGNOFF) sim benches/mismatch.toml filter_dc --corner tt -j $(JOBS) --out build/signoff/mismatch
 	$(PYTHON) filter/mismatch_spread.py
+
+# The model's parameters from its bench at every corner, then its long records (outside CI)
+model-sweep: layout venv
+	$(SIGNOFF) sim signoff/biquad.toml model --corner $(CORNERS) -j $(JOBS) --out build/signoff/model_sweep
+	@for corner in $$(echo $(CORNERS) | tr , ' '); do \
+	  echo "make: model sweep at $$corner"; \
+	  $(PYTHON) model/sweep.py --parameters build/signoff/model_sweep/spec/model/$$corner/model_parameters.txt \
+	    --bench-log build/signoff/model_sweep/spec/model/$$corner/command.log --label $$corner --out build/model_sweep/$$corner || exit 1; \
+	done
+
+# The sizer's predictions beside the last sign-off run and the crossings' OTA benches (outside CI)
+sizer-compare: venv
+	$(SIGNOFF) sim benches/crossings.toml ota_ac settle -j $(JOBS) --corner ff_hot_low,ss_hot_bcs,ff_cold_wcs --out build/signoff/sizer_crossings
+	$(PYTHON) -m sizer.compare --run build/signoff/biquad --crossings build/signoff/sizer_crossings
+
+# The datasheet's generated tables and plots, from the last sign-off run and make model-sweep
+datasheet: venv
+	$(PYTHON) datasheet/tables.py --values build/signoff/biquad/spec/values.csv --run "$(RUN)"
+	$(PYTHON) datasheet/plots.py --spec build/signoff/biquad/spec --sweep build/model_sweep --out doc
 
 pending:
 	@echo "make: open items in signoff/pending"

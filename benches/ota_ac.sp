@@ -76,6 +76,11 @@ let loop = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
 let loop_db = db(loop)
 let loop_phase = 180/pi*cph(loop)
 
+* record the loop gain for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata ota_ac_loop.txt loop_db loop_phase
+
 * find the first crossing of 0 dB
 let count = length(loop_db)
 let index = 1

@@ -17,6 +17,7 @@ INTEGRATING_UNITS = 51
 UNIT_SIDE = "5.77u"
 OFFSET_SAMPLES = 40
 WORKERS = 4
+SWITCH_PROBE_V = 1e-3
 
 
 def header(corner, seed=1, mismatch=False):
@@ -102,3 +103,38 @@ def offset_sigma(cells, corner, folder):
         offsets = list(pool.map(one, range(1, OFFSET_SAMPLES + 1)))
     mean = sum(offsets) / len(offsets)
     return math.sqrt(sum((value - mean) ** 2 for value in offsets) / (len(offsets) - 1))
+
+
+def switch_resistance(corners, folder):
+    """On resistance in ohms of one tgate at VCM with its gates at the rails, at every corner."""
+    tgate = (ROOT / "cells" / "tgate.spice").read_text()
+    values = {}
+    for name, corner in corners.items():
+        where = Path(folder) / "switch"
+        deck = "\n".join([
+            f"tgate on resistance at {name}",
+            f".lib cornerMOShv.lib mos_{corner['process']}",
+            f".temp {corner['temp']}",
+            ".option reltol=1e-4 method=gear",
+            tgate,
+            f"vsupply vdd 0 {corner['vdd']}",
+            "vleft left 0 1.5",
+            f"vright right 0 {1.5 + SWITCH_PROBE_V}",
+            "xswitch left right vdd 0 vdd 0 tgate",
+            ".control",
+            "option num_threads=1",
+            "op",
+            f"let switch_ohm = {SWITCH_PROBE_V}/abs(i(vright))",
+            "print switch_ohm",
+            ".endc",
+            ".end",
+        ]) + "\n"
+        run_deck(deck, where, name)
+        found = re.search(r"^switch_ohm = (\S+)$", (where / f"{name}.log").read_text(), re.M)
+        if not found:
+            raise SweepError(f"{where / name}.log: the switch resistance is missing from the operating point")
+        value = float(found.group(1))
+        if not math.isfinite(value) or value <= 0:
+            raise SweepError(f"{where / name}.log: the switch resistance reads {value}")
+        values[name] = value
+    return values

@@ -29,8 +29,15 @@ CAP_FACTOR = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
 INTEGRATING_UNITS = 51
 SAR_UNITS = 40
 
+# Settle bench as the predictions see it: five parallel tgates a switch, and the 10-unit damping
+# branch on the output while it integrates
+PARALLEL_SWITCHES = 5
+DAMPING_UNITS = 10
+
 # Wire loads of the drawn core, from the extraction of the drawing before the last sizing; the present
-# drawing reads 70, 50, 43 and 45 fF on these nets (doc/layout.rst), which the bench rows carry
+# drawing reads 70, 50, 43 and 45 fF on these nets (doc/layout.rst), which the bench rows carry.
+# The program keeps the older values, because the drawn sizes were solved with them and the newer
+# ones move every core device. They change the sizer's bench figures by under 0.5 %.
 WIRE_FOLD_F = 62e-15
 WIRE_MIRROR_F = 47e-15
 WIRE_OUT_F = 42e-15
@@ -320,12 +327,26 @@ def slewing_current(program, point, corner):
     return min(program.current(corner, "tail").value(point), program.current(corner, "source").value(point)) * 1e-6
 
 
-class Figures:
-    """Predicted figures of one design point, from the same fits as the program."""
+@dataclass
+class Operating:
+    """What operating points and the settle bench show of a sized design, for the predictions alone."""
 
-    def __init__(self, program, point):
+    transconductance: dict
+    switch_ohm: dict
+    settle_ratio: float = 1.0
+
+
+class Figures:
+    """Predicted figures of one design point, from the same fits as the program.
+
+    Given the operating points of the sized design, the unity-gain frequency and the settling are
+    predicted from them. Without, every figure is the program's own.
+    """
+
+    def __init__(self, program, point, operating=None):
         self.program = program
         self.point = point
+        self.operating = operating
 
     def value(self, expression):
         return expression.value(self.point)
@@ -336,23 +357,51 @@ class Figures:
     def gm(self, corner):
         return self.value(self.program.models[corner]("pair", "gm"))
 
-    def ugf_hz(self, corner):
+    def model_ugf_hz(self, corner):
+        """The program's unity-gain frequency: the fitted pair transconductance over the bench load."""
         return self.gm(corner) / self.value(self.program.bench_load(corner)) / (2 * math.pi)
 
-    def _lag(self, corner, crossover):
+    def ugf_hz(self, corner):
+        """Where the loop gain crosses 0 dB, with the pair's transconductance at its operating point."""
+        if self.operating is None:
+            return self.model_ugf_hz(corner)
+        unity = self.operating.transconductance[corner] / self.value(self.program.bench_load(corner))
+        low, high = 1e-3 * unity, unity
+        for _ in range(100):
+            middle = math.sqrt(low * high)
+            if unity / middle * self._roll_off(corner, middle) > 1:
+                low = middle
+            else:
+                high = middle
+        return math.sqrt(low * high) / (2 * math.pi)
+
+    def _poles(self, corner):
+        """Folding pole, mirror pole and mirror cascode pole, in rad/s."""
         m = self.program.models[corner]
         c = self.program.capacitances(corner)
         fold = self.value(m("pcascode", "gm")) / self.value(c["fold"])
         mirror = self.value(m("mirror", "gm")) / self.value(c["mirror"])
         low = self.value(m("ncascode", "gm")) / self.value(c["low"])
+        return fold, mirror, low
+
+    def _lag(self, corner, crossover):
+        fold, mirror, low = self._poles(corner)
         lag = math.atan(crossover / fold)
         for pole in (mirror, low):
             lag += math.atan(crossover / pole) - math.atan(crossover / (2 * pole))
         return math.degrees(lag)
 
+    def _roll_off(self, corner, frequency):
+        """Magnitude of the folding pole and the mirror's pole-zero pairs at an angular frequency."""
+        fold, mirror, low = self._poles(corner)
+        magnitude = 1 / abs(1 + 1j * frequency / fold)
+        for pole in (mirror, low):
+            magnitude *= abs(1 + 1j * frequency / (2 * pole)) / abs(1 + 1j * frequency / pole)
+        return magnitude
+
     def model_phase_margin_deg(self, corner):
-        """Phase margin from the three poles alone."""
-        return 90 - self._lag(corner, 2 * math.pi * self.ugf_hz(corner))
+        """Phase margin from the three poles alone, at the program's unity-gain frequency."""
+        return 90 - self._lag(corner, 2 * math.pi * self.model_ugf_hz(corner))
 
     def phase_margin_deg(self, corner):
         """Phase margin with the excess lag that the unity-feedback bench showed over the pole model."""
@@ -367,7 +416,30 @@ class Figures:
 
     def settling_s(self, corner):
         """Settling in the settle loop, scaled by what the settle bench showed over the model."""
-        return self.program.bench_ratio["settle"] * self.model_settling_s(corner)
+        if self.operating is None:
+            return self.program.bench_ratio["settle"] * self.model_settling_s(corner)
+        return self.operating.settle_ratio * self.operating_settling_s(corner)
+
+    def operating_settling_s(self, corner):
+        """Slewing, then the linear time constants, with the switches and the pair at their operating points.
+
+        The program's own settling row holds 1 ns a switch. The tgate's on resistance at the corner,
+        over the bench's parallel switches, times the sampling array replaces it here.
+        """
+        spec = self.program.spec
+        unit = unit_capacitance(self.program.corners[corner]["cap"])
+        weighted, load = self.program.settle_terms(corner)
+        load = self.value(load)
+        inverse_beta = self.value(weighted) / load
+        load += DAMPING_UNITS * unit
+        gm = self.operating.transconductance[corner]
+        switch_tau = self.operating.switch_ohm[corner] / PARALLEL_SWITCHES * INTEGRATING_UNITS * unit
+        tau = load * inverse_beta / gm + 2 * switch_tau
+        current = slewing_current(self.program, self.point, corner)
+        linear = current * inverse_beta / gm
+        if linear >= spec.step_v:
+            return tau * math.log(spec.step_v / spec.band_v)
+        return (spec.step_v - linear) * load / current + tau * math.log(linear / spec.band_v)
 
     def model_settling_s(self, corner):
         """Slewing, then the linear time constants of the settle loop."""

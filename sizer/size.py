@@ -12,9 +12,10 @@ from .bias import BRANCH_UA, bias_devices
 from .characterise import BUILD, corners, fingers
 from .gp import InfeasibleError
 from .ota import (DEVICES, MIRROR_VDS, SOURCE_VDS, TYPICAL, WIRE_FOLD_F, WIRE_MIRROR_F, WIRE_OUT_F, WIRE_SUM_F, Figures, OtaProgram,
-                  Specification, unit_capacitance)
-from .bench import OFFSET_SAMPLES, candidate_cells, offset_sigma, phase_margins, settling
-from .trim import tracking_factors, trim_diodes
+                  Operating, Specification, unit_capacitance)
+from .bench import OFFSET_SAMPLES, candidate_cells, offset_sigma, phase_margins, settling, switch_resistance
+from .sweep import SweepError
+from .trim import pair_transconductance, tracking_factors, trim_diodes
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "sizer" / "ota_sizes.toml"
@@ -29,6 +30,9 @@ ORIGIN = {
 
 NOISE_STEPS_NV = (130.0, 120.0, 110.0, 60.0)
 TRACKING_ROUNDS = 10
+
+# Passive crossings of the specification's ranges, predicted beside the crossing runs but not held by the program
+PASSIVE_CROSSINGS = {"ss_hot_bcs": ("ss_hot", "bcs"), "ff_cold_wcs": ("ff_cold", "wcs")}
 
 
 def noise_price(bound_nv, program, solution, noise_program, noise_solution):
@@ -166,6 +170,42 @@ def track_bench(fits, table, specification, folder):
     raise InfeasibleError(f"the bench measurements still moved after {TRACKING_ROUNDS} rounds")
 
 
+def prediction_places(table):
+    """The program's corners and the passive crossings, each with its conditions."""
+    places = dict(table)
+    for name, (base, cap) in PASSIVE_CROSSINGS.items():
+        places[name] = {**table[base], "cap": cap}
+    return places
+
+
+def base_corner(place):
+    return PASSIVE_CROSSINGS[place][0] if place in PASSIVE_CROSSINGS else place
+
+
+def prediction_program(fits, program, tracking, excess, places):
+    """The program's model at every place; a passive crossing takes its fits, bias tracking and excess lag from
+    the corner of the same transistors, supply and temperature."""
+    return OtaProgram({name: fits[base_corner(name)] for name in places}, places, program.spec, None,
+                      {name: tracking[base_corner(name)] for name in places},
+                      {name: excess[base_corner(name)] for name in places}, program.bench_ratio)
+
+
+def operating_points(layout, bias_layout, places, corner, folder):
+    """The pair's transconductance and the switch resistance at every place, and settle's figure at the settle
+    corner, all on the sized design."""
+    transconductance = pair_transconductance(layout, bias_layout, places, folder)
+    switch_ohm = switch_resistance(places, folder)
+    wires = {"fold1": WIRE_FOLD_F, "fold2": WIRE_FOLD_F, "mirror": WIRE_MIRROR_F, "out": WIRE_OUT_F,
+             "inn": WIRE_SUM_F}
+    cells = candidate_cells(layout, bias_layout, wires)
+    settled = settling(cells, places[corner], folder / "bench") * 1e-9
+    for name in places:
+        print(f"{name:12s} pair transconductance {transconductance[name] * 1e3:.4f} mS, "
+              f"tgate on resistance {switch_ohm[name]:.0f} Ohm")
+    print(f"settle at {corner}: {settled * 1e9:.2f} ns on the sized design")
+    return Operating(transconductance, switch_ohm), settled
+
+
 def figures_table(figures, table):
     spec = figures.program.spec
     gains = {c: figures.gain_db(c) for c in table}
@@ -282,7 +322,23 @@ def main():
     print("solving for least area at that power", flush=True)
     area_solution = solve_area(chosen_program, chosen_power.objective)
     rounded, layout, units = round_design(area_solution.point)
-    figures = Figures(chosen_program, rounded)
+
+    print("setting the cascode gate diodes by operating points at the typical corner", flush=True)
+    bias_layout, mirror_vds, source_vds = draw_bias(rounded, layout, fits, chosen_program, table,
+                                                    fits_path.parent / "trim")
+    print(f"mirror drain at {mirror_vds:.3f} V, folding sources at {source_vds:.3f} V")
+
+    places = prediction_places(table)
+    folder = fits_path.parent / "trim"
+    print(f"predicting at {', '.join(places)} from operating points of the sized design and its settle run at "
+          f"{base.settle_corner}", flush=True)
+    try:
+        operating, settled = operating_points(layout, bias_layout, places, base.settle_corner, folder)
+    except SweepError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(2)
+    figures = Figures(prediction_program(fits, chosen_program, tracking, excess, places), rounded, operating)
+    operating.settle_ratio = settled / figures.operating_settling_s(base.settle_corner)
     predicted = figures_table(figures, table)
 
     print(f"{'figure':22s} {'value':>10s}  corner")
@@ -295,11 +351,6 @@ def main():
               f"{figures.phase_margin_deg(corner):7.2f} {figures.hold_margin_deg(corner):8.2f} "
               f"{figures.settling_s(corner) * 1e9:9.1f}")
     print_origin(predicted, rounded)
-
-    print("setting the cascode gate diodes by operating points at the typical corner", flush=True)
-    bias_layout, mirror_vds, source_vds = draw_bias(rounded, layout, fits, chosen_program, table,
-                                                    fits_path.parent / "trim")
-    print(f"mirror drain at {mirror_vds:.3f} V, folding sources at {source_vds:.3f} V")
 
     sections = [
         ("currents", {"tail_ua": rounded["I_tail"], "cascode_ua": rounded["I_cascode"],
@@ -316,13 +367,24 @@ def main():
         sections.append((f"predicted.{name}", {"value": value, "corner": corner, "note": note}))
     for corner, factors in tracking.items():
         sections.append((f"tracking.{corner}", {**factors, "excess_lag_deg": excess[corner]}))
-    for corner in table:
-        sections.append((f"corner.{corner}", {
-            "gain_db": figures.gain_db(corner), "ugf_mhz": figures.ugf_hz(corner) / 1e6,
-            "phase_margin_deg": figures.phase_margin_deg(corner),
-            "model_phase_margin_deg": figures.model_phase_margin_deg(corner),
-            "hold_margin_deg": figures.hold_margin_deg(corner),
-            "settling_ns": figures.settling_s(corner) * 1e9}))
+    for place, data in places.items():
+        section = "corner" if place in table else "crossing"
+        sections.append((f"{section}.{place}", {
+            "conditions": f"{data['process']}, {data['vdd']:.1f} V, {data['temp']:g} C, cap {data['cap']}",
+            "gain_db": figures.gain_db(place), "ugf_mhz": figures.ugf_hz(place) / 1e6,
+            "program_ugf_mhz": figures.model_ugf_hz(place) / 1e6,
+            "phase_margin_deg": figures.phase_margin_deg(place),
+            "model_phase_margin_deg": figures.model_phase_margin_deg(place),
+            "hold_margin_deg": figures.hold_margin_deg(place),
+            "settling_ns": figures.settling_s(place) * 1e9,
+            "program_settling_ns": chosen_program.bench_ratio["settle"] * figures.model_settling_s(place) * 1e9}))
+    for place in places:
+        sections.append((f"operating.{place}", {
+            "pair_gm_ms": operating.transconductance[place] * 1e3, "pair_gm_fit_ms": figures.gm(place) * 1e3,
+            "switch_ohm": operating.switch_ohm[place]}))
+    sections.append(("settle_calibration", {
+        "corner": base.settle_corner, "bench_ns": settled * 1e9,
+        "program_ratio": chosen_program.bench_ratio["settle"], "prediction_ratio": operating.settle_ratio}))
     sections.append(("noise_row", noise_row))
     sections.append(("noise_price", prices))
     rows = []

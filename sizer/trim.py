@@ -125,3 +125,20 @@ def tracking_factors(core, bias, corners, folder, design_ua):
             factors[name][current] = abs(float(found.group(1))) * 1e6 / design_ua[current]
     return factors
 
+
+def pair_transconductance(core, bias, corners, folder):
+    """The input pair's transconductance in siemens at every corner, from an operating point of the core and its bias."""
+    values = {}
+    for name, corner in corners.items():
+        deck = operating_point_deck(f"pair transconductance at {name}", core, bias, corner,
+                                    ["print @n.xdut.xin1.nsg13_hv_nmos[gm]"])
+        run_deck(deck, folder, f"transconductance_{name}")
+        text = (folder / f"transconductance_{name}.log").read_text()
+        found = re.search(r"^@n\.xdut\.xin1\.nsg13_hv_nmos\[gm\] = (\S+)", text, re.M)
+        if not found:
+            raise SweepError(f"{folder}/transconductance_{name}.log: the pair's gm is missing from the operating point")
+        value = float(found.group(1))
+        if not math.isfinite(value) or value <= 0:
+            raise SweepError(f"{folder}/transconductance_{name}.log: the pair's gm reads {value}")
+        values[name] = value
+    return values

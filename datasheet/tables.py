@@ -1,0 +1,184 @@
+"""Datasheet characteristics table"""
+
+import argparse
+import csv
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Where each bench's circuit comes from in signoff/biquad.toml
+SOURCES = {
+    "ota_ac": "extracted",
+    "ota_offset": "extracted",
+    "ota_noise": "extracted, .noise estimate",
+    "settle": "extracted",
+    "filter_dc": "extracted OTA",
+    "filter_tone": "extracted OTA",
+    "loop": "extracted OTA",
+    "clkgen": "schematic",
+    "model": "model against extracted OTA",
+}
+MODEL_ONLY = {"thd": "model"}
+
+# The sizer's prediction of each OTA row, by its key under [corner.*] of sizer/ota_sizes.toml
+PREDICTIONS = {
+    "ota_gain": "gain_db",
+    "ota_ugf": "ugf_mhz",
+    "ota_pm": "phase_margin_deg",
+    "ota_pm_fast_hot": "phase_margin_deg",
+    "settling": "settling_ns",
+}
+CROSSING_NAMES = {"ff_cold temp=105 vdd=3.0": "ff_hot"}
+
+
+class TableError(Exception):
+    pass
+
+
+def read_rows(config_path):
+    """Every [[spec]] row of a configuration and the files it includes, in their order."""
+    rows = []
+    with open(config_path, "rb") as handle:
+        config = tomllib.load(handle)
+    if "include" in config:
+        rows.extend(read_rows(ROOT / config["include"]))
+    rows.extend(config.get("spec", []))
+    return rows
+
+
+def read_values(values_path):
+    """signoff's spec/values.csv as {row: {where: value}}."""
+    path = Path(values_path)
+    if not path.is_file():
+        raise TableError(f"{path} is missing")
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise TableError(f"{path} has no row, where and value columns")
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise TableError(f"{path}: row {line['row']} at {line['where']} has the value {line['value']!r}")
+            if not math.isfinite(value):
+                raise TableError(f"{path}: row {line['row']} at {line['where']} is {value}")
+            values.setdefault(line["row"], {})[line["where"]] = value
+    if not values:
+        raise TableError(f"{path} holds no values")
+    return values
+
+
+def corner_name(where):
+    where = where.split(",")[0].strip()
+    return CROSSING_NAMES.get(where, where)
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g} {unit}"
+    if "min" in row:
+        return f"at least {row['min']:g} {unit}"
+    return f"at most {row['max']:g} {unit}"
+
+
+def spread(by_corner):
+    """Lowest, typical and highest value with the corners where the ends fall."""
+    typical = by_corner.get("tt")
+    low_corner = min(by_corner, key=lambda name: by_corner[name])
+    high_corner = max(by_corner, key=lambda name: by_corner[name])
+    return (by_corner[low_corner], low_corner), typical, (by_corner[high_corner], high_corner)
+
+
+def number(value):
+    if value is None:
+        return ""
+    magnitude = abs(value)
+    if magnitude >= 100:
+        return f"{value:.1f}"
+    if magnitude >= 1:
+        return f"{value:.2f}"
+    return f"{value:.4f}"
+
+
+def prediction_text(row_name, sizes):
+    key = PREDICTIONS.get(row_name)
+    if key is None:
+        return ""
+    corners = sizes.get("corner", {})
+    if row_name == "ota_pm_fast_hot":
+        by_corner = {"ff_hot": corners["ff_hot"][key]}
+    else:
+        by_corner = {name: table[key] for name, table in corners.items() if name != "ff_hot"}
+    if not by_corner:
+        raise TableError(f"sizer/ota_sizes.toml has no [corner.*] {key}")
+    (low, low_corner), typical, (high, high_corner) = spread(by_corner)
+    if len(by_corner) == 1:
+        return f"{number(low)} ({low_corner})"
+    return f"{number(low)} ({low_corner}), {number(typical)}, {number(high)} ({high_corner})"
+
+
+def table_lines(rows, values, sizes):
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 26 14 11 9 11 15 14", "",
+             "   * - Characteristic", "     - Limit", "     - Minimum", "     - Typical", "     - Maximum",
+             "     - Source", "     - Sizer's prediction"]
+    for row in rows:
+        name = row["name"]
+        bench = row["figure"].split(".")[0]
+        if name not in values:
+            raise TableError(f"row {name} has no value in the run")
+        by_corner = {corner_name(where): value for where, value in values[name].items()}
+        (low, low_corner), typical, (high, high_corner) = spread(by_corner)
+        unit = row.get("unit", "")
+        single = len(by_corner) == 1
+        about = row.get("about", name)
+        if row.get("stretch"):
+            about = f"Stretch: {about}"
+        source = MODEL_ONLY.get(name, SOURCES.get(bench))
+        if source is None:
+            raise TableError(f"row {name} comes from bench {bench}, whose source is not known here")
+        lines += [f"   * - {about}", f"     - {limit_text(row)}"]
+        if single:
+            lines += ["     -", f"     - {number(low)} {unit} ({low_corner})", "     -"]
+        else:
+            lines += [f"     - {number(low)} ({low_corner})", f"     - {number(typical)}",
+                      f"     - {number(high)} ({high_corner})"]
+        lines += [f"     - {source}", f"     - {prediction_text(name, sizes)}"]
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--values", default="build/signoff/biquad/spec/values.csv")
+    parser.add_argument("--config", default="signoff/biquad.toml")
+    parser.add_argument("--sizes", default="sizer/ota_sizes.toml")
+    parser.add_argument("--run", required=True, help="the run that made the values, in words")
+    parser.add_argument("--out", default="doc/characteristics.rst")
+    arguments = parser.parse_args()
+
+    print(f"tables: reading {arguments.values}")
+    try:
+        rows = read_rows(ROOT / arguments.config)
+        values = read_values(arguments.values)
+        with open(arguments.sizes, "rb") as handle:
+            sizes = tomllib.load(handle)
+        lines = table_lines(rows, values, sizes)
+    except (TableError, KeyError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"tables: error: {error}", file=sys.stderr)
+        return 1
+
+    header = [f".. Generated by python3 datasheet/tables.py from {arguments.values}. Do not edit by hand.", "",
+              f"Values from {arguments.run}. Minimum and maximum are over the four corners; a row held at one",
+              "corner or crossing names it. ff_hot is the crossing ff, 3.0 V, 105 C with cap bcs. The sizer's",
+              "predictions come from sizer/ota_sizes.toml (make size) at tt, ss_hot, ss_cold and ff_cold.", ""]
+    Path(arguments.out).write_text("\n".join(header + lines) + "\n")
+    print(f"tables: {len(rows)} rows written to {arguments.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,342 @@
+logsize-biquad datasheet
+========================
+
+logsize-biquad is a second-order switched-capacitor low-pass filter for the
+input of a SAR ADC. It is a Fleischer-Laker biquad of two integrators,
+clocked at 5 MHz, with a 100 kHz Butterworth response (Q 0.7071) and a DC
+gain of 0 dB. The DC gain is the ratio of two capacitors of five units
+each, so it needs no trim. The filter is built in IHP SG13G2 from sg13_hv
+MOS transistors and cap_cmim capacitors, and works from 3.0 to 3.6 V and
+-40 to 105 C. Both integrators use one folded-cascode OTA with an nMOS input
+pair, sized by a geometric program on monomial fits of the kit's devices.
+The OTA core and its 51-unit integrating array are drawn. A real-number
+SystemVerilog model of the filter comes with it for chip simulations.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+    ibias (10 uA in) ─► bias ──vbn vbnc vbp vbpc──────────────► both OTAs
+    clk (5 MHz) ──────► clkgen ──p1 p1e p2 p2e and complements──► every tgate
+
+    vin ─► input (5) ─► ota 1 ─ v1 ─► coupling (9) ─► ota 2 ─► vout ─► SAR (2 pF)
+                 ▲      (51 units)                   (51 units)  │
+                 └──── feedback (5) ◄──── damping (10) ◄─────────┘
+    vcm (1.5 V) ─► non-inverting OTA inputs and the reference plate of every switched capacitor
+
+The numbers are the unit counts of each capacitor (one unit is a 5.77 um
+square cap_cmim of about 50 fF). Phase 1 is high while clk is high. The
+first integrator takes the input and the feedback branches in phase 1, the
+second takes the coupling and the damping branches in phase 2, and vout is
+valid at the end of phase 2, where the SAR samples it. Every top plate is
+switched on an early phase (p1e, p2e), so bottom-plate sampling leaves only
+signal-independent charge on the integrators. Each OTA output carries a
+fixed load of 36 units, so that every loop keeps its phase margin with the
+SAR's input connected or not.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 22 54
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vdd
+     - supply
+     - 3.0 to 3.6 V
+     - the only supply, also for the clock drivers
+   * - vss
+     - ground
+     - 0 V
+     - substrate and ground
+   * - vin
+     - input
+     - vcm ± 0.5 V
+     - signal, sampled by the input branch in phase 2
+   * - vout
+     - output
+     - vcm ± 0.5 V
+     - filter output, valid at the rising edge of clk, for a 2 pF load
+   * - vcm
+     - input
+     - 1.5 V
+     - common-mode reference, decoupled inside the IP by 100 units
+   * - ibias
+     - input
+     - 10 uA into the pin
+     - bias current, sunk by an nMOS diode
+   * - clk
+     - input
+     - 0 to vdd, 5 MHz, 50 %
+     - clock, phase 1 while high
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+   * - Supply vdd
+     - 3.0 V
+     - 3.3 V
+     - 3.6 V
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 105 C
+   * - Clock frequency, duty cycle
+     -
+     - 5 MHz, 50 %
+     -
+   * - Bias current into ibias
+     -
+     - 10 uA
+     -
+   * - vcm
+     -
+     - 1.5 V
+     -
+   * - Input range
+     - vcm - 0.5 V
+     -
+     - vcm + 0.5 V
+   * - Load on vout
+     -
+     - 2 pF
+     -
+
+The benches drive vin through 300 Ohm, clk through 100 Ohm with 2.5 ns
+edges, and vcm through 200 Ohm. The corners are tt (3.3 V, 27 C), ss_hot
+(ss, 3.0 V, 105 C, cap wcs), ss_cold (ss, 3.0 V, -40 C, cap wcs) and ff_cold
+(ff, 3.6 V, -40 C, cap bcs). The crossing ff_hot (ff, 3.0 V, 105 C, cap
+bcs) is where the OTA's phase margin is lowest, so it has rows of its own.
+
+Characteristics
+---------------
+
+The table below holds every row of `signoff run signoff/biquad.toml`.
+"Extracted" means the OTA core's extracted netlist (capacitance only) with
+the bias network on its schematic. "Extracted OTA" marks a whole-filter
+row in which both OTA cores are extracted and the bias, switches and clock
+generator are schematics. "Model" marks a figure of the real-number model.
+
+.. include:: characteristics.rst
+
+Typical curves
+--------------
+
+.. figure:: response.png
+   :width: 90 %
+
+   Magnitude response of the model at each corner from 1 kHz to 2.5 MHz,
+   with the transistor filter's three tones (filter_tone, extracted OTA)
+   and the ideal 100 kHz Butterworth.
+
+.. figure:: step.png
+   :width: 90 %
+
+   Response to a 1 V step of vin at tt: the transistor filter (extracted
+   OTA) and the model, each read where the SAR samples vout.
+
+.. figure:: ota_loop.png
+   :width: 90 %
+
+   The OTA's loop gain and phase in unity feedback into 2 pF (ota_ac,
+   extracted core) at each corner.
+
+.. figure:: thd_spectrum.png
+   :width: 90 %
+
+   Spectrum of vout for a 1 Vpp 10 kHz tone at tt, from the model.
+
+Using the filter
+----------------
+
+Feed clk at 5 MHz with a 50 % duty cycle, 10 uA into ibias and 1.5 V on
+vcm, and sample vout at the rising edge of clk. The output moves during
+phase 2 and holds during phase 1, so any instant of phase 1 gives the same
+reading to within the OTA's settling. The filter needs about 12.3 us from
+power-up (the supply ramp with the clock running) until vout stays within
+2 mV of its level.
+
+The DC gain is set by the input and feedback branches alone. Their
+mismatch, and not the OTAs, sets the DC gain's spread. The systematic
+output offset is about -1.1 mV at tt (filter_dc's two levels), from the
+switches' charge and the OTAs' own offset, and cancels in any two-level
+measurement.
+
+The OTA's input-referred noise at 1 kHz is 121 to 158 nV/rtHz, estimated
+from .noise on the extracted core. ngspice has no periodic noise analysis
+and its devices are silent in transient, so the filter's sampled noise is
+an estimate as well. python3 datasheet/noise.py adds the kT/C of every
+switched capacitor through the filter's own impulse responses and gives
+76 uV rms at vout at 27 C and 85 uV rms at 105 C, 72 to 73 dB below a
+1 Vpp sine. It leaves out the OTAs' wideband noise, which folds into the
+same band.
+
+The real-number model
+---------------------
+
+model/biquad.sv is a real-number model of the filter for chip simulations.
+Its ports are the filter's signal pins:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Type
+     - Function
+   * - vin, vcm
+     - input real
+     - input and reference, volts
+   * - clk
+     - input logic
+     - clock, phase 1 while high
+   * - v1, vout
+     - output real
+     - first integrator's output and the filter's output, volts
+
+The model reads a parameter file (the parameter PARAMETERS) that holds the
+unit counts of cells/biquad.spice, the capacitances, the OTA's
+transconductance and slewing current, the settling window and the OTA's
+DC transfer curve as a table. It stops with an error on an unknown, missing
+or repeated name. The model bench (benches/model_bench.py) writes this file
+at each corner from its own runs of the OTA's DC transfer curve, the settle
+loop and the netlists, and compares the model's response to a step with
+the transistor filter's. make model-sweep runs the long records (the
+response and the distortion) on the model.
+
+OTA sizing
+----------
+
+The OTA's sizes are the global optimum of a geometric program (sizer/),
+after the method of "Automated Design of Folded-Cascode Op-Amps with
+Sensitivity Analysis" (sections II and III). Its gain, unity-gain
+frequency, phase margin, settling, offset, noise, swing and power are
+posynomials of the device sizes and currents, and the program minimises
+power. Each constraint's logarithmic sensitivity is its dual variable.
+
+.. list-table:: Changes from the method's origin (the paper's section IV, Table I)
+   :header-rows: 1
+   :widths: 20 22 28 30
+
+   * - Quantity
+     - Origin
+     - This design
+     - Why
+   * - Supply
+     - 5 V
+     - 3.0 to 3.6 V
+     - the sg13_hv devices and the microcontroller's supply
+   * - Output swing
+     - 1.25 to 3.75 V
+     - vcm ± 0.6 V with every device saturated at 3.0 V
+     - the SAR's input range around 1.5 V at the lowest supply
+   * - Load
+     - 5 pF
+     - the SAR's 2 pF, 36 units of fixed load and the switched branches
+     - the fixed load keeps each loop at 60 degrees with the SAR removed
+   * - Device models
+     - square law
+     - monomial fits of gm, gds, overdrive and capacitances from ngspice
+       sweeps of the kit's PSP devices, at each corner
+     - the square law misses short-channel and moderate-inversion devices
+       by far more than the rows' margins
+   * - Objective and speed
+     - largest unity-gain frequency at 1 mW
+     - least power with settling to 0.1 % in 80 ns in the switched-capacitor
+       loop at ss_hot
+     - a sampled filter needs settling within its phase, which slewing and
+       the feedback factor set as much as the unity-gain frequency
+   * - Corners
+     - one
+     - each constraint held at the corner that binds it, and the crossing
+       ff_hot for phase margin
+     - the specification's rows hold at every corner
+   * - Calibration
+     - none
+     - the sizer runs the OTA benches on its own result and holds the next
+       program to them (bias tracking, excess phase lag, settling and
+       offset ratios)
+     - the bias network's currents track by 0.83 to 1.43 over the corners
+
+The constraints that bind, from the duals of the final program
+(sizer/ota_sizes.toml, make size), are below. A sensitivity of s means
+that tightening the bound by 1 % raises the power by about s %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Constraint
+     - Sensitivity
+   * - settling at ss_hot, slewing on the source current
+     - 1.80
+   * - hold-phase loop margin at ff_hot
+     - 0.53
+   * - pcascode length at its least
+     - 0.33
+   * - folding current (structure)
+     - 0.32
+   * - phase margin at ff_hot
+     - 0.16
+   * - source saturated at ss_hot
+     - 0.14
+   * - gain at ss_hot
+     - 0.090
+   * - offset sigma at tt
+     - 0.085
+   * - gain at ss_cold
+     - 0.073
+   * - mirror length at its least
+     - 0.066
+   * - pair overdrive at least 0.05 V at ff_hot
+     - 0.064
+
+The noise stretch (60 nV/rtHz at 1 kHz) is infeasible with these rows held.
+The program's phase-one problem names the phase margin, the settling, the
+pMOS cascode length and the mirror's saturation as the rows that block it,
+because input devices large enough for it load the folding nodes and the
+summing node. The design reads 121 to 158 nV/rtHz.
+
+The sizer's predictions beside the benches at every corner:
+
+.. include:: sizer_against_benches.rst
+
+Mismatch
+--------
+
+The OTA's input offset sigma over 40 fixed-seed mismatch samples at tt is
+1.72 mV on the extracted core (the limit is 3 mV), and 2.41 mV on the
+schematic, because the extracted netlist holds one instance a finger and
+averages the kit's length and width draws. The filter's DC gain over 10
+fixed-seed samples at tt (make mismatch, whole filter with the OTA core
+extracted) has a sigma of 0.0095 dB and extremes of -0.0196 and +0.0101
+dB. The charge model, drawing every unit with the kit's sigma 4000 times,
+gives 0.0097 dB.
+
+Layout
+------
+
+.. figure:: ota_layout.png
+   :width: 70 %
+
+   The OTA core: common-centroid input pair with end dummies, interdigitated
+   folding sources, cascodes and mirror, and the 51-unit integrating array
+   in a ring of dummy units.
+
+The core measures 151.9 um by 98.7 um. It is clean in the kit's DRC and
+matches its schematic in LVS (signoff/ota.toml). The project's own rule
+script measures LU.b at 5.58 um at worst (the rule allows 20 um). See
+doc/layout.rst for the floorplan, the extraction and the rules.
