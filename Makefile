@@ -84,7 +84,7 @@ sizer-compare: venv
 
 # The datasheet's generated tables and plots, from the last sign-off run and make model-sweep
 datasheet: venv
-	$(PYTHON) datasheet/tables.py --values build/signoff/biquad/spec/values.csv --run "$(RUN)"
+	$(PYTHON) datasheet/tables.py --signoff build/signoff/biquad --run "$(RUN)"
 	$(PYTHON) datasheet/plots.py --spec build/signoff/biquad/spec --sweep build/model_sweep --out doc
 
 pending:

@@ -186,3 +186,22 @@ said to be on the charge model comes from the filter's charge equations.
      - doc/verification.rst, Run time (each whole-filter run's CPU time
        before and after extraction); .ci/run on a clean clone took 21
        minutes and 131 CPU-minutes on eight cores.
+   * - 18
+     - The sizer's first cut predicted 72.0 dB as the OTA's lowest gain (at
+       ss_hot) while ota_ac read 68.0 dB at ss_cold, and its settling 19 %
+       under the settle bench at ss_hot. Against the extracted core its
+       calibrated successor still read the unity-gain frequency 6 to 11 %
+       high and the settling 13 % high at tt and 22 % high at ff_cold.
+     - moderate
+     - The sizer calibrates on its own runs of the OTA benches, and its
+       predictions now take the pair's transconductance from an operating
+       point at each corner, the unity-gain frequency from the loop's 0 dB
+       crossing with the folding and mirror poles, and the settling with
+       each corner's switch resistance and the damping branch in the load
+       (design failure note "Sizer predictions miss the benches away from
+       the settle corner"). The sizes did not change.
+     - python3 -m sizer.compare (make sizer-compare) sets every prediction
+       beside the benches at the four corners and three crossings on the
+       page "Sizer against the benches": every prediction within 1.63 dB
+       in gain, 1.4 % in unity-gain frequency, 5.0 % in phase margin and
+       5.6 % in settling; tests/test_sizer_compare.py.

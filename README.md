@@ -1,6 +1,6 @@
 # logsize-biquad
 
-logsize-biquad is a second-order switched-capacitor low-pass filter that drives the SAR ADC input of a microcontroller. It is a Fleischer-Laker biquad of two integrators, clocked at 5 MHz, with a 100 kHz Butterworth response (Q 0.7071) and a DC gain of 0 dB set by the ratio of two capacitors of the same number of units, with no trim. It is built in IHP SG13G2 from sg13_hv MOS transistors and cap_cmim capacitors, and works from 3.0 to 3.6 V and -40 to 105 C. Its two folded-cascode OTAs are sized by a geometric program on monomial fits of the kit's own devices, with each constraint's sensitivity read from the dual. The load terms are condensed round by round, and each round's program is solved to its global optimum. Between rounds the sizer runs the project's own OTA benches on the design it found and holds the next program to what they show: how the bias currents track at each corner, the phase lag beyond the three-pole model, and the settling and offset against the model's.
+logsize-biquad is a second-order switched-capacitor low-pass filter that drives the SAR ADC input of a microcontroller. It is a Fleischer-Laker biquad of two integrators, clocked at 5 MHz, with a 100 kHz Butterworth response (Q 0.7071) and a DC gain of 0 dB set by the ratio of two capacitors of the same number of units, with no trim. It is built in IHP SG13G2 from sg13_hv MOS transistors and cap_cmim capacitors, and works from 3.0 to 3.6 V and -40 to 105 C. Its two folded-cascode OTAs are sized by a geometric program on monomial fits of the kit's own devices, with each constraint's sensitivity read from the dual. The load terms are condensed round by round, and each round's program is solved to its global optimum. Between rounds the sizer runs the project's own OTA benches on the design it found and holds the next program to what they show: how the bias currents track at each corner, the phase lag beyond the three-pole model, and the settling and offset against the model's. A real-number SystemVerilog model of the filter (model/biquad.sv) serves the chip's simulations and carries the long frequency and distortion records. Its parameters come from its own bench's block runs at each corner. The datasheet is doc/datasheet.rst.
 
 ## Block diagram
 
@@ -62,7 +62,7 @@ The run took 21 minutes and 131 CPU-minutes on eight cores. The crossings (`make
 
 ## Commands
 
-You need GNU Make, Python 3 with venv, ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), Magic 8.3 for the layout, and the sign-off command `signoff`, which the project needs and does not ship. The Python packages (numpy, scipy, pytest, matplotlib and klayout, listed in `requirements.txt`) go into a virtual environment under `build/venv`, which every target uses, so any Python 3 on the machine serves. `.ci/run` installs the system packages, makes the environment and runs `make test`.
+You need GNU Make, Python 3 with venv, ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), Magic 8.3 for the layout, Icarus Verilog (iverilog and vvp, with -g2012) for the model, and the sign-off command `signoff`, which the project needs and does not ship. The Python packages (numpy, scipy, pytest, matplotlib and klayout, listed in `requirements.txt`) go into a virtual environment under `build/venv`, which every target uses, so any Python 3 on the machine serves. `.ci/run` installs the system packages, makes the environment and runs `make test`.
 
 | Command | What it does |
 | --- | --- |
@@ -72,6 +72,9 @@ You need GNU Make, Python 3 with venv, ngspice 45 with the IHP SG13G2 kit under 
 | `make rules` | measures LU.b and the wide-metal spacing rules on the drawn core |
 | `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and passive ranges, outside CI |
 | `make mismatch` | runs the DC gain over 10 fixed-seed mismatch samples at tt beside the charge model's spread, outside CI |
+| `make model-sweep` | runs the model bench at the four corners, then the model's frequency response from 1 kHz to 2.5 MHz and its THD against amplitude and frequency at each, outside CI |
+| `make sizer-compare` | runs the OTA benches at the crossings and sets the sizer's predictions beside them and beside the last `signoff run` (doc/sizer_against_benches.rst) |
+| `make datasheet RUN="..."` | writes the datasheet's characteristics table and plots from the last `signoff run` and `make model-sweep` |
 
 The last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test` prints.
 
@@ -83,7 +86,9 @@ The last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF
 | `sizer/` | device characterisation, the geometric-program solver, the OTA program, the runs of the OTA benches that calibrate it, and its generated result `sizer/ota_sizes.toml` |
 | `layout/` | the Magic script of the OTA core, its plot, and the project's own rule script |
 | `filter/` | the charge model of the switched-capacitor network, the derivation of its unit counts, and its mismatch spread |
-| `benches/` | ngspice decks, their measurement scripts, and the configurations for the crossings and the mismatch run |
+| `model/` | the real-number model `biquad_model`, its run harness, its self-checking Icarus testbench and the long records (`model/README.md`) |
+| `datasheet/` | the scripts that write the datasheet's characteristics table, plots and kT/C noise estimate |
+| `benches/` | ngspice decks, their measurement scripts, the model's command bench, and the configurations for the crossings and the mismatch run |
 | `signoff/` | the sign-off configurations (`biquad.toml` of kind models, `ota.toml` of kind analog for the drawn core), the copy of the locked limits, and the pending list |
 | `tests/` | pytest for the sizer, the unit counts, the layout rules and every measurement script; `faults/` holds the planted faults |
-| `doc/` | the layout guide, the verification record, the design review table and the design failure notes |
+| `doc/` | the datasheet, the layout guide, the verification record, the sizer's predictions beside the benches, the design review table and the design failure notes |
