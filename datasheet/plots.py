@@ -2,6 +2,7 @@
 
 import argparse
 import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -109,6 +110,16 @@ def step(spec_folder, out, corner="tt"):
     save(figure, Path(out) / "step.png")
 
 
+def distortion(sweep_folder, out, corner="tt"):
+    """The model's THD plots, as model/sweep.py drew them at one corner."""
+    for made, name in (("spectrum.png", "thd_spectrum.png"), ("thd.png", "thd.png")):
+        source = Path(sweep_folder) / corner / made
+        if not source.is_file():
+            raise RecordError(f"{source} is missing; make model-sweep draws it")
+        shutil.copyfile(source, Path(out) / name)
+        print(f"plots: copied {source} to {Path(out) / name}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--spec", default="build/signoff/biquad/spec", help="signoff's spec folder of the run")
@@ -119,6 +130,7 @@ def main():
         ota_loop(arguments.spec, arguments.out)
         response(arguments.spec, arguments.sweep, arguments.out)
         step(arguments.spec, arguments.out)
+        distortion(arguments.sweep, arguments.out)
     except (RecordError, OSError, ValueError) as error:
         print(f"plots: error: {error}", file=sys.stderr)
         return 1

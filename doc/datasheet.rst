@@ -132,48 +132,60 @@ generator are schematics. "Model" marks a figure of the real-number model.
 
 .. include:: characteristics.rst
 
+The OTA's figures at the other two crossings (ss with cap bcs, ff with cap
+wcs) are on the page "Sizer against the benches", and each block's
+shortest bench at all three crossings is in doc/verification.rst
+(make crossings).
+
 Typical curves
 --------------
+
+The model's curves come from make model-sweep on b1ee775, which runs the
+model bench at the four corners and the model's long records on each
+corner's parameter file.
 
 .. figure:: response.png
    :width: 90 %
 
-   Magnitude response of the model at each corner from 1 kHz to 2.5 MHz,
-   with the transistor filter's three tones (filter_tone, extracted OTA)
-   and the ideal 100 kHz Butterworth.
+   Magnitude response of the model at each corner from 1 kHz to 2.5 MHz
+   (make model-sweep), with the transistor filter's three tones
+   (filter_tone, extracted OTA, the sign-off run above) and the ideal
+   100 kHz Butterworth.
 
 .. figure:: step.png
    :width: 90 %
 
    Response to a 1 V step of vin at tt: the transistor filter (extracted
-   OTA) and the model, each read where the SAR samples vout.
+   OTA) and the model, each read where the SAR samples vout (model bench,
+   the sign-off run above).
 
 .. figure:: ota_loop.png
    :width: 90 %
 
-   The OTA's loop gain and phase in unity feedback into 2 pF (ota_ac,
-   extracted core) at each corner.
+   The OTA's loop gain and phase in unity feedback into 2 pF at each
+   corner (ota_ac, extracted core, the sign-off run above).
 
 .. figure:: thd_spectrum.png
    :width: 90 %
 
-   Spectrum of vout for a 1 Vpp 10 kHz tone at tt, from the model.
+   Spectrum of vout for a 1 Vpp 10 kHz tone at tt, from the model
+   (make model-sweep).
 
 Using the filter
 ----------------
 
 Feed clk at 5 MHz with a 50 % duty cycle, 10 uA into ibias and 1.5 V on
-vcm, and sample vout at the rising edge of clk. The output moves during
-phase 2 and holds during phase 1, so any instant of phase 1 gives the same
-reading to within the OTA's settling. The filter needs about 12.3 us from
-power-up (the supply ramp with the clock running) until vout stays within
-2 mV of its level.
+vcm, and sample vout at the rising edge of clk. The output settles to its
+new value during phase 2. Early in phase 1 the feedback branch's bottom
+plate is switched onto vout and kicks it, and the second OTA restores it
+within its settling, so take the SAR's sample at the end of phase 2. The
+filter needs about 12.3 us from power-up (the supply ramp with the clock
+running) until vout stays within 2 mV of its level.
 
 The DC gain is set by the input and feedback branches alone. Their
-mismatch, and not the OTAs, sets the DC gain's spread. The systematic
-output offset is about -1.1 mV at tt (filter_dc's two levels), from the
-switches' charge and the OTAs' own offset, and cancels in any two-level
-measurement.
+mismatch, and not the OTAs, sets the DC gain's spread. The output offset
+without mismatch is about -1.1 mV at tt (filter_dc's two levels, OTA core
+extracted), and it cancels in any two-level measurement.
 
 The OTA's input-referred noise at 1 kHz is 121 to 158 nV/rtHz, estimated
 from .noise on the extracted core. ngspice has no periodic noise analysis
@@ -187,8 +199,8 @@ same band.
 The real-number model
 ---------------------
 
-model/biquad.sv is a real-number model of the filter for chip simulations.
-Its ports are the filter's signal pins:
+model/biquad.sv holds `biquad_model`, a real-number model of the filter for
+chip simulations. Its ports are the filter's signal pins:
 
 .. list-table::
    :header-rows: 1
@@ -205,17 +217,48 @@ Its ports are the filter's signal pins:
      - clock, phase 1 while high
    * - v1, vout
      - output real
-     - first integrator's output and the filter's output, volts
+     - first integrator's output and the filter's output, volts, with the
+       settling waveform within each phase
 
-The model reads a parameter file (the parameter PARAMETERS) that holds the
-unit counts of cells/biquad.spice, the capacitances, the OTA's
-transconductance and slewing current, the settling window and the OTA's
-DC transfer curve as a table. It stops with an error on an unknown, missing
-or repeated name. The model bench (benches/model_bench.py) writes this file
-at each corner from its own runs of the OTA's DC transfer curve, the settle
-loop and the netlists, and compares the model's response to a step with
-the transistor filter's. make model-sweep runs the long records (the
-response and the distortion) on the model.
+The model follows the filter's charge equations phase by phase, with the
+switches and unit counts of cells/biquad.spice. At each summing node the
+charge of the array, the node's own capacitance and every branch switched
+onto it is conserved, and the OTA's output moves until the node's error
+equals the OTA's DC transfer curve read backwards. Finite gain, systematic
+offset and the static nonlinearity all come from that curve. Within each
+phase the output slews and then settles with the loop's own time constant.
+It reads a parameter file (the module parameter PARAMETERS or
++parameters=FILE) and stops with an error on an unknown, missing or
+repeated name. model/README.md lists the names and the harness that runs
+the model.
+
+The model bench (benches/model_bench.py, a command bench of
+signoff/biquad.toml) writes that file at each corner from its own runs: the
+unit capacitor and the OTA's node capacitances from a small-signal run, the
+OTA's DC transfer curve in its integrator loop closed at DC by 1 GOhm, the
+slewing current and transconductance from the settle loop, and the counts
+and the array's plate-to-plate capacitance from the netlists (the extracted
+core's). It then runs the transistor filter's response to a 1 V step of vin
+(20 us from .ic at the low level, OTA core extracted) and the model on the
+same step, and the model alone on a 1 Vpp 10 kHz tone.
+
+.. include:: model_agreement.rst
+
+The model leaves out the switches' charge and resistance and every noise
+source. Its largest level error, 0.16 % at ff_cold, is 1.6 mV of the
+transistor filter's own output offset beyond what the OTA's transfer curve
+carries. On the step record, the transistor filter took 302 to 328 s of
+ngspice analysis and the model 0.36 to 0.39 s of vvp, including 40 us of
+lead-in at the low level, so the model runs about 800 to 900 times as fast
+(model bench in the sign-off run above). make model-sweep runs the long records on each corner's
+parameter file: the frequency response from 1 kHz to 2.5 MHz and the THD
+against amplitude and frequency.
+
+.. figure:: thd.png
+   :width: 90 %
+
+   THD of the model at tt against the tone's amplitude at 10 kHz and
+   against its frequency at 1 Vpp, harmonics 2 to 6 (make model-sweep).
 
 OTA sizing
 ----------
@@ -310,9 +353,12 @@ pMOS cascode length and the mirror's saturation as the rows that block it,
 because input devices large enough for it load the folding nodes and the
 summing node. The design reads 121 to 158 nV/rtHz.
 
-The sizer's predictions beside the benches at every corner:
-
-.. include:: sizer_against_benches.rst
+The sizer's predictions are set beside the benches at every corner and
+crossing on the page "Sizer against the benches" (doc/sizer_against_benches.rst). Its corner figures come from the same CI run
+as the characteristics table, and its crossing figures from the OTA
+benches at the three crossings (make sizer-compare, OTA core extracted).
+Every prediction lies within 1.63 dB in gain, 1.4 % in unity-gain
+frequency, 5.0 % in phase margin and 5.6 % in settling.
 
 Mismatch
 --------

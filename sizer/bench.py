@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .sweep import SweepError, run_deck
-from .trim import netlist
+from .trim import netlist, printed_value
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
@@ -130,11 +130,5 @@ def switch_resistance(corners, folder):
             ".end",
         ]) + "\n"
         run_deck(deck, where, name)
-        found = re.search(r"^switch_ohm = (\S+)$", (where / f"{name}.log").read_text(), re.M)
-        if not found:
-            raise SweepError(f"{where / name}.log: the switch resistance is missing from the operating point")
-        value = float(found.group(1))
-        if not math.isfinite(value) or value <= 0:
-            raise SweepError(f"{where / name}.log: the switch resistance reads {value}")
-        values[name] = value
+        values[name] = printed_value(where / f"{name}.log", "switch_ohm", "the switch resistance")
     return values

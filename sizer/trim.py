@@ -2,6 +2,7 @@
 
 import math
 import re
+from pathlib import Path
 
 from .sweep import SweepError, run_deck
 
@@ -133,12 +134,17 @@ def pair_transconductance(core, bias, corners, folder):
         deck = operating_point_deck(f"pair transconductance at {name}", core, bias, corner,
                                     ["print @n.xdut.xin1.nsg13_hv_nmos[gm]"])
         run_deck(deck, folder, f"transconductance_{name}")
-        text = (folder / f"transconductance_{name}.log").read_text()
-        found = re.search(r"^@n\.xdut\.xin1\.nsg13_hv_nmos\[gm\] = (\S+)", text, re.M)
-        if not found:
-            raise SweepError(f"{folder}/transconductance_{name}.log: the pair's gm is missing from the operating point")
-        value = float(found.group(1))
-        if not math.isfinite(value) or value <= 0:
-            raise SweepError(f"{folder}/transconductance_{name}.log: the pair's gm reads {value}")
-        values[name] = value
+        values[name] = printed_value(folder / f"transconductance_{name}.log", "@n.xdut.xin1.nsg13_hv_nmos[gm]",
+                                     "the pair's gm")
     return values
+
+
+def printed_value(log, name, what):
+    """A positive value that an operating point printed as 'name = value'."""
+    found = re.search(rf"^{re.escape(name)} = (\S+)", Path(log).read_text(), re.M)
+    if not found:
+        raise SweepError(f"{log}: {what} is missing from the operating point")
+    value = float(found.group(1))
+    if not math.isfinite(value) or value <= 0:
+        raise SweepError(f"{log}: {what} reads {value}")
+    return value

@@ -4,6 +4,7 @@ import pytest
 
 from sizer.bench import candidate_cells, figure, header
 from sizer.sweep import SweepError
+from sizer.trim import printed_value
 
 CORE = {role: (10.0, 0.5, 2) for role in ("tail", "pair", "source", "pcascode", "ncascode", "mirror")}
 BIAS = {name: ("nmos" if name in ("pin", "sink_vbp", "sink_vbpc", "diode_vbn", "diode_vbnc") else "pmos", 2.0, 1.0, 1)
@@ -42,3 +43,15 @@ def test_missing_figure_fails():
     with pytest.raises(SweepError):
         figure({"gain_db": 70.0}, "pm_deg", "folder")
     assert figure({"pm_deg": 61.5}, "pm_deg", "folder") == 61.5
+
+
+def test_printed_value_reads_a_positive_figure(tmp_path):
+    print("reading operating-point figures, and refusing a negative, a nan and a missing one")
+    log = tmp_path / "op.log"
+    log.write_text("Note: op\n@n.xdut.xin1.nsg13_hv_nmos[gm] = 2.5e-03\nswitch_ohm = 1.609e+03\n")
+    assert printed_value(log, "@n.xdut.xin1.nsg13_hv_nmos[gm]", "gm") == 2.5e-3
+    assert printed_value(log, "switch_ohm", "switch") == 1609.0
+    for text in ("switch_ohm = -1.6e+03\n", "switch_ohm = nan\n", "other = 1\n"):
+        log.write_text(text)
+        with pytest.raises(SweepError):
+            printed_value(log, "switch_ohm", "switch")

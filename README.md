@@ -26,13 +26,13 @@ logsize-biquad is a second-order switched-capacitor low-pass filter that drives 
 
 ## Results
 
-The figures below come from one run of `make test` by `.ci/run` on a clean clone on 2026-12-25 (`signoff run signoff/biquad.toml` and `signoff run signoff/ota.toml`). The OTA core is drawn and simulated on its extracted netlist (capacitance only). The bias network, the switches and the clock generator are simulated from their schematics. Each figure is the worst over the four corners (tt, ss_hot, ss_cold, ff_cold) unless the row names one corner. The sizer's predictions come from `make size` (sizer/ota_sizes.toml) and are the program's, calibrated on the sizer's own runs of the OTA benches on the schematic with the extracted wire loads.
+The figures below come from one run of `make test` by `.ci/run` on a clean clone of b1ee775 with an empty HOME on 2026-12-25 (`signoff run signoff/biquad.toml` and `signoff run signoff/ota.toml`, both SIGNOFF PASS). The OTA core is drawn and simulated on its extracted netlist (capacitance only). The bias network, the switches and the clock generator are simulated from their schematics. Each figure is the worst over the four corners (tt, ss_hot, ss_cold, ff_cold) unless the row names one corner. The sizer's predictions come from `make size` (sizer/ota_sizes.toml). They are model figures from the program's device fits, operating points of the sized core and the tgate, and the sizer's own runs of the OTA benches on the schematic. The page doc/sizer_against_benches.rst sets each beside the benches at every corner and crossing. The datasheet is doc/datasheet.rst.
 
 | Row | Limit | Worst figure | Corner | Source | Sizer's prediction |
 | --- | --- | --- | --- | --- | --- |
 | OTA DC gain | at least 66 dB | 68.33 dB | ss_cold | extracted | 68.00 dB at ss_cold |
 | OTA DC gain, signoff/ota.toml | at least 66 dB | 68.33 dB | ss_cold | extracted | 68.00 dB at ss_cold |
-| OTA unity-gain frequency into 2 pF | at least 40 MHz | 117.5 MHz | ss_hot | extracted | 130.9 MHz at ss_hot |
+| OTA unity-gain frequency into 2 pF | at least 40 MHz | 117.5 MHz | ss_hot | extracted | 118.4 MHz at ss_hot |
 | OTA phase margin into 2 pF | at least 60 deg | 67.14 deg | ff_cold | extracted | 64.59 deg at ff_cold |
 | OTA phase margin at ff, 3.0 V, 105 C, cap bcs | at least 60 deg | 65.87 deg | crossing | extracted | 63.55 deg |
 | OTA offset sigma, 40 seeds | at most 3 mV | 1.72 mV | tt | extracted | 2.40 mV (schematic) |
@@ -49,16 +49,16 @@ The figures below come from one run of `make test` by `.ci/run` on a clean clone
 | Phase nets low, highest level (own row) | at most 30 mV | 4.8 mV | ff_cold | schematic | |
 | Phase nets high, drop below vdd (own row) | at most 30 mV | 2.6 mV | ss_cold | schematic | |
 | Power-up, vout within 2 mV (own row) | at most 14 us | 12.30 us | every corner | extracted OTA | |
-| Model's settled level against the transistors | at most 0.5 % | not measured | | model | |
-| Model's 1 % settling time against the transistors | at most 10 % | not measured | | model | |
+| Model's settled level against the transistors | at most 0.5 % | 0.158 % | ff_cold | model against extracted OTA | |
+| Model's 1 % settling time against the transistors | at most 10 % | 0.049 % | ff_cold | model against extracted OTA | |
 | Stretch: OTA input noise at 1 kHz | at most 60 nV/rtHz | 158.4 nV/rtHz, missed | ss_hot | extracted (.noise estimate) | 151.6 nV/rtHz at tt |
-| Stretch: THD of 1 Vpp at 10 kHz | at most -70 dBc | not measured | | model | |
+| Stretch: THD of 1 Vpp at 10 kHz | at most -70 dBc | -96.8 dBc | ss_hot | model | |
 
-"Extracted OTA" marks a whole-filter row in which both OTA cores are the extracted netlist and the other blocks their schematics. The two model rows wait for the real-number model and stand in `signoff/pending` with the other parts not built yet. The noise stretch is out of reach with the binding rows held: the sizer's phase-one problem declares 60 nV/rtHz infeasible (the design failure note "Noise stretch is out of reach at the OTA's binding rows"). The specification asks for the noise estimate on the schematic, and the noise bench now runs on the extracted core with the other OTA rows, so its figure includes the layout's wiring.
+"Extracted OTA" marks a whole-filter row in which both OTA cores are the extracted netlist and the other blocks their schematics. "Model against extracted OTA" compares the real-number model, whose parameters come from the model bench's own block runs at that corner, with the transistor filter's response to a 1 V step. The model runs that step about 800 to 900 times as fast as ngspice runs the transistor filter. signoff's own tables label every figure of signoff/biquad.toml "schematic", the model's THD too; the OTA core in those runs is the extracted netlist (build/signoff/biquad/netlists/ota.spice) and the THD is the model's. `signoff/pending` holds no row. The noise stretch is out of reach with the binding rows held: the sizer's phase-one problem declares 60 nV/rtHz infeasible (the design failure note "Noise stretch is out of reach at the OTA's binding rows"). The specification asks for the noise estimate on the schematic, and the noise bench now runs on the extracted core with the other OTA rows, so its figure includes the layout's wiring.
 
 The extracted netlist counts the fringe between each capacitor unit's own plates twice (0.54 fF a unit, 1.1 % of each integrating array), once in the kit's cap_cmim model and once in the extraction, so the response rows read about 0.13 dB pessimistic at 200 kHz (doc/layout.rst and the design failure note "Filter response misses with the extracted OTA core").
 
-The run took 21 minutes and 131 CPU-minutes on eight cores. The crossings (`make crossings`) and the DC gain under mismatch (`make mismatch`) are recorded in doc/verification.rst, and the layout in doc/layout.rst.
+The run took 23 minutes and 138 CPU-minutes on eight cores. Both planted circuit faults are caught: the vbnc diode's gate on vbn by ota_gain, and a tail bias diode typed at twice its width, which moves the model's slewing current from 221 to 133 uA at ss_hot, by settling. The crossings (`make crossings`) and the DC gain under mismatch (`make mismatch`) are recorded in doc/verification.rst, and the layout in doc/layout.rst.
 
 ## Commands
 
