@@ -188,6 +188,8 @@ def main():
     parser.add_argument("--out", default="doc/characteristics.rst")
     parser.add_argument("--model-out", default="doc/model_agreement.rst")
     arguments = parser.parse_args()
+    if not arguments.run.strip():
+        parser.error("--run must name the run that made the values")
 
     print(f"tables: reading the values in {arguments.signoff}")
     try:

@@ -132,6 +132,12 @@ generator are schematics. "Model" marks a figure of the real-number model.
 
 .. include:: characteristics.rst
 
+The settle bench carries 42 units of fixed load where the filter carries
+36, so the settling row is judged on about 0.3 pF more load than the
+filter's second integrator has, and reads pessimistic. Aligning it is
+open (signoff/pending, settle_load), because the sizer calibrates on that
+bench and the sizes would change.
+
 The OTA's figures at the other two crossings (ss with cap bcs, ff with cap
 wcs) are on the page "Sizer against the benches", and each block's
 shortest bench at all three crossings is in doc/verification.rst
@@ -180,7 +186,8 @@ new value during phase 2. Early in phase 1 the feedback branch's bottom
 plate is switched onto vout and kicks it, and the second OTA restores it
 within its settling, so take the SAR's sample at the end of phase 2. The
 filter needs about 12.3 us from power-up (the supply ramp with the clock
-running) until vout stays within 2 mV of its level.
+running) until vout stays within 2 mV of its level (filter_startup,
+extracted OTA, the sign-off run above).
 
 The DC gain is set by the input and feedback branches alone. Their
 mismatch, and not the OTAs, sets the DC gain's spread. The output offset
@@ -188,12 +195,13 @@ without mismatch is about -1.1 mV at tt (filter_dc's two levels, OTA core
 extracted), and it cancels in any two-level measurement.
 
 The OTA's input-referred noise at 1 kHz is 121 to 158 nV/rtHz, estimated
-from .noise on the extracted core. ngspice has no periodic noise analysis
-and its devices are silent in transient, so the filter's sampled noise is
-an estimate as well. python3 datasheet/noise.py adds the kT/C of every
-switched capacitor through the filter's own impulse responses and gives
-76 uV rms at vout at 27 C and 85 uV rms at 105 C, 72 to 73 dB below a
-1 Vpp sine. It leaves out the OTAs' wideband noise, which folds into the
+from .noise on the extracted core (the sign-off run above). ngspice has no
+periodic noise analysis and its devices are silent in transient, so the
+filter's sampled noise is an estimate as well. python3 datasheet/noise.py
+adds the kT/C of every switched capacitor through the impulse responses of
+the filter's ideal charge equations (a model, 50 fF units) and gives 76 uV
+rms at vout at 27 C and 85 uV rms at 105 C, 72 to 73 dB below a 1 Vpp
+sine. It leaves out the OTAs' wideband noise, which folds into the
 same band.
 
 The real-number model
@@ -245,9 +253,11 @@ same step, and the model alone on a 1 Vpp 10 kHz tone.
 .. include:: model_agreement.rst
 
 The model leaves out the switches' charge and resistance and every noise
-source. Its largest level error, 0.16 % at ff_cold, is 1.6 mV of the
-transistor filter's own output offset beyond what the OTA's transfer curve
-carries. On the step record, the transistor filter took 302 to 328 s of
+source. Its largest level error, 0.16 % at ff_cold in the sign-off run
+above, is 1.6 mV between the settled levels. The transistor filter already
+drifts from its .ic level to 1.5 mV below the model's before the step, so
+that difference is an output offset of the transistor filter that the
+OTA's transfer curve does not carry. On the step record, the transistor filter took 302 to 328 s of
 ngspice analysis and the model 0.36 to 0.39 s of vvp, including 40 us of
 lead-in at the low level, so the model runs about 800 to 900 times as fast
 (model bench in the sign-off run above). make model-sweep runs the long records on each corner's
@@ -313,9 +323,11 @@ power. Each constraint's logarithmic sensitivity is its dual variable.
        program to them (bias tracking, excess phase lag, settling and
        offset ratios)
      - the bias network's currents track by 0.83 to 1.43 over the corners
+       (operating points of the schematic in make size)
 
-The constraints that bind, from the duals of the final program
-(sizer/ota_sizes.toml, make size), are below. A sensitivity of s means
+The constraints that bind, from the duals of the final program (a model
+figure, sizer/ota_sizes.toml, made by make size and rebuilt in the sign-off
+run above), are below. A sensitivity of s means
 that tightening the bound by 1 % raises the power by about s %.
 
 .. list-table::
@@ -348,29 +360,35 @@ that tightening the bound by 1 % raises the power by about s %.
      - 0.064
 
 The noise stretch (60 nV/rtHz at 1 kHz) is infeasible with these rows held.
-The program's phase-one problem names the phase margin, the settling, the
-pMOS cascode length and the mirror's saturation as the rows that block it,
-because input devices large enough for it load the folding nodes and the
-summing node. The design reads 121 to 158 nV/rtHz.
+In the sign-off run above, the program's phase-one problem misses it by a
+factor of 1.28 and names the phase margin at ff_hot, the noise row itself,
+the settling at ss_hot and the shortest pMOS cascode as the rows that block
+it, because input devices large enough for it load the folding nodes and
+the summing node. The design reads 121 to 158 nV/rtHz (.noise estimate,
+extracted core, the sign-off run above).
 
 The sizer's predictions are set beside the benches at every corner and
-crossing on the page "Sizer against the benches" (doc/sizer_against_benches.rst). Its corner figures come from the same CI run
-as the characteristics table, and its crossing figures from the OTA
-benches at the three crossings (make sizer-compare, OTA core extracted).
-Every prediction lies within 1.63 dB in gain, 1.4 % in unity-gain
-frequency, 5.0 % in phase margin and 5.6 % in settling.
+crossing on the page "Sizer against the benches"
+(doc/sizer_against_benches.rst). The predictions are model figures. The
+bench figures at the corners come from the sign-off run above, and those
+at the crossings from the OTA benches run there (make sizer-compare), all
+on the extracted core. Every prediction lies within 1.63 dB in gain, 1.4 %
+in unity-gain frequency, 5.0 % in phase margin and 5.6 % in settling.
 
 Mismatch
 --------
 
 The OTA's input offset sigma over 40 fixed-seed mismatch samples at tt is
-1.72 mV on the extracted core (the limit is 3 mV), and 2.41 mV on the
-schematic, because the extracted netlist holds one instance a finger and
+1.72 mV on the extracted core (the limit is 3 mV, the sign-off run above).
+The schematic read 2.41 mV with the same sizes (signoff sim signoff/biquad.toml
+ota_offset --corner tt --schematic, design failure note "Offset sigma
+differs between the schematic and the extracted core"), because the extracted netlist holds one instance a finger and
 averages the kit's length and width draws. The filter's DC gain over 10
-fixed-seed samples at tt (make mismatch, whole filter with the OTA core
-extracted) has a sigma of 0.0095 dB and extremes of -0.0196 and +0.0101
-dB. The charge model, drawing every unit with the kit's sigma 4000 times,
-gives 0.0097 dB.
+fixed-seed samples at tt has a sigma of 0.0095 dB and extremes of -0.0196
+and +0.0101 dB (make mismatch, whole filter with the OTA core extracted,
+run before the array's plate wiring was redrawn and recorded in
+doc/verification.rst). The charge model (a model), drawing every unit with
+the kit's sigma 4000 times, gives 0.0097 dB.
 
 Layout
 ------
@@ -382,7 +400,8 @@ Layout
    folding sources, cascodes and mirror, and the 51-unit integrating array
    in a ring of dummy units.
 
-The core measures 151.9 um by 98.7 um. It is clean in the kit's DRC and
-matches its schematic in LVS (signoff/ota.toml). The project's own rule
-script measures LU.b at 5.58 um at worst (the rule allows 20 um). See
+The core measures 151.9 um by 98.7 um (the drawn layout). In the sign-off
+run above it is clean in the kit's DRC and matches its schematic in LVS
+(signoff/ota.toml), and the project's own rule script (make rules, in the
+same run) measures LU.b at 5.58 um at worst (the rule allows 20 um). See
 doc/layout.rst for the floorplan, the extraction and the rules.

@@ -570,7 +570,7 @@ of wall time and 131 CPU-minutes on eight cores.
 The model bench (benches/model_bench.py) adds one more whole-filter run at
 each corner, the transistor filter's response to a 1 V step: 20 us from
 .ic at the low level, 302 to 328 s of ngspice analysis with the OTA core
-extracted. Its block runs (a unit capacitor and the OTA's nodes, the DC
+extracted, in the sign-off run of .ci/run on b1ee775. Its block runs (a unit capacitor and the OTA's nodes, the DC
 transfer curve, the settle loop) add about 20 s and the model's runs in
 Icarus about 4 s. The second circuit fault reruns only the settle bench.
 .ci/run on a clean clone of b1ee775 with the model bench took 23 minutes of

@@ -54,11 +54,11 @@ The figures below come from one run of `make test` by `.ci/run` on a clean clone
 | Stretch: OTA input noise at 1 kHz | at most 60 nV/rtHz | 158.4 nV/rtHz, missed | ss_hot | extracted (.noise estimate) | 151.6 nV/rtHz at tt |
 | Stretch: THD of 1 Vpp at 10 kHz | at most -70 dBc | -96.8 dBc | ss_hot | model | |
 
-"Extracted OTA" marks a whole-filter row in which both OTA cores are the extracted netlist and the other blocks their schematics. "Model against extracted OTA" compares the real-number model, whose parameters come from the model bench's own block runs at that corner, with the transistor filter's response to a 1 V step. The model runs that step about 800 to 900 times as fast as ngspice runs the transistor filter. signoff's own tables label every figure of signoff/biquad.toml "schematic", the model's THD too; the OTA core in those runs is the extracted netlist (build/signoff/biquad/netlists/ota.spice) and the THD is the model's. `signoff/pending` holds no row. The noise stretch is out of reach with the binding rows held: the sizer's phase-one problem declares 60 nV/rtHz infeasible (the design failure note "Noise stretch is out of reach at the OTA's binding rows"). The specification asks for the noise estimate on the schematic, and the noise bench now runs on the extracted core with the other OTA rows, so its figure includes the layout's wiring.
+"Extracted OTA" marks a whole-filter row in which both OTA cores are the extracted netlist and the other blocks their schematics. "Model against extracted OTA" compares the real-number model, whose parameters come from the model bench's own block runs at that corner, with the transistor filter's response to a 1 V step. In the model bench of the same run, the model runs that step about 800 to 900 times as fast as ngspice runs the transistor filter. signoff's own tables label every figure of signoff/biquad.toml "schematic", the model's THD too; the OTA core in those runs is the extracted netlist (build/signoff/biquad/netlists/ota.spice) and the THD is the model's. `signoff/pending` holds a 'tool:' row for that labelling and one part not built yet: the settle bench carries 42 units of fixed load where the filter has 36, so the settling row reads pessimistic, and aligning it resizes and redraws the OTA core (the design failure note "Settle bench carries more fixed load than the filter"). The noise stretch is out of reach with the binding rows held: the sizer's phase-one problem declares 60 nV/rtHz infeasible (the design failure note "Noise stretch is out of reach at the OTA's binding rows"). The specification asks for the noise estimate on the schematic, and the noise bench now runs on the extracted core with the other OTA rows, so its figure includes the layout's wiring.
 
-The extracted netlist counts the fringe between each capacitor unit's own plates twice (0.54 fF a unit, 1.1 % of each integrating array), once in the kit's cap_cmim model and once in the extraction, so the response rows read about 0.13 dB pessimistic at 200 kHz (doc/layout.rst and the design failure note "Filter response misses with the extracted OTA core").
+The extracted netlist counts the fringe between each capacitor unit's own plates twice (0.54 fF a unit, 1.1 % of each integrating array, from `signoff extract` of the drawn core), once in the kit's cap_cmim model and once in the extraction, so the response rows read pessimistic. On the charge model (a model), arrays 1.1 % larger move the largest deviation at 50, 100 and 200 kHz from 0.038 dB to 0.137 dB (doc/layout.rst and the design failure note "Filter response misses with the extracted OTA core").
 
-The run took 23 minutes and 138 CPU-minutes on eight cores. Both planted circuit faults are caught: the vbnc diode's gate on vbn by ota_gain, and a tail bias diode typed at twice its width, which moves the model's slewing current from 221 to 133 uA at ss_hot, by settling. The crossings (`make crossings`) and the DC gain under mismatch (`make mismatch`) are recorded in doc/verification.rst, and the layout in doc/layout.rst.
+The run took 23 minutes and 138 CPU-minutes on eight cores. Both planted circuit faults are caught in it: the vbnc diode's gate on vbn by ota_gain, and a tail bias diode typed at twice its width by settling. That second fault moves the model's slewing current from 221 to 133 uA at ss_hot (the model bench by `signoff sim` on a patched copy, OTA core extracted). The crossings (`make crossings`) and the DC gain under mismatch (`make mismatch`) are recorded in doc/verification.rst, and the layout in doc/layout.rst.
 
 ## Commands
 

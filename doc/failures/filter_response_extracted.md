@@ -22,4 +22,4 @@ Half of it was the layout's wiring: cp's TopMetal1 straps beside and across the 
 
 The array's wiring was redrawn (design failure note "Integrating array wiring added 1 % between its plates"): cp now runs on TopMetal2, cn on narrow Metal5 links outside the top plates, and every dummy has both plates on vss. The cp–cn capacitance beyond the units' own fringe fell from 27.0 fF to 0.05 fF. With the redrawn core, filter_tone read 0.149 dB at tt and 0.168 dB at ff_cold (`signoff sim signoff/biquad.toml filter_tone --corner tt,ff_cold`, extracted), and the function rows are met.
 
-The doubly counted fringe, 27.5 fF or 1.1 % of each array, still stands in every extracted whole-filter run. It is the extraction's and not the design's, and it makes the response rows read about 0.13 dB worse at 200 kHz than the kit's own cap_cmim model would with the real wiring alone. The rows are judged with it, so their figures carry that margin.
+The doubly counted fringe, 27.5 fF or 1.1 % of each array, still stands in every extracted whole-filter run. It is the extraction's and not the design's, and on the charge model (`network` of filter/unit_counts.py with the arrays 1.1 % larger) it moves the deviation at 200 kHz from +0.033 dB to -0.137 dB and the largest of the three tones from 0.038 dB to 0.137 dB, against the kit's own cap_cmim model with the real wiring alone. The rows are judged with it, so their figures carry that margin.
