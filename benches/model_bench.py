@@ -16,6 +16,9 @@ from model_fit import FitError
 from wrdata import RecordError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+from measure import MeasureError, analysis_seconds  # noqa: E402
+
 BENCHES = ROOT / "benches"
 CLOCK_HZ = 5e6
 STEP_START_S = 2.0475e-6
@@ -86,13 +89,6 @@ def printed(log, name):
     if not match:
         raise BenchError(f"the log has no value of {name}")
     return float(match.group(1))
-
-
-def analysis_seconds(log):
-    times = re.findall(r"Total analysis time \(seconds\) = (\S+)", log)
-    if not times:
-        raise BenchError("the log has no analysis time")
-    return float(times[-1])
 
 
 def node_capacitances(folder, context):
@@ -195,8 +191,8 @@ def settle_fit(folder, context, unit_ff, summing_ota, output_ota):
 def transistor_step(folder, context):
     fields = dict(context["fields"], STEP_START=f"{STEP_START_S * 1e6:.4f}u",
                   STEP_END=f"{(STEP_START_S + STEP_EDGE_S) * 1e6:.4f}u", STOP=f"{STOP_S * 1e6:g}u")
-    log = ngspice(folder, "model_step", fill("model_step.sp", fields))
-    seconds = analysis_seconds(log)
+    ngspice(folder, "model_step", fill("model_step.sp", fields))
+    seconds = analysis_seconds(folder / "model_step.log")
     names, data = read_table(folder / "model_step.txt", 1000)
     phases = {}
     for phase in ("1", "2"):
@@ -343,7 +339,7 @@ def run():
 def main():
     try:
         figures = run()
-    except (BenchError, FitError, RecordError, OSError, subprocess.SubprocessError) as error:
+    except (BenchError, FitError, RecordError, MeasureError, OSError, subprocess.SubprocessError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -9,6 +9,9 @@ import numpy as np
 from filter_dc_measure import read_record, sampling_instants
 from wrdata import RecordError, read_table, report
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+from measure import MeasureError, thd_dbc as harmonic_distortion  # noqa: E402
+
 TRANSISTOR_STEP = "model_step.txt"
 MODEL_STEP = "model_step_record.txt"
 MODEL_TONE = "model_tone_record.txt"
@@ -92,15 +95,12 @@ def settling_time(instants, values, start, level):
 
 def thd_dbc(values, periods=TONE_PERIODS, harmonics=HARMONICS):
     """THD in dBc of a record of whole tone periods, from the first harmonics above the fundamental."""
-    values = np.asarray(values, dtype=float)
     if len(values) < 4 * periods * (harmonics + 1):
         raise RecordError(f"{len(values)} readings are too few for {harmonics} harmonics of {periods} periods")
-    spectrum = np.abs(np.fft.rfft(values - np.mean(values)))
-    fundamental = spectrum[periods]
-    if fundamental <= 0 or fundamental < 0.5 * np.max(spectrum[1:]):
-        raise RecordError("the record's largest line is not the tone")
-    distortion = math.sqrt(sum(spectrum[periods * order] ** 2 for order in range(2, harmonics + 2)))
-    return 20 * math.log10(max(distortion, 1e-12 * fundamental) / fundamental)
+    try:
+        return harmonic_distortion(values, periods, harmonics + 1)
+    except MeasureError as error:
+        raise RecordError(str(error)) from None
 
 
 def tone_window(time, values, clock_hz):

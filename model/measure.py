@@ -8,7 +8,6 @@ import numpy as np
 
 COLUMNS = ("time_s", "vin_v", "v1_v", "vout_v")
 ANALYSIS_TIME = re.compile(r"Total analysis time \(seconds\)\s*=\s*(\S+)")
-CPU_TIME = re.compile(r"CPU time[^=]*=\s*(\S+)")
 
 
 class MeasureError(ValueError):
@@ -73,8 +72,9 @@ def harmonic_amplitudes(samples, cycles, harmonics=5):
 def thd_dbc(samples, cycles, harmonics=5):
     """Total harmonic distortion from the second to the given harmonic, in dB below the fundamental."""
     amplitudes = harmonic_amplitudes(samples, cycles, harmonics)
-    if amplitudes[0] <= 0:
-        raise MeasureError("the record holds no fundamental")
+    spectrum = np.abs(np.fft.rfft(np.asarray(samples, dtype=float) - np.mean(samples))) * 2.0 / len(samples)
+    if amplitudes[0] <= 0 or amplitudes[0] < 0.5 * np.max(spectrum[1:]):
+        raise MeasureError("the record's largest line is not the tone")
     return 10 * math.log10(np.sum(amplitudes[1:] ** 2) / amplitudes[0] ** 2)
 
 
@@ -89,14 +89,13 @@ def spectrum_dbc(samples, cycles):
 
 
 def analysis_seconds(log_path):
-    """ngspice's last reported analysis time in a log, or its CPU time where it reports no analysis time."""
+    """ngspice's last reported analysis time in a log."""
     path = Path(log_path)
     if not path.is_file():
         raise MeasureError(f"{path}: ngspice log not found")
-    text = path.read_text(errors="replace")
-    found = ANALYSIS_TIME.findall(text) or CPU_TIME.findall(text)
+    found = ANALYSIS_TIME.findall(path.read_text(errors="replace"))
     if not found:
-        raise MeasureError(f"{path}: no 'Total analysis time (seconds)' or 'CPU time' line")
+        raise MeasureError(f"{path}: no 'Total analysis time (seconds)' line")
     try:
         seconds = float(found[-1])
     except ValueError:

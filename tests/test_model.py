@@ -248,12 +248,8 @@ def test_analysis_time_is_the_last_one(tmp_path):
     assert measure.analysis_seconds(log) == pytest.approx(908.584)
 
 
-def test_cpu_time_stands_in(tmp_path):
-    log = write(tmp_path / "run.log", "Total CPU time (seconds) = 12.5\n")
-    assert measure.analysis_seconds(log) == pytest.approx(12.5)
-
-
-@pytest.mark.parametrize("text", ["No. of Data Rows : 40156\n", "Total analysis time (seconds) = many\n"])
+@pytest.mark.parametrize("text", ["No. of Data Rows : 40156\n", "Total analysis time (seconds) = many\n",
+                                  "Total CPU time (seconds) = 12.5\n"])
 def test_log_without_time_fails(tmp_path, text):
     with pytest.raises(measure.MeasureError):
         measure.analysis_seconds(write(tmp_path / "run.log", text))

@@ -130,3 +130,13 @@ def test_unsettled_step_fails(tmp_path):
     write_model(tmp_path / model_measure.MODEL_STEP, EDGES_S, source, output)
     code, figures, log = run_script(SCRIPT, folder=tmp_path)
     assert code != 0 and not figures
+
+
+def test_thd_of_a_record_whose_largest_line_is_not_the_tone_fails():
+    print("model measure test: a record ruled by a line other than the tone fails")
+    count = model_measure.TONE_PERIODS * 500
+    index = np.arange(count)
+    values = 0.01 * np.sin(2 * np.pi * model_measure.TONE_PERIODS * index / count) \
+        + 0.5 * np.sin(2 * np.pi * 3 * model_measure.TONE_PERIODS * index / count)
+    with pytest.raises(model_measure.RecordError, match="largest line"):
+        model_measure.thd_dbc(values)
