@@ -88,7 +88,13 @@ def measure(folder):
     if ratio <= 0:
         raise RecordError(f"the output steps by {step_out:.6f} V against an input step of {step_in:.6f} V")
     inner = np.concatenate(inner)
-    return {"gain_db": 20 * math.log10(ratio), "v1_max_v": float(np.max(inner)), "v1_min_v": float(np.min(inner)),
+
+    # Output offset: the mean of both settled outputs less vcm, minus the mean of both inputs less vcm.
+    # vcm cancels in the difference, so the bench's own vcm needs no reading.
+    offset = (levels["low"][1] + levels["high"][1]) / 2 - (levels["low"][0] + levels["high"][0]) / 2
+    print(f"output offset {offset * 1e3:+.4f} mV over the mean input")
+    return {"gain_db": 20 * math.log10(ratio), "offset_mv": offset * 1e3,
+            "v1_max_v": float(np.max(inner)), "v1_min_v": float(np.min(inner)),
             "startup_low_us": start["low"] * 1e6, "startup_high_us": start["high"] * 1e6,
             "startup_us": max(start.values()) * 1e6}
 

@@ -126,7 +126,7 @@ xfeedback3 reference feedback_bottom cap_cmim w=5.77u l=5.77u
 xfeedback4 reference feedback_bottom cap_cmim w=5.77u l=5.77u
 xfeedback5 reference feedback_bottom cap_cmim w=5.77u l=5.77u
 
-* fixed output load of the filter, 42 units as in the top level
+* fixed output load of the filter, 34 units, the sizer's count as in the top level
 xfixed1 out 0 cap_cmim w=5.77u l=5.77u
 xfixed2 out 0 cap_cmim w=5.77u l=5.77u
 xfixed3 out 0 cap_cmim w=5.77u l=5.77u
@@ -161,14 +161,6 @@ xfixed31 out 0 cap_cmim w=5.77u l=5.77u
 xfixed32 out 0 cap_cmim w=5.77u l=5.77u
 xfixed33 out 0 cap_cmim w=5.77u l=5.77u
 xfixed34 out 0 cap_cmim w=5.77u l=5.77u
-xfixed35 out 0 cap_cmim w=5.77u l=5.77u
-xfixed36 out 0 cap_cmim w=5.77u l=5.77u
-xfixed37 out 0 cap_cmim w=5.77u l=5.77u
-xfixed38 out 0 cap_cmim w=5.77u l=5.77u
-xfixed39 out 0 cap_cmim w=5.77u l=5.77u
-xfixed40 out 0 cap_cmim w=5.77u l=5.77u
-xfixed41 out 0 cap_cmim w=5.77u l=5.77u
-xfixed42 out 0 cap_cmim w=5.77u l=5.77u
 
 * SAR input, 2 pF
 xsar1 out 0 cap_cmim w=5.77u l=5.77u

@@ -80,7 +80,7 @@ xdamping7 second_top damping_bottom cap_cmim w=5.77u l=5.77u
 xdamping8 second_top damping_bottom cap_cmim w=5.77u l=5.77u
 xdamping9 second_top damping_bottom cap_cmim w=5.77u l=5.77u
 xdamping10 second_top damping_bottom cap_cmim w=5.77u l=5.77u
-* v1 load, 36 units, the sizer's count for the first loop's margin with its branches open
+* v1 load, 34 units, the sizer's count for the first loop's margin with its branches open
 xv1_load1 v1 vss cap_cmim w=5.77u l=5.77u
 xv1_load2 v1 vss cap_cmim w=5.77u l=5.77u
 xv1_load3 v1 vss cap_cmim w=5.77u l=5.77u
@@ -115,9 +115,7 @@ xv1_load31 v1 vss cap_cmim w=5.77u l=5.77u
 xv1_load32 v1 vss cap_cmim w=5.77u l=5.77u
 xv1_load33 v1 vss cap_cmim w=5.77u l=5.77u
 xv1_load34 v1 vss cap_cmim w=5.77u l=5.77u
-xv1_load35 v1 vss cap_cmim w=5.77u l=5.77u
-xv1_load36 v1 vss cap_cmim w=5.77u l=5.77u
-* vout load, 36 units, the sizer's count for the second loop's margin without the SAR
+* vout load, 34 units, the sizer's count for the second loop's margin without the SAR
 xvout_load1 vout vss cap_cmim w=5.77u l=5.77u
 xvout_load2 vout vss cap_cmim w=5.77u l=5.77u
 xvout_load3 vout vss cap_cmim w=5.77u l=5.77u
@@ -152,8 +150,6 @@ xvout_load31 vout vss cap_cmim w=5.77u l=5.77u
 xvout_load32 vout vss cap_cmim w=5.77u l=5.77u
 xvout_load33 vout vss cap_cmim w=5.77u l=5.77u
 xvout_load34 vout vss cap_cmim w=5.77u l=5.77u
-xvout_load35 vout vss cap_cmim w=5.77u l=5.77u
-xvout_load36 vout vss cap_cmim w=5.77u l=5.77u
 * vcm decoupling, 100 units, absorbs the charge that the bottom plates return
 xvcm_decoupling1 vcm vss cap_cmim w=5.77u l=5.77u
 xvcm_decoupling2 vcm vss cap_cmim w=5.77u l=5.77u

@@ -1,6 +1,7 @@
 """Datasheet characteristics table"""
 
 import argparse
+import math
 import sys
 import tomllib
 from pathlib import Path
@@ -34,6 +35,12 @@ PREDICTIONS = {
 }
 CROSSING_NAMES = {"ff_cold temp=105 vdd=3.0": "ff_hot"}
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+
+# Figures that a bench prints without a row of their own, given in the table by their spread over the corners
+PRINTED = (
+    ("filter_dc", "offset_mv", "Filter output offset, mean of both DC levels' outputs less their mean input",
+     "mV", "none"),
+)
 
 # Figures of the model bench, in the agreement table's columns
 MODEL_FIGURES = (
@@ -150,6 +157,36 @@ def table_lines(rows, values, sizes):
     return lines
 
 
+def printed_figure(run_folder, bench, corner, name):
+    """A figure that a bench's measurement script printed as 'name = value' at a corner (its post.log)."""
+    path = Path(run_folder) / "spec" / bench / corner / "post.log"
+    if not path.is_file():
+        raise TableError(f"{path} is missing")
+    values = []
+    for line in path.read_text().splitlines():
+        found, equals, value = line.partition(" = ")
+        if equals and found.strip() == name:
+            try:
+                values.append(float(value))
+            except ValueError:
+                raise TableError(f"{path}: {name} reads {value!r}") from None
+    if len(values) != 1 or not math.isfinite(values[0]):
+        raise TableError(f"{path} has {len(values)} readings of {name}: {values}")
+    return values[0]
+
+
+def printed_lines(run_folder):
+    """Rows of the characteristics table for the figures in PRINTED, minimum and maximum over the corners."""
+    lines = []
+    for bench, name, about, unit, limit in PRINTED:
+        by_corner = {corner: printed_figure(run_folder, bench, corner, name) for corner in CORNERS}
+        (low, low_corner), typical, (high, high_corner) = spread(by_corner)
+        lines += [f"   * - {about} ({unit})", f"     - {limit}", f"     - {number(low)} ({low_corner})",
+                  f"     - {number(typical)}", f"     - {number(high)} ({high_corner})",
+                  f"     - {SOURCES[bench]}", "     -"]
+    return lines
+
+
 def model_figures(run_folder, corner):
     """The figures that the model bench printed at a corner."""
     path = Path(run_folder) / "spec" / "model" / corner / "command.log"
@@ -197,7 +234,7 @@ def main():
         values = read_values(arguments.signoff)
         with open(arguments.sizes, "rb") as handle:
             sizes = tomllib.load(handle)
-        lines = table_lines(rows, values, sizes)
+        lines = table_lines(rows, values, sizes) + printed_lines(arguments.signoff)
         agreement = model_lines(arguments.signoff)
     except (TableError, compare.CompareError, KeyError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"tables: error: {error}", file=sys.stderr)

@@ -32,7 +32,7 @@ second takes the coupling and the damping branches in phase 2, and vout is
 valid at the end of phase 2, where the SAR samples it. Every top plate is
 switched on an early phase (p1e, p2e), so bottom-plate sampling leaves only
 signal-independent charge on the integrators. Each OTA output carries a
-fixed load of 36 units, so that every loop keeps its phase margin with the
+fixed load of 34 units, so that every loop keeps its phase margin with the
 SAR's input connected or not.
 
 Pins
@@ -132,11 +132,10 @@ generator are schematics. "Model" marks a figure of the real-number model.
 
 .. include:: characteristics.rst
 
-The settle bench carries 42 units of fixed load where the filter carries
-36, so the settling row is judged on about 0.3 pF more load than the
-filter's second integrator has, and reads pessimistic. Aligning it is
-open (signoff/pending, settle_load), because the sizer calibrates on that
-bench and the sizes would change.
+The settle bench carries the same 34 units of fixed load as each OTA
+output of the filter, the sizer's count. The sizer retypes that load to
+each candidate's own count when it runs the bench, so the settling row and
+the sizer's settling prediction describe the load that the filter has.
 
 The OTA's figures at the other two crossings (ss with cap bcs, ff with cap
 wcs) are on the page "Sizer against the benches", and each block's
@@ -190,12 +189,16 @@ running) until vout stays within 2 mV of its level (filter_startup,
 extracted OTA, the sign-off run above).
 
 The DC gain is set by the input and feedback branches alone. Their
-mismatch, and not the OTAs, sets the DC gain's spread. The output offset
-without mismatch is about -1.1 mV at tt (filter_dc's two levels, OTA core
-extracted), and it cancels in any two-level measurement.
+mismatch, and not the OTAs, sets the DC gain's spread. filter_dc prints
+the output offset without mismatch as offset_mv: the mean of its two
+settled outputs less the mean of its two inputs. The characteristics table
+gives its minimum and maximum over the corners. On the present sizes it
+reads -1.12 mV at tt and -0.59 mV at ss_cold (signoff sim of filter_dc, OTA
+core extracted). The offset cancels in any two-level measurement.
 
-The OTA's input-referred noise at 1 kHz is 121 to 158 nV/rtHz, estimated
-from .noise on the extracted core (the sign-off run above). ngspice has no
+The OTA's input-referred noise at 1 kHz is 107.8 to 141.0 nV/rtHz,
+estimated from .noise on the extracted core (signoff sim of ota_noise at
+the four corners). ngspice has no
 periodic noise analysis and its devices are silent in transient, so the
 filter's sampled noise is an estimate as well. python3 datasheet/noise.py
 adds the kT/C of every switched capacitor through the impulse responses of
@@ -288,6 +291,16 @@ power. Each constraint's logarithmic sensitivity is its dual variable.
      - Origin
      - This design
      - Why
+   * - Process
+     - 0.8 um CMOS
+     - IHP SG13G2 sg13_hv MOS, no device shorter than 0.5 um (the tail
+       1 um); the kit draws them down to 0.45 um (nMOS) and 0.40 um (pMOS)
+     - the sg13_hv devices are the kit's MOS for a 3.0 to 3.6 V supply. The
+       program stops at 0.5 um, the shortest length of its characterisation
+       sweeps, so that no fit is extrapolated. Both cascodes sit on that
+       bound (for the pMOS cascode a binding row, for the folding pole),
+       and the tail stays at
+       1 um or more so that it copies the bias diode of the same length
    * - Supply
      - 5 V
      - 3.0 to 3.6 V
@@ -298,7 +311,7 @@ power. Each constraint's logarithmic sensitivity is its dual variable.
      - the SAR's input range around 1.5 V at the lowest supply
    * - Load
      - 5 pF
-     - the SAR's 2 pF, 36 units of fixed load and the switched branches
+     - the SAR's 2 pF, 34 units of fixed load and the switched branches
      - the fixed load keeps each loop at 60 degrees with the SAR removed
    * - Device models
      - square law
@@ -337,35 +350,41 @@ that tightening the bound by 1 % raises the power by about s %.
    * - Constraint
      - Sensitivity
    * - settling at ss_hot, slewing on the source current
-     - 1.80
+     - 1.76
    * - hold-phase loop margin at ff_hot
-     - 0.53
+     - 0.50
    * - pcascode length at its least
-     - 0.33
+     - 0.42
    * - folding current (structure)
-     - 0.32
+     - 0.38
    * - phase margin at ff_hot
-     - 0.16
+     - 0.32
    * - source saturated at ss_hot
-     - 0.14
-   * - gain at ss_hot
-     - 0.090
-   * - offset sigma at tt
-     - 0.085
+     - 0.24
+   * - noise at tt, held at 126 nV/rtHz
+     - 0.17
    * - gain at ss_cold
-     - 0.073
-   * - mirror length at its least
-     - 0.066
+     - 0.086
    * - pair overdrive at least 0.05 V at ff_hot
-     - 0.064
+     - 0.083
+   * - gain at ss_hot
+     - 0.051
 
-The noise stretch (60 nV/rtHz at 1 kHz) is infeasible with these rows held.
-In the sign-off run above, the program's phase-one problem misses it by a
-factor of 1.28 and names the phase margin at ff_hot, the noise row itself,
-the settling at ss_hot and the shortest pMOS cascode as the rows that block
-it, because input devices large enough for it load the folding nodes and
-the summing node. The design reads 121 to 158 nV/rtHz (.noise estimate,
-extracted core, the sign-off run above).
+The program holds the OTA's input noise at 1 kHz at the lowest bound that
+it finds feasible with every other row kept. Each bench round of make size
+bisects the noise bound, with the phase-one problem deciding each step, and
+holds the lowest feasible bound (125.7 nV/rtHz) rounded up to 126 nV/rtHz.
+That row's dual is 0.17, and it costs 6.3 % more power than the same
+program without it (a model figure, sizer/ota_sizes.toml, [noise_row]).
+The pair grows from 105 to 192 um² a device and the summing node from
+0.34 to 0.58 pF. The noise stretch (60 nV/rtHz) stays out of reach: the
+phase-one problem misses it by a factor of 1.31 and names the phase margin
+at ff_hot, the noise row itself, the settling at ss_hot and the shortest
+pMOS cascode as the rows that block it, because input devices large enough
+for it load the folding nodes and the summing node. The design reads 107.8
+to 141.0 nV/rtHz (123.2 at tt, worst at ss_hot) against the sizer's 126.1
+nV/rtHz at tt (.noise estimate, extracted core, signoff sim of ota_noise at
+the four corners).
 
 The sizer's predictions are set beside the benches at every corner and
 crossing on the page "Sizer against the benches"
@@ -379,8 +398,10 @@ Mismatch
 --------
 
 The OTA's input offset sigma over 40 fixed-seed mismatch samples at tt is
-1.72 mV on the extracted core (the limit is 3 mV, the sign-off run above).
-The schematic read 2.41 mV with the same sizes (signoff sim signoff/biquad.toml
+1.78 mV on the extracted core (the limit is 3 mV, signoff sim of ota_offset
+on the present sizes, 1.69 to 1.90 mV over the four corners). On the
+earlier sizes the extracted core read 1.72 mV and the schematic 2.41 mV
+(signoff sim signoff/biquad.toml
 ota_offset --corner tt --schematic, design failure note "Offset sigma
 differs between the schematic and the extracted core"), because the extracted netlist holds one instance a finger and
 averages the kit's length and width draws. The filter's DC gain over 10
@@ -400,7 +421,7 @@ Layout
    folding sources, cascodes and mirror, and the 51-unit integrating array
    in a ring of dummy units.
 
-The core measures 151.9 um by 98.7 um (the drawn layout). In the sign-off
+The core measures 165.1 um by 98.7 um (the drawn layout). In the sign-off
 run above it is clean in the kit's DRC and matches its schematic in LVS
 (signoff/ota.toml), and the project's own rule script (make rules, in the
 same run) measures LU.b at 5.58 um at worst (the rule allows 20 um). See

@@ -16,8 +16,10 @@ MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 INTEGRATING_UNITS = 51
 UNIT_SIDE = "5.77u"
 OFFSET_SAMPLES = 40
-WORKERS = 4
+WORKERS = int(os.environ.get("SIZER_JOBS", "4"))
 SWITCH_PROBE_V = 1e-3
+FIXED_LOAD = re.compile(r"^xfixed\d+ out 0 cap_cmim w=\S+ l=\S+\n", re.M)
+FIXED_LOAD_NOTE = re.compile(r"^\* fixed output load of the filter, .*\n", re.M)
 
 
 def header(corner, seed=1, mismatch=False):
@@ -54,12 +56,35 @@ def candidate_cells(core, bias, wires_f):
     return text
 
 
-def run_bench(bench, corner, folder, cells, seed=1, mismatch=False):
-    """Run benches/BENCH.sp on the candidate in its own folder; return the figures that it printed."""
+def fixed_load_units(text):
+    """Units of fixed load on the settle bench's output."""
+    return len(FIXED_LOAD.findall(text))
+
+
+def with_fixed_load(text, units):
+    """The settle bench with its fixed output load retyped to a candidate's count of units."""
+    places = [found.start() for found in FIXED_LOAD.finditer(text)]
+    notes = list(FIXED_LOAD_NOTE.finditer(text))
+    if not places or len(notes) != 1 or units < 1:
+        raise SweepError(f"the settle bench has {len(places)} fixed-load units and {len(notes)} notes above them")
+    block = f"* fixed output load of the filter, {units} units, the sizer's count as in the top level\n" + "".join(
+        f"xfixed{k} out 0 cap_cmim w={UNIT_SIDE} l={UNIT_SIDE}\n" for k in range(1, units + 1))
+    start = notes[0].start()
+    rest = FIXED_LOAD.sub("", text[notes[0].end():])
+    return text[:start] + block + rest
+
+
+def run_bench(bench, corner, folder, cells, seed=1, mismatch=False, load_units=None):
+    """Run benches/BENCH.sp on the candidate in its own folder; return the figures that it printed.
+
+    Given load_units, the settle bench's fixed output load is retyped to that count first.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(cells)
     body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
+    if load_units is not None:
+        body = with_fixed_load(body, load_units)
     run_deck(header(corner, seed, mismatch) + body, folder, "run")
     log = (folder / "run.log").read_text()
     if re.search(r"^\s*error", log, re.M | re.I):
@@ -82,10 +107,10 @@ def phase_margins(cells, corners, folder):
         return dict(pool.map(one, corners))
 
 
-def settling(cells, corner, folder):
-    """settle's figure at one corner, read by the bench's own measurement script."""
+def settling(cells, corner, folder, load_units=None):
+    """settle's figure at one corner, read by the bench's own measurement script, with the candidate's fixed load."""
     where = Path(folder) / "settle"
-    run_bench("settle", corner, where, cells)
+    run_bench("settle", corner, where, cells, load_units=load_units)
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "settle_measure.py")], cwd=ROOT / "benches",
                           env={**os.environ, "SIGNOFF_DIR": str(where.resolve())}, capture_output=True, text=True)
     found = re.search(r"^settle_ns = (\S+)$", done.stdout, re.M)

@@ -28,7 +28,9 @@ ORIGIN = {
 }
 
 
-NOISE_STEPS_NV = (130.0, 120.0, 110.0, 60.0)
+NOISE_RESOLUTION = 0.005
+NOISE_STEP_NV = 1.0
+NOISE_HYSTERESIS_NV = 2.0
 TRACKING_ROUNDS = 10
 
 # Passive crossings of the specification's ranges, predicted beside the crossing runs but not held by the program
@@ -49,6 +51,59 @@ def noise_price(bound_nv, program, solution, noise_program, noise_solution):
         "summing_node_pf": Figures(noise_program, noise_solution.point).input_capacitance_f() * 1e12,
         "summing_node_without_pf": Figures(program, solution.point).input_capacitance_f() * 1e12,
     }
+
+
+def noise_solution(fits, table, specification, bound_nv, tracking, excess, ratio):
+    """The least-power program with the noise row held at a bound, or the phase-one problem's error."""
+    noisy = replace(specification, with_noise=True, noise_v=bound_nv * 1e-9)
+    try:
+        program, solution, _ = solve_power(fits, table, noisy, tracking, excess, ratio)
+    except InfeasibleError as error:
+        return None, None, error
+    return program, solution, None
+
+
+def lowest_noise(fits, table, specification, tracking, excess, ratio):
+    """Lowest noise bound that the program holds with every other row, by bisection in log scale.
+
+    The phase-one problem decides each step. The bisection starts between the specification's bound and
+    the noise of the least-power design without the noise row, which is feasible by construction.
+    Returns the lowest feasible bound, the specification's own bound's error (None if it is held) and each step.
+    """
+    program, solution, _ = solve_power(fits, table, specification, tracking, excess, ratio)
+    high = 1.001 * Figures(program, solution.point).noise_v() * 1e9
+    low = round(specification.noise_v * 1e9, 6)
+    steps = []
+    _, _, missed = noise_solution(fits, table, specification, low, tracking, excess, ratio)
+    steps.append({"bound_nv": low, "feasible": missed is None,
+                  "miss_factor": 1.0 if missed is None else math.exp(missed.excess)})
+    print(f"noise search: {low:.2f} nV/rtHz " + ("holds" if missed is None else f"misses by {math.exp(missed.excess):.3f}"),
+          flush=True)
+    if missed is None:
+        return low, None, steps
+    while high / low > 1 + NOISE_RESOLUTION:
+        middle = math.sqrt(low * high)
+        _, _, error = noise_solution(fits, table, specification, middle, tracking, excess, ratio)
+        steps.append({"bound_nv": middle, "feasible": error is None,
+                      "miss_factor": 1.0 if error is None else math.exp(error.excess)})
+        print(f"noise search: {middle:.2f} nV/rtHz " + ("holds" if error is None else
+                                                         f"misses by {math.exp(error.excess):.3f}"), flush=True)
+        if error is None:
+            high = middle
+        else:
+            low = middle
+    return high, missed, steps
+
+
+def held_noise(lowest_nv, previous_nv=None):
+    """The bound to hold: a whole step at or above the lowest feasible one.
+
+    A bound held in an earlier round is kept while it stays feasible and within the hysteresis, so that
+    a step of calibration does not toggle the design between two bounds.
+    """
+    if previous_nv is not None and lowest_nv <= previous_nv < lowest_nv + NOISE_HYSTERESIS_NV:
+        return previous_nv
+    return NOISE_STEP_NV * math.ceil(lowest_nv / NOISE_STEP_NV - 1e-9)
 
 
 def on_grid(value_um):
@@ -120,30 +175,42 @@ def draw_bias(rounded, layout, fits, program, table, folder):
 def track_bench(fits, table, specification, folder):
     """What the project's benches show beyond the program's models, measured on the design they produce.
 
-    Each round solves the program with the last measurements, rounds the core and draws its bias, then takes
+    Each round finds the lowest noise bound that the program holds with the last measurements and holds a
+    whole step above it, solves the program, rounds the core and draws its bias, then takes
     the core's currents from operating points at every corner (how the bias tracks), ota_ac's phase margin at
     every corner (the excess lag over the three-pole model), settle's figure at the settle corner and
-    ota_offset's sigma over its 40 fixed seeds (each as a ratio to the model). It stops once no current
-    moves by 1 %, no lag by 0.2 degrees and no ratio by 1 %.
+    ota_offset's sigma over its 40 fixed seeds (each as a ratio to the model). The settle bench carries the
+    candidate's own count of fixed load units. It stops once no current moves by 1 %, no lag by 0.2 degrees,
+    no ratio by 1 % and the noise bound holds.
     """
     tracking, excess, ratio = {}, {}, {}
     spec = specification
+    noise = {}
     for rounds in range(1, TRACKING_ROUNDS + 1):
+        # Find the lowest noise held with this round's calibration, and hold a whole step above it.
+        lowest, missed, steps = lowest_noise(fits, table, specification, tracking, excess, ratio)
+        bound = held_noise(lowest, noise.get("bound_nv"))
+        changed = bound != noise.get("bound_nv")
+        noise = {"bound_nv": bound, "lowest_nv": lowest, "missed": missed, "steps": steps}
+        spec = replace(specification, with_noise=True, noise_v=bound * 1e-9)
+        print(f"bench round {rounds}: lowest feasible noise {lowest:.2f} nV/rtHz, holding {bound:g} nV/rtHz",
+              flush=True)
+
         program, solution, _ = solve_power(fits, table, spec, tracking, excess, ratio)
         area = solve_area(program, solution.objective)
-        rounded, layout, _ = round_design(area.point)
+        rounded, layout, units = round_design(area.point)
         bias_layout, _, _ = draw_bias(rounded, layout, fits, program, table, folder)
         design = {"tail": rounded["I_tail"], "source": rounded["I_source"], "cascode": rounded["I_cascode"]}
         measured = tracking_factors(layout, bias_layout, table, folder, design)
         model = Figures(OtaProgram(fits, table, spec, None, measured), rounded)
 
         print(f"bench round {rounds}: running ota_ac at every corner, settle at {spec.settle_corner} "
-              f"and ota_offset over {OFFSET_SAMPLES} seeds", flush=True)
+              f"with {units} units of fixed load and ota_offset over {OFFSET_SAMPLES} seeds", flush=True)
         wires = {"fold1": WIRE_FOLD_F, "fold2": WIRE_FOLD_F, "mirror": WIRE_MIRROR_F, "out": WIRE_OUT_F,
                  "inn": WIRE_SUM_F}
         cells = candidate_cells(layout, bias_layout, wires)
         margins = phase_margins(cells, table, folder / "bench")
-        settled = settling(cells, table[spec.settle_corner], folder / "bench") * 1e-9
+        settled = settling(cells, table[spec.settle_corner], folder / "bench", units) * 1e-9
         sigma = offset_sigma(cells, table[TYPICAL], folder / "bench") * 1e-3
         lags = {c: model.model_phase_margin_deg(c) - margins[c] for c in table}
         ratios = {"settle": settled / model.model_settling_s(spec.settle_corner),
@@ -165,8 +232,8 @@ def track_bench(fits, table, specification, folder):
               f"offset sigma {sigma * 1e3:.3f} mV ({ratios['offset']:.3f} of the model)")
         print(f"bench round {rounds}: largest moves {100 * moved:.1f} %, {turned:.2f} deg, {100 * shifted:.1f} %",
               flush=True)
-        if moved < 0.01 and turned < 0.2 and shifted < 0.01:
-            return tracking, excess, ratio, rounds
+        if moved < 0.01 and turned < 0.2 and shifted < 0.01 and not changed:
+            return tracking, excess, ratio, rounds, noise
     raise InfeasibleError(f"the bench measurements still moved after {TRACKING_ROUNDS} rounds")
 
 
@@ -190,7 +257,7 @@ def prediction_program(fits, program, tracking, excess, places):
                       {name: excess[base_corner(name)] for name in places}, program.bench_ratio)
 
 
-def operating_points(layout, bias_layout, places, corner, folder):
+def operating_points(layout, bias_layout, places, corner, folder, units=None):
     """The pair's transconductance and the switch resistance at every place, and settle's figure at the settle
     corner, all on the sized design."""
     transconductance = pair_transconductance(layout, bias_layout, places, folder)
@@ -198,7 +265,7 @@ def operating_points(layout, bias_layout, places, corner, folder):
     wires = {"fold1": WIRE_FOLD_F, "fold2": WIRE_FOLD_F, "mirror": WIRE_MIRROR_F, "out": WIRE_OUT_F,
              "inn": WIRE_SUM_F}
     cells = candidate_cells(layout, bias_layout, wires)
-    settled = settling(cells, places[corner], folder / "bench") * 1e-9
+    settled = settling(cells, places[corner], folder / "bench", units) * 1e-9
     for name in places:
         print(f"{name:12s} pair transconductance {transconductance[name] * 1e3:.4f} mS, "
               f"tgate on resistance {switch_ohm[name]:.0f} Ohm")
@@ -279,14 +346,15 @@ def main():
     table = corners()
     base = Specification()
 
-    print("measuring the bias currents and the phase margin of each design on the bench at every corner", flush=True)
+    print("measuring the bias currents and the phase margin of each design on the bench at every corner, "
+          "with the noise row held at the lowest bound that the program finds feasible", flush=True)
     try:
-        tracking, excess, ratio, tracking_rounds = track_bench(fits, table, base, fits_path.parent / "trim")
+        tracking, excess, ratio, tracking_rounds, noise = track_bench(fits, table, base, fits_path.parent / "trim")
     except InfeasibleError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(2)
 
-    print("solving the OTA program for least power", flush=True)
+    print("solving the OTA program for least power without the noise row", flush=True)
     start = time.process_time()
     try:
         program, power_solution, rounds = solve_power(fits, table, base, tracking, excess, ratio)
@@ -299,25 +367,23 @@ def main():
           f"the method's origin took 1 to 2 s a design")
     print_sensitivities(power_solution)
 
-    print("pricing the noise row (60 nV/rtHz at 1 kHz)", flush=True)
-    chosen_program, chosen_power = program, power_solution
-    noise_row, prices = {}, []
-    for bound_nv in NOISE_STEPS_NV:
-        noisy = replace(program.spec, with_noise=True, noise_v=bound_nv * 1e-9)
-        try:
-            noise_program, noise_solution, _ = solve_power(fits, table, noisy, tracking, excess, ratio)
-        except InfeasibleError as error:
-            print(f"noise at most {bound_nv:g} nV/rtHz: {error}")
-            if bound_nv == program.spec.noise_v * 1e9:
-                noise_row = {"held": False, "reason": str(error)}
-            continue
-        price = noise_price(bound_nv, program, power_solution, noise_program, noise_solution)
-        prices.append(price)
-        print(f"noise at most {bound_nv:g} nV/rtHz: dual {price['dual']:.4f}, power {price['power_change_pct']:+.1f} %, "
-              f"pair {price['pair_area_um2']:.0f} um2 a device, summing node {price['summing_node_pf']:.3f} pF")
-        if bound_nv == program.spec.noise_v * 1e9:
-            noise_row = {"held": True, **price}
-            chosen_program, chosen_power = noise_program, noise_solution
+    bound_nv = noise["bound_nv"]
+    print(f"solving the OTA program with the noise row held at {bound_nv:g} nV/rtHz", flush=True)
+    chosen_program, chosen_power, error = noise_solution(fits, table, base, bound_nv, tracking, excess, ratio)
+    if error is not None:
+        print(f"error: the held noise bound no longer holds: {error}", file=sys.stderr)
+        sys.exit(2)
+    price = noise_price(bound_nv, program, power_solution, chosen_program, chosen_power)
+    print_sensitivities(chosen_power)
+    print(f"noise at most {bound_nv:g} nV/rtHz (lowest feasible {noise['lowest_nv']:.2f}): dual {price['dual']:.4f}, "
+          f"power {price['power_change_pct']:+.1f} %, pair {price['pair_area_um2']:.0f} um2 a device, "
+          f"summing node {price['summing_node_pf']:.3f} pF")
+    missed = noise["missed"]
+    noise_row = {"held": True, "lowest_feasible_nv": noise["lowest_nv"], **price,
+                 "specification_nv": base.noise_v * 1e9, "specification_held": missed is None,
+                 "specification_miss_factor": 1.0 if missed is None else math.exp(missed.excess),
+                 "specification_reason": "held" if missed is None else str(missed)}
+    print(f"the specification's {base.noise_v * 1e9:g} nV/rtHz: {noise_row['specification_reason']}")
 
     print("solving for least area at that power", flush=True)
     area_solution = solve_area(chosen_program, chosen_power.objective)
@@ -333,7 +399,7 @@ def main():
     print(f"predicting at {', '.join(places)} from operating points of the sized design and its settle run at "
           f"{base.settle_corner}", flush=True)
     try:
-        operating, settled = operating_points(layout, bias_layout, places, base.settle_corner, folder)
+        operating, settled = operating_points(layout, bias_layout, places, base.settle_corner, folder, units)
     except SweepError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(2)
@@ -386,7 +452,7 @@ def main():
         "corner": base.settle_corner, "bench_ns": settled * 1e9,
         "program_ratio": chosen_program.bench_ratio["settle"], "prediction_ratio": operating.settle_ratio}))
     sections.append(("noise_row", noise_row))
-    sections.append(("noise_price", prices))
+    sections.append(("noise_search", noise["steps"]))
     rows = []
     for constraint in chosen_power.constraints:
         dual = chosen_power.duals[constraint.name]

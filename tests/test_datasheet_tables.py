@@ -52,3 +52,39 @@ def test_garbled_model_log_fails(tmp_path):
     (folder / "command.log").write_text("level_error_pct = 0.06\n")
     with pytest.raises(tables.TableError, match="settle_error_pct"):
         tables.model_figures(tmp_path, "tt")
+
+
+def write_offsets(folder, offsets):
+    for corner, text in offsets.items():
+        where = folder / "spec" / "filter_dc" / corner
+        where.mkdir(parents=True, exist_ok=True)
+        (where / "post.log").write_text(f"low level: 120 readings\ngain_db = -0.0012\noffset_mv = {text}\n")
+
+
+def test_offset_row_gives_the_ends_over_the_corners(tmp_path):
+    print("checking the output offset's minimum and maximum, with the most negative at ss_cold, then at ff_cold")
+    for low_corner, high_corner in (("ss_cold", "ff_cold"), ("ff_cold", "ss_cold")):
+        offsets = {"tt": "-1.1", "ss_hot": "-0.9", low_corner: "-2.5", high_corner: "0.4"}
+        write_offsets(tmp_path, offsets)
+        text = "\n".join(tables.printed_lines(tmp_path))
+        print(text)
+        assert f"- -2.50 ({low_corner})" in text
+        assert f"- 0.4000 ({high_corner})" in text
+        assert "- -1.10\n" in text
+        assert "extracted OTA" in text
+
+
+def test_missing_or_garbled_offset_fails(tmp_path):
+    print("checking that a missing corner, a garbled figure and an absent figure fail")
+    write_offsets(tmp_path, {"tt": "-1.1", "ss_hot": "-0.9", "ss_cold": "-2.5"})
+    with pytest.raises(tables.TableError, match="ff_cold"):
+        tables.printed_lines(tmp_path)
+    write_offsets(tmp_path, {"ff_cold": "nan"})
+    with pytest.raises(tables.TableError, match="offset_mv"):
+        tables.printed_lines(tmp_path)
+    write_offsets(tmp_path, {"ff_cold": "low"})
+    with pytest.raises(tables.TableError, match="offset_mv"):
+        tables.printed_lines(tmp_path)
+    (tmp_path / "spec" / "filter_dc" / "ff_cold" / "post.log").write_text("gain_db = -0.0012\n")
+    with pytest.raises(tables.TableError, match="offset_mv"):
+        tables.printed_lines(tmp_path)

@@ -58,6 +58,28 @@ def test_known_ratio(tmp_path):
     assert abs(figures["gain_db"] - 20 * math.log10(0.98)) < 1e-4
 
 
+def test_known_offset(tmp_path):
+    print("Levels with a gain of 0.98 and an output offset of +3 mV, then -2 mV")
+    write_levels(tmp_path, constant(VCM + 0.003 - 0.49), constant(VCM + 0.003 + 0.49))
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert abs(figures["offset_mv"] - 3.0) < 1e-4
+    write_levels(tmp_path, constant(VCM - 0.002 - 0.49), constant(VCM - 0.002 + 0.49))
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert abs(figures["offset_mv"] + 2.0) < 1e-4
+
+
+def test_offset_is_taken_over_the_mean_input(tmp_path):
+    print("Input levels 10 mV above their nominal values, with the output following them exactly")
+    write_record(tmp_path / "filter_dc_low.txt", 19.95e-6, level_signals(VCM - 0.49, constant(VCM - 0.49), 1.0))
+    write_record(tmp_path / "filter_dc_high.txt", 19.95e-6, level_signals(VCM + 0.51, constant(VCM + 0.51), 2.0))
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert abs(figures["offset_mv"]) < 1e-4
+    assert abs(figures["gain_db"]) < 1e-4
+
+
 def test_inverted_filter_gives_no_figure(tmp_path):
     print("Output moving against the input")
     write_levels(tmp_path, constant(VCM + 0.5), constant(VCM - 0.5))

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import tomllib
 
 import model_bench
 import model_fit
@@ -17,6 +18,9 @@ from wrdata import RecordError
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "model_bench_ota.spice"
 VCM = 1.5
+FIXED_LOAD_UNITS = tomllib.loads((ROOT / "sizer" / "ota_sizes.toml").read_text())["load"]["units"]
+# The settle loop's load: the fixed load, the SAR's 40 units and the damping branch's 10
+SETTLE_LOAD_UNITS = FIXED_LOAD_UNITS + 40 + 10
 
 
 def test_spice_numbers():
@@ -57,7 +61,7 @@ def test_filter_counts_and_wires():
     assert (counts["input_units"], counts["feedback_units"], counts["coupling_units"], counts["damping_units"]) == (
         5, 5, 9, 10)
     assert counts["first_array_units"] == counts["second_array_units"] == 51
-    assert counts["first_load_units"] == counts["second_load_units"] == 36
+    assert counts["first_load_units"] == counts["second_load_units"] == FIXED_LOAD_UNITS
     wires = model_fit.wire_capacitances(ROOT / "cells" / "biquad.spice")
     assert wires["sum1"] == pytest.approx(20.0)
     assert wires["vout"] == pytest.approx(30.0)
@@ -128,9 +132,9 @@ def test_settle_loop_of_the_settle_bench():
     print("model fit test: beta and effective load of benches/settle.sp with 50 fF units")
     loop = model_fit.settle_loop((ROOT / "benches" / "settle.sp").read_text(), 51, 50.0, 0.0, 0.0, 0.0)
     assert loop["sampling_units"] == 51
-    assert loop["load_units"] == 92
+    assert loop["load_units"] == SETTLE_LOAD_UNITS
     assert loop["beta"] == pytest.approx(0.5)
-    assert loop["effective_ff"] == pytest.approx(92 * 50 + 1275)
+    assert loop["effective_ff"] == pytest.approx(SETTLE_LOAD_UNITS * 50 + 1275)
     heavier = model_fit.settle_loop((ROOT / "benches" / "settle.sp").read_text(), 51, 50.0, 0.0, 255.0, 0.0)
     assert heavier["beta"] == pytest.approx(2550 / 5355)
 

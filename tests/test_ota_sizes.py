@@ -65,3 +65,18 @@ def test_fingers_sit_on_the_drawing_grid():
             finger = width / count
             assert abs(finger / GRID_UM - round(finger / GRID_UM)) < 1e-6, instance
             assert abs(length / GRID_UM - round(length / GRID_UM)) < 1e-6, instance
+
+
+def test_fixed_load_counts_agree(sizes):
+    print("checking that the settle bench and both filter outputs carry the sizer's fixed load")
+    units = sizes["load"]["units"]
+    settle = (ROOT / "benches" / "settle.sp").read_text()
+    top = (ROOT / "cells" / "biquad.spice").read_text()
+    counts = {
+        "settle bench": len(re.findall(r"^xfixed\d+ out 0 cap_cmim ", settle, re.M)),
+        "v1 load": len(re.findall(r"^xv1_load\d+ v1 vss cap_cmim ", top, re.M)),
+        "vout load": len(re.findall(r"^xvout_load\d+ vout vss cap_cmim ", top, re.M)),
+    }
+    print(f"sizer {units} units; " + ", ".join(f"{name} {count}" for name, count in counts.items()))
+    assert units > 0
+    assert counts == {name: units for name in counts}

@@ -55,3 +55,27 @@ def test_printed_value_reads_a_positive_figure(tmp_path):
         log.write_text(text)
         with pytest.raises(SweepError):
             printed_value(log, "switch_ohm", "switch")
+
+
+def test_settle_bench_takes_the_candidate_load():
+    from pathlib import Path
+    from sizer.bench import fixed_load_units, with_fixed_load
+    print("retyping the settle bench's fixed load to 30 and to 45 units")
+    text = (Path(__file__).resolve().parent.parent / "benches" / "settle.sp").read_text()
+    units = fixed_load_units(text)
+    for wanted in (30, 45):
+        retyped = with_fixed_load(text, wanted)
+        assert fixed_load_units(retyped) == wanted
+        assert f"fixed output load of the filter, {wanted} units" in retyped
+        assert retyped.count("cap_cmim") == text.count("cap_cmim") - units + wanted
+        assert retyped.count("xsar") == text.count("xsar")
+    assert with_fixed_load(with_fixed_load(text, 30), units) == text
+
+
+def test_settle_bench_without_its_load_fails():
+    from sizer.bench import with_fixed_load
+    print("refusing a settle bench with no fixed load, and a count of none")
+    with pytest.raises(SweepError):
+        with_fixed_load("* fixed output load of the filter, 3 units\nxsar1 out 0 cap_cmim w=5.77u l=5.77u\n", 5)
+    with pytest.raises(SweepError):
+        with_fixed_load("* fixed output load of the filter, 1 units\nxfixed1 out 0 cap_cmim w=5.77u l=5.77u\n", 0)
