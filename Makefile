@@ -8,12 +8,16 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ota_ac ota_offset ota_noise clkgen filter_dc filter_tone settle loop model
+FD_BENCHES := ota_fd_ac ota_fd_offset ota_fd_noise settle_fd clkgen_fd filter_fd_dc filter_fd_tone loop_fd
 CORNERS := tt,ss_hot,ss_cold,ff_cold
+# The single-ended filter's runs are the longer, so they take the larger share of the machine
+FD_JOBS ?= $(shell n=$(JOBS); echo $$(( n > 2 ? n * 3 / 8 : 1 )))
+SINGLE_JOBS ?= $(shell n=$(JOBS); echo $$(( n - $(FD_JOBS) > 1 ? n - $(FD_JOBS) : 1 )))
 
-.PHONY: all venv size characterise layout layout-plot rules benches test pytest signoff pending \
+.PHONY: all venv size size-fd characterise layout layout-plot rules benches test pytest signoff pending \
         crossings mismatch model-sweep sizer-compare datasheet clean
 
-all: size layout benches
+all: size size-fd layout benches
 
 # Python packages in a virtual environment of the project's own
 venv: $(VENV)/.installed
@@ -31,6 +35,10 @@ size: characterise
 	$(PYTHON) -m sizer.size --fits build/sizer/fits.json --out build/sizer/ota_sizes.toml
 	cp build/sizer/ota_sizes.toml sizer/ota_sizes.toml
 
+size-fd: characterise
+	$(PYTHON) -m sizer.size_fd --fits build/sizer/fits.json --out build/sizer/ota_fd_sizes.toml
+	cp build/sizer/ota_fd_sizes.toml sizer/ota_fd_sizes.toml
+
 # OTA core layout, its picture and the project's own rule measurement
 layout:
 	$(MAGIC) layout/ota.tcl
@@ -44,16 +52,28 @@ rules: layout venv
 # Typical-corner benches, run side by side
 benches: layout
 	$(SIGNOFF) sim signoff/biquad.toml $(BENCHES) --corner tt -j $(JOBS)
+	$(SIGNOFF) sim signoff/biquad_fd.toml $(FD_BENCHES) --corner tt -j $(JOBS)
 
 test: pytest rules signoff pending
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-# The sizer's result is rebuilt first, so that signoff compares it with the committed copy
+# Both sizers' results are rebuilt first, side by side, so that signoff compares them with the committed copies.
+# The two filters' runs then share the machine, because each one's wall time is set by its longest whole-filter run.
 signoff: characterise layout
-	$(PYTHON) -m sizer.size --fits build/sizer/fits.json --out build/sizer/ota_sizes.toml
-	@for config in $(CONFIGS); do \
+	@echo "make: rebuilding both sizers' results"
+	@$(PYTHON) -m sizer.size --fits build/sizer/fits.json --out build/sizer/ota_sizes.toml > build/sizer/size.log 2>&1 & single=$$!; \
+	$(PYTHON) -m sizer.size_fd --fits build/sizer/fits.json --out build/sizer/ota_fd_sizes.toml > build/sizer/size_fd.log 2>&1 & fd=$$!; \
+	wait $$single; single_status=$$?; wait $$fd; fd_status=$$?; \
+	tail -n 3 build/sizer/size.log build/sizer/size_fd.log; \
+	[ $$single_status -eq 0 ] && [ $$fd_status -eq 0 ] || { echo "make: a sizer failed" >&2; exit 1; }
+	@echo "make: signoff run on signoff/biquad.toml and signoff/biquad_fd.toml side by side"
+	@$(SIGNOFF) run signoff/biquad.toml -j $(SINGLE_JOBS) 2>&1 | sed -u 's/^/[biquad] /' & single=$$!; \
+	$(SIGNOFF) run signoff/biquad_fd.toml -j $(FD_JOBS) 2>&1 | sed -u 's/^/[biquad_fd] /' & fd=$$!; \
+	wait $$single; single_status=$$?; wait $$fd; fd_status=$$?; \
+	[ $$single_status -eq 0 ] && [ $$fd_status -eq 0 ] || { echo "make: a sign-off run failed" >&2; exit 1; }
+	@for config in $(filter-out signoff/biquad.toml signoff/biquad_fd.toml,$(CONFIGS)); do \
 	  echo "make: signoff run $$config"; \
 	  $(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
 	done

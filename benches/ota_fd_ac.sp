@@ -1,0 +1,175 @@
+Fully differential OTA loop gain in unity feedback
+.param phase_one=1
+
+* supply and bench bias current
+vsupply vdd 0 {vdd}
+ibench vdd ibias {ibias}
+xbias ibias vbn vbnc vbp vbpc vref vdd 0 bias_fd
+
+* common mode through the bench source resistance
+vcommon cmsource 0 {vcm}
+rcommon cmsource vcm 200
+
+* CMFB clocks held in one phase through bench source resistances
+vphase1 phase1_source 0 {vdd * phase_one}
+rphase1 phase1_source p1 100
+vphase1b phase1b_source 0 {vdd * (1 - phase_one)}
+rphase1b phase1b_source p1b 100
+vphase2 phase2_source 0 {vdd * (1 - phase_one)}
+rphase2 phase2_source p2 100
+vphase2b phase2b_source 0 {vdd * phase_one}
+rphase2b phase2b_source p2b 100
+
+* device in differential unity feedback, its arrays' plates on vcm, Tian probes at both outputs
+xdut feedback_n feedback_p outp outn vcm vcm vcm vcm ctrl vbn vbnc vbp vbpc vdd 0 ota_fd
+xcmfb outp outn ctrl vcm vref p1 p1b p2 p2b vdd 0 cmfb
+vprobe_p feedback_p outp dc 0 ac 0
+iprobe_p 0 feedback_p dc 0 ac 0
+vprobe_n feedback_n outn dc 0 ac 0
+iprobe_n 0 feedback_n dc 0 ac 0
+
+* The sense capacitors give ctrl no DC path. Each is held at vcm - vref through 1 GOhm, which is
+* what the refresh leaves on it without switch charge; the pole lies near 100 Hz.
+ehold_p hold_p outp vref vcm 1
+rhold_p hold_p ctrl 1g
+ehold_n hold_n outn vref vcm 1
+rhold_n hold_n ctrl 1g
+
+* SAR input, 2 pF of cap_cmim units on each side
+xload_p1 outp 0 cap_cmim w=5.77u l=5.77u
+xload_p2 outp 0 cap_cmim w=5.77u l=5.77u
+xload_p3 outp 0 cap_cmim w=5.77u l=5.77u
+xload_p4 outp 0 cap_cmim w=5.77u l=5.77u
+xload_p5 outp 0 cap_cmim w=5.77u l=5.77u
+xload_p6 outp 0 cap_cmim w=5.77u l=5.77u
+xload_p7 outp 0 cap_cmim w=5.77u l=5.77u
+xload_p8 outp 0 cap_cmim w=5.77u l=5.77u
+xload_p9 outp 0 cap_cmim w=5.77u l=5.77u
+xload_p10 outp 0 cap_cmim w=5.77u l=5.77u
+xload_p11 outp 0 cap_cmim w=5.77u l=5.77u
+xload_p12 outp 0 cap_cmim w=5.77u l=5.77u
+xload_p13 outp 0 cap_cmim w=5.77u l=5.77u
+xload_p14 outp 0 cap_cmim w=5.77u l=5.77u
+xload_p15 outp 0 cap_cmim w=5.77u l=5.77u
+xload_p16 outp 0 cap_cmim w=5.77u l=5.77u
+xload_p17 outp 0 cap_cmim w=5.77u l=5.77u
+xload_p18 outp 0 cap_cmim w=5.77u l=5.77u
+xload_p19 outp 0 cap_cmim w=5.77u l=5.77u
+xload_p20 outp 0 cap_cmim w=5.77u l=5.77u
+xload_p21 outp 0 cap_cmim w=5.77u l=5.77u
+xload_p22 outp 0 cap_cmim w=5.77u l=5.77u
+xload_p23 outp 0 cap_cmim w=5.77u l=5.77u
+xload_p24 outp 0 cap_cmim w=5.77u l=5.77u
+xload_p25 outp 0 cap_cmim w=5.77u l=5.77u
+xload_p26 outp 0 cap_cmim w=5.77u l=5.77u
+xload_p27 outp 0 cap_cmim w=5.77u l=5.77u
+xload_p28 outp 0 cap_cmim w=5.77u l=5.77u
+xload_p29 outp 0 cap_cmim w=5.77u l=5.77u
+xload_p30 outp 0 cap_cmim w=5.77u l=5.77u
+xload_p31 outp 0 cap_cmim w=5.77u l=5.77u
+xload_p32 outp 0 cap_cmim w=5.77u l=5.77u
+xload_p33 outp 0 cap_cmim w=5.77u l=5.77u
+xload_p34 outp 0 cap_cmim w=5.77u l=5.77u
+xload_p35 outp 0 cap_cmim w=5.77u l=5.77u
+xload_p36 outp 0 cap_cmim w=5.77u l=5.77u
+xload_p37 outp 0 cap_cmim w=5.77u l=5.77u
+xload_p38 outp 0 cap_cmim w=5.77u l=5.77u
+xload_p39 outp 0 cap_cmim w=5.77u l=5.77u
+xload_p40 outp 0 cap_cmim w=5.77u l=5.77u
+xload_n1 outn 0 cap_cmim w=5.77u l=5.77u
+xload_n2 outn 0 cap_cmim w=5.77u l=5.77u
+xload_n3 outn 0 cap_cmim w=5.77u l=5.77u
+xload_n4 outn 0 cap_cmim w=5.77u l=5.77u
+xload_n5 outn 0 cap_cmim w=5.77u l=5.77u
+xload_n6 outn 0 cap_cmim w=5.77u l=5.77u
+xload_n7 outn 0 cap_cmim w=5.77u l=5.77u
+xload_n8 outn 0 cap_cmim w=5.77u l=5.77u
+xload_n9 outn 0 cap_cmim w=5.77u l=5.77u
+xload_n10 outn 0 cap_cmim w=5.77u l=5.77u
+xload_n11 outn 0 cap_cmim w=5.77u l=5.77u
+xload_n12 outn 0 cap_cmim w=5.77u l=5.77u
+xload_n13 outn 0 cap_cmim w=5.77u l=5.77u
+xload_n14 outn 0 cap_cmim w=5.77u l=5.77u
+xload_n15 outn 0 cap_cmim w=5.77u l=5.77u
+xload_n16 outn 0 cap_cmim w=5.77u l=5.77u
+xload_n17 outn 0 cap_cmim w=5.77u l=5.77u
+xload_n18 outn 0 cap_cmim w=5.77u l=5.77u
+xload_n19 outn 0 cap_cmim w=5.77u l=5.77u
+xload_n20 outn 0 cap_cmim w=5.77u l=5.77u
+xload_n21 outn 0 cap_cmim w=5.77u l=5.77u
+xload_n22 outn 0 cap_cmim w=5.77u l=5.77u
+xload_n23 outn 0 cap_cmim w=5.77u l=5.77u
+xload_n24 outn 0 cap_cmim w=5.77u l=5.77u
+xload_n25 outn 0 cap_cmim w=5.77u l=5.77u
+xload_n26 outn 0 cap_cmim w=5.77u l=5.77u
+xload_n27 outn 0 cap_cmim w=5.77u l=5.77u
+xload_n28 outn 0 cap_cmim w=5.77u l=5.77u
+xload_n29 outn 0 cap_cmim w=5.77u l=5.77u
+xload_n30 outn 0 cap_cmim w=5.77u l=5.77u
+xload_n31 outn 0 cap_cmim w=5.77u l=5.77u
+xload_n32 outn 0 cap_cmim w=5.77u l=5.77u
+xload_n33 outn 0 cap_cmim w=5.77u l=5.77u
+xload_n34 outn 0 cap_cmim w=5.77u l=5.77u
+xload_n35 outn 0 cap_cmim w=5.77u l=5.77u
+xload_n36 outn 0 cap_cmim w=5.77u l=5.77u
+xload_n37 outn 0 cap_cmim w=5.77u l=5.77u
+xload_n38 outn 0 cap_cmim w=5.77u l=5.77u
+xload_n39 outn 0 cap_cmim w=5.77u l=5.77u
+xload_n40 outn 0 cap_cmim w=5.77u l=5.77u
+
+.control
+option num_threads=1
+set wr_singlescale
+set wr_vecnames
+save outp outn feedback_p feedback_n vprobe_p#branch vprobe_n#branch vcm vref ctrl
+
+foreach phase 1 2
+  if $phase = 1
+    alterparam phase_one = 1
+    set operating_record = ota_fd_ac_phase1.op
+    set loop_record = ota_fd_ac_phase1.txt
+  else
+    alterparam phase_one = 0
+    set operating_record = ota_fd_ac_phase2.op
+    set loop_record = ota_fd_ac_phase2.txt
+  end
+  reset
+
+  * record the held output common mode
+  op
+  let common_mode_v = (v(outp) + v(outn))/2
+  let vcm_v = v(vcm)
+  let ctrl_v = v(ctrl)
+  let vref_v = v(vref)
+  echo ota_fd_ac: phase $phase held, output common mode $&common_mode_v V, ctrl $&ctrl_v V, vref $&vref_v V
+  print common_mode_v vcm_v > $operating_record
+
+  * inject voltage, then current, in antiphase on the two sides
+  alter vprobe_p acmag=1
+  alter vprobe_n acmag=1
+  alter vprobe_n acphase=180
+  ac dec 40 1 1g
+  let returned = -(v(outp) - v(outn))/(v(feedback_p) - v(feedback_n))
+  set voltage_plot = "$curplot"
+  alter vprobe_p acmag=0
+  alter vprobe_n acmag=0
+  alter iprobe_p acmag=1
+  alter iprobe_n acmag=1
+  alter iprobe_n acphase=180
+  ac dec 40 1 1g
+  let forward = -(i(vprobe_p) - i(vprobe_n))/2
+  let current_ratio = -forward/(forward + 1)
+  let voltage_ratio = {$voltage_plot}.returned
+  alter iprobe_p acmag=0
+  alter iprobe_n acmag=0
+
+  * combine the two injections (Tian) and record the loop gain
+  let loop = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
+  let loop_real = real(loop)
+  let loop_imaginary = imag(loop)
+  wrdata $loop_record loop_real loop_imaginary
+end
+echo ota_fd_ac: loop gain written for both held phases
+rusage time
+.endc
+.end

@@ -1,0 +1,49 @@
+# Offset and noise of the fully differential OTA from its held operating point
+
+import os
+import sys
+
+from fd_common_mode import held_common_mode, read_operating
+from wrdata import RecordError
+
+# bench: (record name, printed figure, figure, least value, most value)
+BENCHES = {
+    "offset": ("differential_mv", "offset_mv", -100.0, 100.0),
+    "noise": ("noise_nv", "noise_nv", 1e-3, 1e6),
+}
+
+
+def measure(bench, folder):
+    """The bench's figure, printed only when the held output common mode lies within the band."""
+    recorded, figure, least, most = BENCHES[bench]
+    label = f"ota_fd_{bench}"
+    common_mode = held_common_mode(os.path.join(folder, f"{label}.op"), label)
+    value = read_operating(os.path.join(folder, f"{label}.out"), (recorded,))[recorded]
+    if not least <= value <= most:
+        raise RecordError(f"{label}: {recorded} reads {value:g}, outside {least:g} to {most:g}")
+    return {figure: value, "output_cm_mv": 1e3 * common_mode}
+
+
+def main(arguments):
+    if len(arguments) < 2 or arguments[1] not in BENCHES:
+        print(f"ota_fd: error: name the bench, one of {', '.join(BENCHES)}", file=sys.stderr)
+        return 2
+    if len(arguments) > 2:
+        folder = arguments[2]
+    elif os.environ.get("SIGNOFF_DIR"):
+        folder = os.environ["SIGNOFF_DIR"]
+    else:
+        print("ota_fd: error: give the data folder or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        figures = measure(arguments[1], folder)
+    except RecordError as error:
+        print(f"ota_fd_{arguments[1]}: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

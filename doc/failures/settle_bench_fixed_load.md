@@ -10,4 +10,4 @@ When the sizer's count of fixed load units fell from 42 to 36, filter/type_units
 
 ## Fix
 
-Not made yet, and listed in signoff/pending as settle_load. The settling row is judged on the heavier load, so its 81.5 ns at ss_hot is pessimistic for the filter. The sizer calibrates its settling on this bench, so the bench's load sets the sizes too. A trial of `python3 -m sizer.size` on a copy with the bench at 36 units gave other sizes for every core device (tail 261 uA against 272 uA, pMOS cascode 89.75 um against 98.75 um, and 37 units of fixed load), so aligning the bench means resizing, typing the cells, redrawing the core and running every row again. The bench's load should then be typed from the sizer's count like the top level's.
+The sizer now types each candidate's own fixed-load count into its copy of the settle bench before it runs it (sizer/bench.py), so the settling it calibrates on is that of the filter it sizes. `make size` was run again with the bench aligned and with the noise row held (the design failure note "Noise bound rises once the program is held to the benches"). It settled on 34 units of fixed load and new sizes for every core and bias device. filter/type_units.py typed the 34 units into cells/biquad.spice, the settle bench carries the same 34, and tests/test_ota_sizes.py holds the bench's count, the top level's v1 and vout counts and the sizes file's units equal. The core was redrawn from the new cells/ota.spice, and the fully differential settle bench and top level carry the same count (tests/test_ota_fd_sizes.py).
