@@ -2,12 +2,16 @@
 
 import math
 import re
+from pathlib import Path
 
 import pytest
+import tomllib
 
 from sizer.bench_fd import CORE_INSTANCES, candidate_cells, measured, mos_sizes, operating_point, sample_sigma
 from sizer.size_fd import bench_units
 from sizer.sweep import SweepError
+
+ROOT = Path(__file__).resolve().parent.parent
 
 CORE = {device: (10.0, 0.5, 2) for device in CORE_INSTANCES}
 CORE["pair"] = (123.45, 0.56, 14)
@@ -80,7 +84,8 @@ def test_a_garbled_operating_point_fails(tmp_path, monkeypatch):
 
 def test_bench_units_count_each_output(tmp_path):
     print("counting settle_fd's fixed and step units, and refusing unequal sides")
-    assert bench_units() == (36, 10)
+    fixed = tomllib.loads((ROOT / "sizer" / "ota_sizes.toml").read_text())["load"]["units"]
+    assert bench_units() == (fixed, 10)
     unit = "cap_cmim w=5.77u l=5.77u\n"
     text = (f"xfixed_a1 outp 0 {unit}xfixed_a2 outp 0 {unit}xfixed_b1 outn 0 {unit}xfixed_b2 outn 0 {unit}"
             f"xstep_a1 outp step {unit}xstep_b1 outn step {unit}")
