@@ -2,7 +2,7 @@ Fully differential filter response at 50, 100 and 200 kHz
 .include cells/biquad_fd.spice
 
 * Differential v1 and vout that the three tones hold in steady state at the first reading (100 ns), from
-* python3 filter/tone_start_fd.py. ctrl_start is replaced by the corner's own vref before the transient.
+* python3 filter/tone_start.py. ctrl_start is replaced by the corner's own vref before the transient.
 .param v1_start=-0.256048 vout_start=-0.230161 ctrl_start=0.8
 
 * supply and the bench bias current drawn from it, so that power_mw includes it
@@ -120,9 +120,12 @@ xsar_n40 voutn 0 cap_cmim w=5.77u l=5.77u
 .ic v(xdut.xnetwork.p1)=0 v(xdut.xnetwork.p1b)={vdd} v(xdut.xnetwork.p1e)=0 v(xdut.xnetwork.p1eb)={vdd}
 .ic v(xdut.xnetwork.p2)={vdd} v(xdut.xnetwork.p2b)=0 v(xdut.xnetwork.p2e)={vdd} v(xdut.xnetwork.p2eb)=0
 
-* The DFT window starts at 4.1 us and spans 20 us, whole periods of all three tones. From this start the
+* The DFT window starts at 6.1 us and spans 20 us, whole periods of all three tones. From this start the
 * charge model moves no tone's gain in that window, and a start 3 % off moves it by under 0.01 dB
-* (python3 filter/tone_start_fd.py, tests/test_tone_start_fd.py).
+* (python3 filter/tone_start.py, tests/test_tone_start.py). The window opens 2 us later than the
+* start state alone needs, because a filter whose Q or f0 is off the charge model's starts off its own
+* steady state; from 6.1 us it reads a true 0.25 dB deviation within 0.004 dB (the single-ended bench's
+* test of the same start, tests/test_filter_tone_measure.py).
 .control
 set wr_singlescale
 set wr_vecnames
@@ -136,9 +139,9 @@ set vref_value = "$&vref_found"
 alterparam ctrl_start = $vref_value
 reset
 
-echo filter_fd_tone: three tones for 24.2 us from the steady state
+echo filter_fd_tone: three tones for 26.2 us from the steady state
 save v(clk) v(vinp) v(vinn) v(vcm) v(xdut.v1p) v(xdut.v1n) v(voutp) v(voutn) v(vdd) i(vsupply)
-tran 5n 24.2u
+tran 5n 26.2u
 wrdata filter_fd_tone.txt v(clk) v(vinp) v(vinn) v(vcm) v(xdut.v1p) v(xdut.v1n) v(voutp) v(voutn) v(vdd) i(vsupply)
 echo filter_fd_tone: waveforms written to filter_fd_tone.txt
 rusage time traniter accept rejected

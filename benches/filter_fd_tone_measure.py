@@ -16,7 +16,7 @@ CLOCK, COMMON, SUPPLY_VOLTAGE, SUPPLY_CURRENT = "v(clk)", "v(vcm)", "v(vdd)", "i
 INPUT = ("v(vinp)", "v(vinn)")
 FIRST = ("v(xdut.v1p)", "v(xdut.v1n)")
 OUTPUT = ("v(voutp)", "v(voutn)")
-WINDOW_START_S = 4.1e-6
+WINDOW_START_S = 6.1e-6
 COMMON_LIMIT_V = 30e-3
 
 

@@ -10,7 +10,7 @@ from test_filter_dc_measure import VCM, VDD, constant, write_record
 SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "filter_fd_tone_measure.py"
 RECORD = "filter_fd_tone.txt"
 TONES_HZ = (50e3, 100e3, 200e3)
-STOP = 24.2e-6
+STOP = 26.2e-6
 
 
 def butterworth(frequency):

@@ -1,4 +1,4 @@
-"""Steady state of the fully differential tone bench at its first reading"""
+"""Steady state of the tone benches at their first reading"""
 
 import math
 import sys
@@ -12,7 +12,7 @@ from unit_counts import DESIGN
 # Bench timing: clk rises first at 100 ns, phase 2 holds until then, and vout is read at each rising edge
 FIRST_READING_S = 100e-9
 DIFFERENTIAL_AMPLITUDE_V = 0.15
-WINDOW_START_S = 4.1e-6
+WINDOW_START_S = 6.1e-6
 WINDOW_PERIODS = 100
 SHIFT_LIMIT_DB = 0.005
 
