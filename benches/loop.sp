@@ -26,7 +26,7 @@ vprobe2 vout pin2 dc 0 ac 0
 iprobe2 0 vout dc 0 ac 0
 
 * The integrating arrays block DC, so each is held by 1 MOhm, whose pole near 60 kHz lies three
-* decades below the crossovers. With 1 GOhm the held loops would take milliseconds to settle.
+* decades below the crossovers. At tt the margins agree within 0.01 degrees with 1 GOhm holds.
 rhold1 sum1 v1 1meg
 rhold2 sum2 vout 1meg
 
@@ -73,13 +73,37 @@ xsar38 sar 0 cap_cmim w=5.77u l=5.77u
 xsar39 sar 0 cap_cmim w=5.77u l=5.77u
 xsar40 sar 0 cap_cmim w=5.77u l=5.77u
 
-* Newton fails on the clock generator's chains and latch from a flat start, so the operating point
-* comes from a 15 us pseudo-transient (optran below). It needs no initial condition: with the clock
-* held, the latch has one state, and the pseudo-transient reaches it from zero as a power-up does.
+* Newton fails on the clock generator's latch and chains from a flat start. Each of its nets starts
+* from its held level (clk high in phase 1), and Newton, with ngspice's gmin stepping where it needs
+* it, then finds every state's operating point. The levels follow clock_level, so alterparam and
+* reset carry them to each state.
+.param clock_high = {clock_level * vdd} clock_low = {(1 - clock_level) * vdd}
+* clock buffer
+.nodeset v(xnetwork.xclock.clock_buffered)={clock_high} v(xnetwork.xclock.clock_inverted)={clock_low}
+* phase 1 chain and outputs
+.nodeset v(xnetwork.xclock.start1)={clock_low} v(xnetwork.xclock.delay1a)={clock_high}
++ v(xnetwork.xclock.early1)={clock_low} v(xnetwork.xclock.delay1c)={clock_high}
++ v(xnetwork.xclock.late1)={clock_low} v(xnetwork.xclock.wide1)={clock_high}
++ v(xnetwork.xclock.drive1e)={clock_low} v(xnetwork.xclock.drive1eb)={clock_high}
++ v(xnetwork.xclock.drive1)={clock_low} v(xnetwork.xclock.drive1b)={clock_high}
++ v(xnetwork.p1)={clock_high} v(xnetwork.p1b)={clock_low}
++ v(xnetwork.p1e)={clock_high} v(xnetwork.p1eb)={clock_low}
+* phase 2 chain and outputs
+.nodeset v(xnetwork.xclock.start2)={clock_high} v(xnetwork.xclock.delay2a)={clock_low}
++ v(xnetwork.xclock.early2)={clock_high} v(xnetwork.xclock.delay2c)={clock_low}
++ v(xnetwork.xclock.late2)={clock_high} v(xnetwork.xclock.wide2)={clock_low}
++ v(xnetwork.xclock.drive2e)={clock_high} v(xnetwork.xclock.drive2eb)={clock_low}
++ v(xnetwork.xclock.drive2)={clock_high} v(xnetwork.xclock.drive2b)={clock_low}
++ v(xnetwork.p2)={clock_low} v(xnetwork.p2b)={clock_high}
++ v(xnetwork.p2e)={clock_low} v(xnetwork.p2eb)={clock_high}
 
 .control
 set wr_singlescale
 set wr_vecnames
+
+* Turn off ngspice's fallback to a pseudo-transient, so that an operating point that Newton does not
+* find fails the state instead of standing in for it.
+optran 1 1 1 0 1u 0
 
 foreach phase 1 2
   foreach sar 1 0
@@ -98,9 +122,12 @@ foreach phase 1 2
       set sar_name = off
     end
     reset
-    optran 0 0 0 10n 15u 0
 
     * check that the clock is held and both outputs sit near VCM
+    * A failed operating point writes no vectors, so these defaults in the const plot refuse its state.
+    setplot const
+    let supply = 1
+    let held = 0
     op
     let supply = v(vdd)
     let held = v(xnetwork.p$phase)
@@ -109,36 +136,36 @@ foreach phase 1 2
     let first = v(v1)
     let second = v(vout)
     echo loop: phase $phase, SAR $sar_name, p1 $&p1 V, p2 $&p2 V, v1 $&first V, vout $&second V
+    * ngspice's continue here skipped the next SAR state as well, so the refusal is an else branch
     if held < supply/2
       echo loop: error phase $phase is not held high, no data written for it
-      continue
-    end
+    else
+      foreach ota 1 2
+        if $ota = 1
+          set net = v1
+        else
+          set net = vout
+        end
 
-    foreach ota 1 2
-      if $ota = 1
-        set net = v1
-      else
-        set net = vout
+        * inject voltage, then current
+        alter vprobe$ota acmag=1
+        ac dec 40 10 3g
+        let returned = -v(pin$ota)/v($net)
+        set voltage_plot = "$curplot"
+        alter vprobe$ota acmag=0
+        alter iprobe$ota acmag=1
+        ac dec 40 10 3g
+        alter iprobe$ota acmag=0
+        let forward = -i(vprobe$ota)
+        let current_ratio = -forward/(forward + 1)
+        let voltage_ratio = {$voltage_plot}.returned
+
+        * combine the two injections (Tian)
+        let loop = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
+        set case = ota{$ota}_phase{$phase}_sar_{$sar_name}
+        wrdata loop_{$case}.txt loop
+        echo loop: wrote loop_{$case}.txt
       end
-
-      * inject voltage, then current
-      alter vprobe$ota acmag=1
-      ac dec 40 10 3g
-      let returned = -v(pin$ota)/v($net)
-      set voltage_plot = "$curplot"
-      alter vprobe$ota acmag=0
-      alter iprobe$ota acmag=1
-      ac dec 40 10 3g
-      alter iprobe$ota acmag=0
-      let forward = -i(vprobe$ota)
-      let current_ratio = -forward/(forward + 1)
-      let voltage_ratio = {$voltage_plot}.returned
-
-      * combine the two injections (Tian)
-      let loop = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
-      set case = ota{$ota}_phase{$phase}_sar_{$sar_name}
-      wrdata loop_{$case}.txt loop
-      echo loop: wrote loop_{$case}.txt
     end
   end
 end
