@@ -32,12 +32,13 @@ def read_operating(path, names=("common_mode_v", "vcm_v")):
     return values
 
 
-def held_common_mode(path, label):
-    """Output common mode less vcm, in volts, from an operating record; outside the band it fails."""
+def held_common_mode(path, label, check=True):
+    """Output common mode less vcm, in volts, from an operating record; outside the band it fails if checked."""
     values = read_operating(path)
     error = values["common_mode_v"] - values["vcm_v"]
     print(f"{label}: output common mode {values['common_mode_v']:.4f} V, {1e3 * error:+.2f} mV from vcm")
-    check_band(error, label)
+    if check:
+        check_band(error, label)
     return error
 
 

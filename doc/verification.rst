@@ -221,23 +221,22 @@ the schematic, with the last two blocks 0.0078 to 0.0080 % apart. Their levels h
 not quite settled, which moved the gain by about 0.003 dB. v1_min_v now
 includes the start-up, where v1 dips to about 0.8 V.
 
-The tone bench (benches/filter_tone.sp) starts from the same ramp with no
-initial condition. Its window starts at 18 us, well after the start-up. On
-the extracted core at ss_hot it read 0.28198 dB against 0.28232 dB for the
-former deck with .ic, and 2.9368 mW in both.
+The tone bench (benches/filter_tone.sp) started from the same ramp with no
+initial condition, with its window at 18 us, until the run time of both
+products had to fit CI. It now starts from the three tones' steady state
+(Run time, below), and start-up from power-up is shown by filter_dc alone.
 
 The loop bench (benches/loop.sp) needs a DC operating point for its AC
-analyses, which a supply ramp can't give. It takes that operating point
-from a 15 us pseudo-transient with the clock held in each phase, and with
-the clock held the latch has one state. Without the former initial
-conditions on the eight phase nets, the pseudo-transient reaches the same
-state from zero. The eight margins agreed within 0.001 deg with the former
-deck and options at ff_cold, at ss_cold and at ff, 3.0 V, 105 C with cap
-bcs (``signoff sim signoff/biquad.toml loop --corner ff_cold,ss_cold``
-against the former deck and options on the same extracted netlist), so the
-loop bench now has no initial condition either. The settle bench holds one
-OTA and not the whole filter, and keeps its initial conditions on the phase
-nets and the integrator.
+analyses in each phase and SAR state, which a supply ramp can't give. It
+finds it by Newton: a .nodeset puts each of the clock generator's 30 nets
+at its held level, written from the clock_level parameter so that
+alterparam and reset carry it to each state, and ngspice's gmin stepping
+does the rest. Without the nodesets, Newton, gmin stepping and source
+stepping all fail at tt. The deck turns off ngspice's fallback to a
+pseudo-transient, so a state without an operating point fails its row
+(Run time, below, gives the former pseudo-transient and the comparison).
+The settle bench holds one OTA and not the whole filter, and keeps its
+initial conditions on the phase nets and the integrator.
 
 Run time
 --------
@@ -319,9 +318,9 @@ former options:
 
 The transient step (5 ns) stays: it sets only the quiet part of each phase,
 about 20 points a period. Each deck saves only the nodes that its
-measurement reads. The tone bench keeps its 38.2 us record, because its
-window must start after the start-up and span whole periods of all three
-tones. The DC gain bench grew from 2 × 19.95 us to 2 × 23.95 us for
+measurement reads. The tone bench then kept its 38.2 us record, because its
+window started after the start-up and spans whole periods of all three
+tones (it now runs 26.2 us from the tones' steady state, below). The DC gain bench grew from 2 × 19.95 us to 2 × 23.95 us for
 power-up. The figures that each bench prints moved as follows with
 trtol=20, on the extracted core:
 

@@ -72,13 +72,14 @@ def test_fd_ac_worst_of_both_phases(tmp_path, weak):
     assert figures["output_cm_mv"] == pytest.approx(-12.0, abs=1e-6)
 
 
-def test_fd_ac_common_mode_off_fails(tmp_path):
-    print("ota_fd_ac test: a held common mode 35 mV from vcm fails with no figure")
-    write_phase(tmp_path, 1, two_pole(1e6))
-    write_phase(tmp_path, 2, two_pole(1e6), common_mode=VCM - 0.035)
+@pytest.mark.parametrize("off", [1, 2])
+def test_fd_ac_common_mode_off_refuses_the_loop_figures(tmp_path, off):
+    print(f"ota_fd_ac test: a held common mode 35 mV below vcm in phase {off} gives only the common-mode figure")
+    write_phase(tmp_path, off, two_pole(1e6), common_mode=VCM - 0.035)
+    write_phase(tmp_path, 3 - off, two_pole(1e6), common_mode=VCM + 0.020)
     code, figures, log = run_script(AC_SCRIPT, tmp_path)
-    assert code != 0
-    assert figures == {}
+    assert code == 0, log
+    assert figures == {"output_cm_mv": pytest.approx(-35.0, abs=1e-6)}
 
 
 def test_fd_ac_missing_and_garbled_fail(tmp_path):

@@ -16,3 +16,5 @@ A run solves about 1300 circuit equations with about 140 PSP transistors, 70 of 
 ## Fix
 
 The transient's step is 5 ns, which caps the time step in the quiet part of each phase and saved 15 % against a 1 ns step. Nothing in the design is changed for run time. You should budget about 7 CPU minutes for each whole-filter run, so the four corners of both benches take about 50 CPU minutes, or about 7 minutes of CI on 8 cores.
+
+The tone bench was shortened later. It now starts from the three tones' steady state on the charge model (python3 filter/tone_start.py) with its window at 6.1 us, 26.2 us in all, because start-up from power-up is shown by filter_dc's filter_startup row. Its figures agree with the former 38.2 us record within 0.0021 dB and 0.01 mW at tt and ss_hot (doc/verification.rst, Run time).
