@@ -1,0 +1,13 @@
+# CMFB fault gave no figure instead of a failing one
+
+## What was seen
+
+The planted CMFB fault (tests/faults/cmfb_share_switch_on_charge_phase.patch) was first aimed at row fd_ota_gain. In the first whole `signoff run signoff/biquad_fd.toml` (make test by .ci/run on a clean clone of 7dbefee) the faults check failed: "no item of spec:fd_ota_gain went from pass to fail". With the fault, the held output common mode lay 175 to 334 mV from vcm, so ota_fd_ac's measurement exited non-zero and every run of the row gave no value. signoff counts a row that gives no value as an error, not as a row that went from pass to fail.
+
+## Cause
+
+The held output common mode was only a refusal inside the measurement, not a figure with a row of its own, so a CMFB that fails to hold it could never show as a figure out of its band.
+
+## Fix
+
+ota_fd_ac's measurement prints the held output common mode as output_cm_mv in every case and, outside vcm ± 30 mV, withholds the loop figures (gain, unity-gain frequency, phase margin), which then read "not measured". Row fd_ota_output_cm holds output_cm_mv within ± 30 mV at every corner and the crossing, and the fault is aimed at it. On a patched copy, `signoff sim signoff/biquad_fd.toml ota_fd_ac --corner tt,ss_hot` read -334 and -234 mV, and the unpatched cells read 0.38 mV at tt.
