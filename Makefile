@@ -1,4 +1,5 @@
 # logsize-biquad
+SHELL := /bin/bash
 VENV := build/venv
 PYTHON ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
@@ -10,9 +11,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ota_ac ota_offset ota_noise clkgen filter_dc filter_tone settle loop model
 FD_BENCHES := ota_fd_ac ota_fd_offset ota_fd_noise settle_fd clkgen_fd filter_fd_dc filter_fd_tone loop_fd
 CORNERS := tt,ss_hot,ss_cold,ff_cold
-# The single-ended filter's runs are the longer, so they take the larger share of the machine
-FD_JOBS ?= $(shell n=$(JOBS); echo $$(( n > 2 ? n * 3 / 8 : 1 )))
-SINGLE_JOBS ?= $(shell n=$(JOBS); echo $$(( n - $(FD_JOBS) > 1 ? n - $(FD_JOBS) : 1 )))
+# The single-ended filter's runs are the longer, so they take every core and the fully differential ones half
+SINGLE_JOBS ?= $(JOBS)
+FD_JOBS ?= $(shell n=$(JOBS); echo $$(( n > 1 ? n / 2 : 1 )))
 
 .PHONY: all venv size size-fd characterise layout layout-plot rules benches test pytest signoff pending \
         crossings mismatch model-sweep sizer-compare datasheet clean
@@ -59,24 +60,27 @@ test: pytest rules signoff pending
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-# Both sizers' results are rebuilt first, side by side, so that signoff compares them with the committed copies.
-# The two filters' runs then share the machine, because each one's wall time is set by its longest whole-filter run.
+# Both sizers' results are rebuilt side by side while the other configurations run, so that signoff compares them
+# with the committed copies. The two filters' runs then share the machine with more workers than cores, because
+# each run's last whole-filter benches would otherwise leave cores idle.
 signoff: characterise layout
-	@echo "make: rebuilding both sizers' results"
-	@$(PYTHON) -m sizer.size --fits build/sizer/fits.json --out build/sizer/ota_sizes.toml > build/sizer/size.log 2>&1 & single=$$!; \
-	$(PYTHON) -m sizer.size_fd --fits build/sizer/fits.json --out build/sizer/ota_fd_sizes.toml > build/sizer/size_fd.log 2>&1 & fd=$$!; \
-	wait $$single; single_status=$$?; wait $$fd; fd_status=$$?; \
+	@echo "make: rebuilding both sizers' results in the background"
+	@( $(PYTHON) -m sizer.size --fits build/sizer/fits.json --out build/sizer/ota_sizes.toml > build/sizer/size.log 2>&1 & single=$$!; \
+	   $(PYTHON) -m sizer.size_fd --fits build/sizer/fits.json --out build/sizer/ota_fd_sizes.toml > build/sizer/size_fd.log 2>&1 & fd=$$!; \
+	   wait $$single; single_status=$$?; wait $$fd; fd_status=$$?; \
+	   [ $$single_status -eq 0 ] && [ $$fd_status -eq 0 ] ) & sizers=$$!; \
+	for config in $(filter-out signoff/biquad.toml signoff/biquad_fd.toml,$(CONFIGS)); do \
+	  echo "make: signoff run $$config"; \
+	  $(SIGNOFF) run $$config -j $(FD_JOBS) || { wait $$sizers; exit 1; }; \
+	done; \
+	wait $$sizers; sizers_status=$$?; \
 	tail -n 3 build/sizer/size.log build/sizer/size_fd.log; \
-	[ $$single_status -eq 0 ] && [ $$fd_status -eq 0 ] || { echo "make: a sizer failed" >&2; exit 1; }
+	[ $$sizers_status -eq 0 ] || { echo "make: a sizer failed" >&2; exit 1; }
 	@echo "make: signoff run on signoff/biquad.toml and signoff/biquad_fd.toml side by side"
-	@$(SIGNOFF) run signoff/biquad.toml -j $(SINGLE_JOBS) 2>&1 | sed -u 's/^/[biquad] /' & single=$$!; \
-	$(SIGNOFF) run signoff/biquad_fd.toml -j $(FD_JOBS) 2>&1 | sed -u 's/^/[biquad_fd] /' & fd=$$!; \
+	@( set -o pipefail; $(SIGNOFF) run signoff/biquad.toml -j $(SINGLE_JOBS) 2>&1 | sed -u 's/^/[biquad] /' ) & single=$$!; \
+	( set -o pipefail; $(SIGNOFF) run signoff/biquad_fd.toml -j $(FD_JOBS) 2>&1 | sed -u 's/^/[biquad_fd] /' ) & fd=$$!; \
 	wait $$single; single_status=$$?; wait $$fd; fd_status=$$?; \
 	[ $$single_status -eq 0 ] && [ $$fd_status -eq 0 ] || { echo "make: a sign-off run failed" >&2; exit 1; }
-	@for config in $(filter-out signoff/biquad.toml signoff/biquad_fd.toml,$(CONFIGS)); do \
-	  echo "make: signoff run $$config"; \
-	  $(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
-	done
 
 # Each block's shortest bench, and the DC gain from power-up, at the crossings of the specification's ranges (outside CI)
 crossings: layout venv
