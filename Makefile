@@ -7,6 +7,10 @@ JOBS ?= $(shell nproc)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # The benches' measurement scripts run as python3, so the environment's interpreter comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+# One BLAS thread a process: the sizers' small programs gain nothing from more, and their results stay equal on
+# machines with any number of cores
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ota_ac ota_offset ota_noise clkgen filter_dc filter_tone settle loop model
 FD_BENCHES := ota_fd_ac ota_fd_offset ota_fd_noise settle_fd clkgen_fd filter_fd_dc filter_fd_tone loop_fd

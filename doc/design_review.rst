@@ -7,8 +7,8 @@ The table keeps each finding that held, with the failing case, its severity, the
 fix in the design and the test or run in this project that covers it. Rows 1 to
 11 name the first cut's figures where they were raised. The right-hand column
 gives the present figure from `signoff run signoff/biquad.toml` (make test, run
-by .ci/run on a clean clone, 2026-12-25) with the OTA core extracted, unless it
-names another run. A figure said to be the sizer's is its prediction, and one
+by .ci/run on a clean clone of 7dbefee, 2026-12-26) with the OTA core
+extracted, unless it names another run. A figure said to be the sizer's is its prediction, and one
 said to be on the charge model comes from the filter's charge equations.
 
 .. list-table::
@@ -36,9 +36,9 @@ said to be on the charge model comes from the filter's charge equations.
      - serious
      - The sizer holds a settling constraint written on the settle loop
        itself (β, effective load, slewing, 2·Ron·Cs) at ss_hot with cap wcs.
-     - Row settling (81.5 ns worst, at ss_hot, extracted). The sizer,
-       calibrated on its own run of the settle bench, predicts 79.9 ns at
-       ss_hot.
+     - Row settling (80.1 ns worst, at ss_hot, extracted), with the
+       filter's own 34 units of fixed load. The sizer, calibrated on its own
+       run of the settle bench, predicts 80.2 ns at ss_hot.
    * - 3
      - Without dynamic-range scaling v1 swings 1.41 to 1.48 times vout, past
        the OTA's swing at 3.0 V, and the DC gain error grows to 0.13 to 0.24 dB.
@@ -46,7 +46,7 @@ said to be on the charge model comes from the filter's charge equations.
      - The biquad is scaled so that v1 peaks at most about 1.15 times vout.
      - tests/test_filter_counts.py (v1's peak from the unit counts on the
        charge model, 1.14);
-       filter_dc prints v1 between 0.801 and 2.085 V over both levels,
+       filter_dc prints v1 between 0.807 and 2.089 V over both levels,
        power-up included, at every corner.
    * - 4
      - No whole-unit set with 32 to 40-unit integrating arrays holds f0 and Q,
@@ -61,7 +61,7 @@ said to be on the charge model comes from the filter's charge equations.
        ff_cold with cap bcs (1.8 pF).
      - serious
      - Fits at all four corners, phase margin held at ff_cold with 1.8 pF.
-     - Rows ota_pm (67.14 deg) and loop_stability (70.64 deg), both worst
+     - Rows ota_pm (66.33 deg) and loop_stability (69.71 deg), both worst
        at ff_cold among the locked corners, extracted; row 12 holds the
        crossing.
    * - 6
@@ -70,10 +70,12 @@ said to be on the charge model comes from the filter's charge equations.
      - serious
      - Pair coefficients (9.9 and 6.4 mV·um, 0.71 and 0.57 %·um) with the
        current-factor terms, aiming at 2.3 mV.
-     - Row ota_offset: 1.72 mV over 40 seeds on the extracted core (2.41 mV
-       on the schematic, design failure note "Offset sigma differs between
-       the schematic and the extracted core"). The sizer holds the
-       schematic's 40-seed figure to 2.4 mV.
+     - Row ota_offset: 1.78 mV over 40 seeds on the extracted core. The
+       sizer holds the schematic's 40-seed figure to at most 2.4 mV, and
+       its own run of it on the present sizes reads 1.78 mV (make size).
+       On the earlier sizes the schematic read 2.41 mV against 1.72 mV
+       extracted (design failure note "Offset sigma differs between the
+       schematic and the extracted core").
    * - 7
      - The SAR's 2 pF leaves vout while the SAR converts, and the first OTA
        has almost no load in its hold phase, so phase margin falls to about
@@ -82,7 +84,7 @@ said to be on the charge model comes from the filter's charge equations.
      - A fixed cap_cmim load at each OTA output, solved by the sizer together
        with gm and the tail current.
      - Row loop_stability: each OTA, each phase, SAR load connected and
-       removed, 70.64 deg worst (ff_cold, first OTA, phase 2, SAR removed).
+       removed, 69.71 deg worst (ff_cold, first OTA, phase 2, SAR removed).
    * - 8
      - Long whole-filter transients at four corners with fault reruns would
        take about 40 minutes of CI on two cores.
@@ -133,8 +135,8 @@ said to be on the charge model comes from the filter's charge equations.
        lag that the bench shows on each design (design failure note "Sizer
        put the binding phase margin at the wrong corner"). Sizer and bench
        now both put the lowest margin at the crossing.
-     - Rows ota_pm_fast_hot (65.87 deg, extracted) and loop_stability_fast_hot
-       (69.00 deg); make crossings, recorded in doc/verification.rst.
+     - Rows ota_pm_fast_hot (65.78 deg, extracted) and loop_stability_fast_hot
+       (68.61 deg); make crossings, recorded in doc/verification.rst.
    * - 13
      - The clock generator had no bench in signoff, so nothing caught a
        change that closes the non-overlap or the early-to-late gap.
@@ -152,21 +154,25 @@ said to be on the charge model comes from the filter's charge equations.
        filter had never been shown to start from power-up.
      - serious
      - Each level of filter_dc starts from a supply ramp with the clock
-       running and no initial condition, and the tone and loop benches
-       dropped their .ic. Each level runs 23.95 us (design failure note
-       "DC gain levels from power-up outlast 20 us").
-     - Row filter_startup (12.30 us at every corner), and filter_dc_gain, whose
+       running and no initial condition, and runs 23.95 us (design failure
+       note "DC gain levels from power-up outlast 20 us"). The tone bench
+       starts from .ic at the tones' steady state, with its window from
+       6.1 us, so start-up from power-up is shown by filter_dc alone. The
+       loop bench takes its operating point by Newton from nodesets on the
+       clock generator's nets.
+     - Row filter_startup (12.50 us at every corner), and filter_dc_gain, whose
        0.01 % stillness check at the end of each level starts from
-       power-up; tests/test_filter_dc_start.py.
+       power-up; tests/test_filter_dc_start.py and
+       tests/test_tone_start.py.
    * - 15
      - The DC gain had never been run under mismatch, though signoff's
        samples draw cap_cmim mismatch as well as MOS mismatch.
      - moderate
      - make mismatch runs the DC gain over 10 fixed-seed samples at tt and
        the charge model's spread from the kit's unit sigma.
-     - make mismatch (doc/verification.rst): sigma 0.0095 dB over 10
-       samples, extremes -0.0196 and +0.0101 dB, against 0.0097 dB on the
-       charge model.
+     - make mismatch (doc/verification.rst, run on the earlier sizes):
+       sigma 0.0095 dB over 10 samples, extremes -0.0196 and +0.0101 dB,
+       against 0.0097 dB on the charge model.
    * - 16
      - .ci/run stopped at "externally-managed-environment" with a Python
        that refuses pip installs.
@@ -184,8 +190,9 @@ said to be on the charge model comes from the filter's charge equations.
        only the nodes it reads. The extracted core simulates each finger as
        a transistor, which triples each run's cost.
      - doc/verification.rst, Run time (each whole-filter run's CPU time
-       before and after extraction); .ci/run on a clean clone took 21
-       minutes and 131 CPU-minutes on eight cores.
+       before and after extraction). .ci/run on a clean clone of 7dbefee,
+       which signs off both products side by side, took 37.5 minutes and
+       205 CPU-minutes on eight cores.
    * - 18
      - The sizer's first cut predicted 72.0 dB as the OTA's lowest gain (at
        ss_hot) while ota_ac read 68.0 dB at ss_cold, and its settling 19 %
@@ -205,3 +212,114 @@ said to be on the charge model comes from the filter's charge equations.
        page "Sizer against the benches": every prediction within 1.63 dB
        in gain, 1.4 % in unity-gain frequency, 5.0 % in phase margin and
        5.6 % in settling; tests/test_sizer_compare.py.
+
+Fully differential filter
+-------------------------
+
+The plan of the fully differential filter was reviewed in the same way before
+it was built, by one reviewer who had no part in it, with the built
+single-ended design beside it. The rows below keep its findings, numbered on
+from the table above. Their right-hand column gives the figure from `signoff run
+signoff/biquad_fd.toml` in make test by .ci/run on a clean clone of 4cdc83a, on the schematic (every FD
+block, OTA cores included), unless it names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The switched-capacitor CMFB gives ctrl no DC path. An operating point
+       starts with the sense and refresh capacitors empty, so the outputs'
+       common mode settles near the sinks' gate voltage instead of vcm, and
+       every margin is linearised at the wrong state. A transient with empty
+       sense capacitors needs tens of periods for the common mode to come in.
+     - serious
+     - Every FD bench that needs an operating point (ota_fd_ac, ota_fd_offset,
+       ota_fd_noise, loop_fd) holds each sense capacitor at vcm − vref through
+       a bench source and 1 GOhm and finds the operating point by Newton.
+       The transient benches start from the corner's own vcm − vref (settle_fd
+       from the held operating point, filter_fd_tone by .ic at the corner's
+       vref); filter_fd_dc starts from power-up. Every such bench refuses its
+       figures while a held or measured output common mode lies outside
+       vcm ± 30 mV. settle_fd steps the common mode in a clocked run after
+       the CMFB has converged.
+     - Row fd_ota_output_cm holds the held output common mode of ota_fd_ac at every corner and the crossing (-13.46 mV worst, at ss_hot, the holds' leakage drop at 105 C); the DC and tone runs read at most 3.20 and 3.10 mV (ff_cold). Row fd_cm_step
+       (33.73 ns at ss_hot). tests/test_fd_ota_measure.py,
+       test_fd_settle_measure.py, test_loop_fd_measure.py,
+       test_filter_fd_dc_measure.py and test_filter_fd_tone_measure.py
+       refuse a record whose common mode is off. Design failure notes
+       "Sense capacitors held through 1 GOhm leave the loop bench's common
+       mode off" and "Held output common mode drifts at high temperature in
+       the FD OTA benches".
+   * - 20
+     - The output common-mode error is (the sinks' needed gate voltage −
+       vref) − injection/Cr, and no loop gain divides it. A vref from the
+       single-ended bias's copies errs by 15 to 25 mV, a part of the sinks on
+       a fixed bias multiplies it, injection over a small Cr adds tens of mV,
+       and small replica devices add 3.6 to 7 mV of sigma.
+     - serious
+     - vref comes from a replica of the sinks' residual current in bias_fd
+       (a tenth of a folding source and of a sink, a twentieth of the tail,
+       with the core's lengths and an input-device copy that sets the tail
+       copy's drain), every sink is on ctrl, and the refresh capacitor is
+       9 units. The FD program holds the replica's tracking and mismatch and
+       the injection over Cr as terms of the common-mode error.
+     - Rows fd_output_cm_dc (3.20 mV at ff_cold) and fd_output_cm_tone (3.10 mV at ff_cold).
+       The FD program's record (sizer/ota_fd_sizes.toml): ctrl − vref at
+       most 1.79 mV at the held operating points, replica sigma
+       1.98 mV and injection 4.37 mV predicted. The output
+       common mode over 40 mismatch seeds is not a row yet (signoff/pending,
+       fd_mismatch).
+   * - 21
+     - Each FD output slews on at most half the tail, so a program that reuses
+       the single-ended slewing constraint overstates the slew current twofold
+       and lands near 120 ns.
+     - serious
+     - The FD program slews each side on half the tail and on the sinks
+       (at least half the tail) and is calibrated on settle_fd, which
+       carries the filter's fixed load. The core runs a 379 uA tail.
+     - Row fd_settling (80.55 ns at ss_hot) beside the FD program's
+       80.35 ns; row fd_power (5.55 mW at tt).
+   * - 22
+     - Both products together would need about 280 CPU-minutes of CI, past
+       30 minutes on 8 cores, if every FD figure had its own whole-filter run.
+     - serious
+     - Every FD whole-filter figure rides on two runs a corner: filter_fd_dc
+       (power-up, both levels, start-up, gain, offset, common mode and the
+       input common mode moved by ± 0.25 V, continuing from the settled level)
+       and filter_fd_tone (response, power, common mode). loop_fd takes its
+       differential and common-mode margins from one held operating point a
+       phase and SAR state, by Newton. The single-ended tone bench starts from
+       the tones' steady state (26.2 us instead of 38.2 us) and both
+       loop benches dropped their pseudo-transient operating points.
+     - .ci/run on a clean clone of 4cdc83a: 30 min 31 s and 205 CPU-minutes on eight cores for both products (a row of signoff/pending while it stays above 30 minutes and 200 CPU-minutes). The CPU time of every bench run of
+       both products is in doc/verification.rst, Run time.
+   * - 23
+     - Adding the common-mode reference to the shared bias cell breaks the
+       single-ended sizes and moves its signed-off figures; resizing the clock
+       generator for a doubled switch count would move the single-ended
+       early-lead row.
+     - serious
+     - bias_fd is a cell of its own, listed only in signoff/biquad_fd.toml and
+       sized by the FD program; clkgen and tgate are unchanged. The FD clock
+       bench carries 16 switches on each late phase and 6 on each early phase,
+       those inside both CMFBs included.
+     - Rows fd_clock_nonoverlap (2.86 ns at ff_cold), fd_clock_early_lead
+       (1.013 ns at ff_cold), fd_clock_settle_window (91.45 ns at ss_hot) and the two level rows;
+       tests/test_clkgen_fd_load.py counts the bench's switches against
+       cells/biquad_fd.spice and cells/cmfb.spice; signoff/biquad.toml's
+       [[rebuilt]] holds the single-ended sizes.
+
+Two statements of the plan did not hold in simulation, and neither needed a change
+of the design. An input common mode of vcm ± 0.25 V moves the first OTA's input
+common mode by about 0.4 times the shift in the opposite sense, not the same
+sense (design failure note "Input common mode moves the summing nodes the other
+way"), and the input pair stays saturated at both levels. The plan's hold of 1 GOhm
+outlasts a pseudo-transient operating point, so the loop benches now find theirs
+by Newton (design failure note "Sense capacitors held through 1 GOhm leave the loop
+bench's common mode off").

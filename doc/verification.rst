@@ -575,6 +575,337 @@ Icarus about 4 s. The second circuit fault reruns only the settle bench.
 .ci/run on a clean clone of b1ee775 with the model bench took 23 minutes of
 wall time and 138 CPU-minutes on eight cores.
 
+Run time of both products
+-------------------------
+
+CI runs both products in one make test: pytest, the layout rule script, both
+sizers side by side (each rebuilds its sizes file from fresh device fits and
+reruns its bench calibration), then `signoff run` on signoff/biquad.toml and
+signoff/biquad_fd.toml side by side (five and three workers on eight cores),
+then signoff/ota.toml. With the single-ended product alone at 142 CPU-minutes,
+the fully differential rows would have taken CI past 200 CPU-minutes, so two
+benches of the single-ended product were cut where nothing that they measure
+changes, and the fully differential benches were built to ride on as few
+whole-filter runs as possible.
+
+The tone bench starts from the three tones' steady state instead of from
+power-up. v1 and vout start at the values that the charge model gives at the
+first reading (python3 filter/tone_start.py, whose differential response is
+also the single-ended filter's), both summing nodes start at vcm, and the
+clock generator's phase nets are held at their phase 2 levels for the
+operating point. The supply and the bench sources are fixed. The tones, the
+300 Ohm source, the SAR's 2 pF and the bias current in the measured power
+are as before. The window spans 100 clock periods, whole periods of all three
+tones, so in steady state it reads the same gains, peaks and average power
+wherever it starts. A filter whose Q or f0 is off the charge model's starts off
+its own steady state and reads its deviation slightly closer to the charge
+model, so the window opens at 6.1 us, where a true 0.25 dB deviation reads
+within 0.004 dB (tests/test_filter_tone_measure.py), and the record is 26.2 us
+instead of 38.2 us. Start-up from power-up is shown by the DC gain bench's
+filter_startup row. The comparison below was made with the window at 4.1 us
+(24.2 us), before it was moved for that reason, with ``signoff sim
+signoff/biquad.toml filter_tone --corner tt,ss_hot -j 2`` against the same
+command on a copy of the configuration that points at the former deck and
+measurement script, OTA core extracted, six runs sharing the machine:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt, former
+     - tt, from steady state
+     - ss_hot, former
+     - ss_hot, from steady state
+   * - response_error_db
+     - 0.14998
+     - 0.15094
+     - 0.13917
+     - 0.13918
+   * - power_mw
+     - 3.23671
+     - 3.23671
+     - 2.85571
+     - 2.85570
+   * - v1_peak_ratio
+     - 1.27484
+     - 1.27475
+     - 1.27723
+     - 1.27712
+   * - ngspice analysis time
+     - 805 s
+     - 518 s
+     - 762 s
+     - 489 s
+
+No tone's gain moved by more than 0.0021 dB. On the charge model the former
+window still read up to 0.0024 dB of start-up, with the same signs.
+
+Both loop benches formerly found their operating point by a 15 us
+pseudo-transient (optran), which stayed in force for every later op and ac of
+each state (about 20 a run in loop, 36 in loop_fd) and which ngspice's
+analysis time did not count. They now find it by Newton from nodesets on the
+clock generator (Power-up, above). The single-ended bench
+keeps its 1 MOhm holds across the integrating arrays. Its eight margins and
+their crossovers agree with the former deck within 0.001 deg and 0.01 MHz at
+the four corners and at ff, 3.0 V, 105 C with cap bcs (OTA core extracted),
+and v1 and vout now read 1.49975 V in every state, 0.2 to 1.6 mV below the
+former deck, whose 15 us had not quite settled the held loops (a 30 us
+pseudo-transient of the former deck lands within 0.03 mV of Newton). The
+fully differential bench holds its sense capacitors through 1 GOhm again, as
+its plan asks, where the pseudo-transient had needed 1 MOhm:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Corner (schematic)
+     - pm_deg, 1 MOhm and 1 GOhm
+     - cm_pm_deg, 1 MOhm and 1 GOhm
+     - held common mode, mV
+   * - tt
+     - 76.61, 76.67
+     - 76.14, 76.31
+     - 0.42, 0.38
+   * - ss_cold
+     - 76.71, 76.78
+     - 75.11, 75.27
+     - 1.61, 1.62
+   * - ss_hot
+     - 77.62, 77.68
+     - 74.52, 74.72
+     - 1.08, 13.48
+   * - ff_cold
+     - 75.44, 75.44
+     - 77.94, 78.03
+     - 1.79, 0.34
+   * - ff, 3.0 V, 105 C
+     - 76.62, 76.62
+     - 75.72, 75.84
+     - 1.01, 22.44
+
+At 105 C the switches' leakage into ctrl (up to 43 pA, read from the
+operating point) flows through the holds and puts the held common mode up to
+22 mV low. The running filter refreshes ctrl every period, so that offset is
+the bench's alone (design failure note "Held output common mode drifts at high
+temperature in the FD OTA benches"). Each single-ended loop run takes 56 to
+90 s of ngspice's elapsed time against 188 to 221 s, and each fully
+differential one 38 to 66 s against 177 to 263 s. You can repeat the
+comparison with ``signoff sim signoff/biquad.toml loop --corner tt,ff_cold``
+against a copy of signoff/biquad.toml whose loop bench points at the former
+deck, and with ``signoff sim signoff/biquad_fd.toml loop_fd``.
+
+The tables below give ngspice's time for every bench run of both
+configurations, in seconds, summed over the samples of the offset rows and
+over the logs of the model bench, from make test by .ci/run on a clean clone
+of 7dbefee (the sign-off runs with five and three workers on eight cores,
+so every core carried one run). They were written by ``python3
+datasheet/run_times.py build/signoff/biquad`` and ``python3
+datasheet/run_times.py build/signoff/biquad_fd``, which read the largest
+"Total elapsed time" or "Total analysis time" of each log. A fault's runs are
+listed under its patch's name. The single-ended OTA core is extracted,
+every fully differential block is a schematic.
+
+Single-ended product (signoff/biquad.toml):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - crossing
+     - Sum
+   * - clkgen
+     - 21
+     - 19
+     - 23
+     - 22
+     -
+     - 84
+   * - filter_dc
+     - 956
+     - 897
+     - 934
+     - 977
+     -
+     - 3764
+   * - filter_tone
+     - 500
+     - 522
+     - 498
+     - 511
+     -
+     - 2031
+   * - loop
+     - 56
+     - 63
+     - 51
+     - 61
+     - 89
+     - 320
+   * - model
+     - 380
+     - 369
+     - 400
+     - 399
+     -
+     - 1548
+   * - ota_ac
+     - 1
+     - 1
+     - 1
+     - 0
+     - 1
+     - 3
+   * - ota_noise
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+     - 1
+   * - ota_offset
+     - 10
+     -
+     -
+     -
+     -
+     - 10
+   * - settle
+     - 18
+     - 17
+     - 21
+     - 24
+     -
+     - 80
+   * - fault tail_diode_double_width
+     - 18
+     - 17
+     - 18
+     - 18
+     -
+     - 71
+   * - fault vbnc_diode_gate_on_vbn
+     - 1
+     - 1
+     - 1
+     - 0
+     -
+     - 2
+   * - Sum
+     -
+     -
+     -
+     -
+     -
+     - 7914
+
+Fully differential product (signoff/biquad_fd.toml):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - crossing
+     - Sum
+   * - clkgen_fd
+     - 39
+     - 32
+     - 34
+     - 34
+     -
+     - 138
+   * - filter_fd_dc
+     - 402
+     - 383
+     - 427
+     - 439
+     -
+     - 1652
+   * - filter_fd_tone
+     - 241
+     - 237
+     - 240
+     - 249
+     -
+     - 966
+   * - loop_fd
+     - 54
+     - 34
+     - 51
+     - 50
+     - 60
+     - 250
+   * - ota_fd_ac
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 2
+   * - ota_fd_noise
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+     - 1
+   * - ota_fd_offset
+     - 3
+     -
+     -
+     -
+     -
+     - 3
+   * - settle_fd
+     - 47
+     - 41
+     - 26
+     - 45
+     -
+     - 158
+   * - fault cmfb_share_switch_on_charge_phase
+     - 2
+     - 1
+     - 2
+     - 2
+     -
+     - 7
+   * - Sum
+     -
+     -
+     -
+     -
+     -
+     - 3177
+
+ngspice spends about 132 CPU-minutes on the single-ended product and 53
+on the fully differential one. The rest of make test is the two sizers
+(about 6.4 and 7.9 CPU-minutes, each with its bench calibration), pytest
+(about 1 minute), the device characterisation, the layout, the drawn core's
+sign-off and the start of every ngspice run. That whole run took 37 min 30 s
+and 205 CPU-minutes (user and system time of .ci/run under /usr/bin/time -v).
+Its sizers ran before the sign-off runs, and the fully differential run's
+three workers idled for the last 12 minutes of the single-ended run. The
+next run (4cdc83a) rebuilt both sizers while signoff/ota.toml ran, started
+the longest benches first and gave the single-ended run eight workers and the
+fully differential one four. It took 30 min 31 s and 205 CPU-minutes, with
+every figure of both configurations equal to the former run's. With twelve
+runs on eight cores ngspice's own times in that run read about 1.45 times
+the ones above, because they count time-shared wall time, while the user time
+of the whole run did not move. Both products therefore stay about 2 %
+over 200 CPU-minutes and at 30 minutes on eight cores, and signoff/pending
+lists that. On a machine of two cores the same work needs about 103 minutes
+at that CPU time, inside CI's 120 minutes, and fewer runs share the cores
+there.
+
 DC gain under mismatch
 ----------------------
 

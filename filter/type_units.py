@@ -53,27 +53,33 @@ def typed_lines():
     return lines
 
 
-def replaced(text):
+def replaced(text, typed=None, begin=BEGIN, end=END, netlist=NETLIST):
+    """The netlist's text with its typed block replaced by the lines that typed() gives."""
     lines = text.split("\n")
-    if lines.count(BEGIN) != 1 or lines.count(END) != 1:
-        raise ValueError(f"{NETLIST} must hold the typed block's first and last line exactly once")
-    first, last = lines.index(BEGIN), lines.index(END)
-    return "\n".join(lines[:first] + typed_lines() + lines[last + 1:])
+    if lines.count(begin) != 1 or lines.count(end) != 1:
+        raise ValueError(f"{netlist} must hold the typed block's first and last line exactly once")
+    first, last = lines.index(begin), lines.index(end)
+    return "\n".join(lines[:first] + (typed or typed_lines)() + lines[last + 1:])
+
+
+def type_netlist(netlist, typed, begin, end, description):
+    """Type the unit capacitor lines into a netlist, or with --check only tell whether it holds them."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--check", action="store_true", help="only tell whether the netlist holds them as typed")
+    arguments = parser.parse_args()
+    text = netlist.read_text()
+    wanted = replaced(text, typed, begin, end, netlist)
+    if arguments.check:
+        same = wanted == text
+        print(f"{netlist.name}: unit capacitors {'as typed' if same else 'differ from the typed lines'}")
+        return 0 if same else 1
+    netlist.write_text(wanted)
+    print(f"{netlist.name}: typed {len(typed()) - 2} unit capacitor lines")
+    return 0
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Type the unit capacitor lines into the biquad netlist.")
-    parser.add_argument("--check", action="store_true", help="only tell whether the netlist holds them as typed")
-    arguments = parser.parse_args()
-    text = NETLIST.read_text()
-    wanted = replaced(text)
-    if arguments.check:
-        same = wanted == text
-        print(f"{NETLIST.name}: unit capacitors {'as typed' if same else 'differ from the typed lines'}")
-        return 0 if same else 1
-    NETLIST.write_text(wanted)
-    print(f"{NETLIST.name}: typed {len(typed_lines()) - 2} unit capacitor lines")
-    return 0
+    return type_netlist(NETLIST, typed_lines, BEGIN, END, "Type the unit capacitor lines into the biquad netlist.")
 
 
 if __name__ == "__main__":

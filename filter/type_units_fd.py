@@ -1,10 +1,10 @@
 """Unit capacitor lines of the fully differential biquad netlist"""
 
-import argparse
 import sys
 import tomllib
 from pathlib import Path
 
+import type_units
 from type_units import REASONS, UNIT
 from unit_counts import DESIGN
 
@@ -50,26 +50,12 @@ def typed_lines():
 
 
 def replaced(text):
-    lines = text.split("\n")
-    if lines.count(BEGIN) != 1 or lines.count(END) != 1:
-        raise ValueError(f"{NETLIST} must hold the typed block's first and last line exactly once")
-    first, last = lines.index(BEGIN), lines.index(END)
-    return "\n".join(lines[:first] + typed_lines() + lines[last + 1:])
+    return type_units.replaced(text, typed_lines, BEGIN, END, NETLIST)
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Type the unit capacitor lines into the fully differential biquad netlist.")
-    parser.add_argument("--check", action="store_true", help="only tell whether the netlist holds them as typed")
-    arguments = parser.parse_args()
-    text = NETLIST.read_text()
-    wanted = replaced(text)
-    if arguments.check:
-        same = wanted == text
-        print(f"{NETLIST.name}: unit capacitors {'as typed' if same else 'differ from the typed lines'}")
-        return 0 if same else 1
-    NETLIST.write_text(wanted)
-    print(f"{NETLIST.name}: typed {len(typed_lines()) - 2} unit capacitor lines")
-    return 0
+    return type_units.type_netlist(NETLIST, typed_lines, BEGIN, END,
+                                   "Type the unit capacitor lines into the fully differential biquad netlist.")
 
 
 if __name__ == "__main__":

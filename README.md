@@ -1,8 +1,12 @@
 # logsize-biquad
 
-logsize-biquad is a second-order switched-capacitor low-pass filter that drives the SAR ADC input of a microcontroller. It is a Fleischer-Laker biquad of two integrators, clocked at 5 MHz, with a 100 kHz Butterworth response (Q 0.7071) and a DC gain of 0 dB set by the ratio of two capacitors of the same number of units, with no trim. It is built in IHP SG13G2 from sg13_hv MOS transistors and cap_cmim capacitors, and works from 3.0 to 3.6 V and -40 to 105 C. Its two folded-cascode OTAs are sized by a geometric program on monomial fits of the kit's own devices, with each constraint's sensitivity read from the dual. The load terms are condensed round by round, and each round's program is solved to its global optimum. Between rounds the sizer runs the project's own OTA benches on the design it found and holds the next program to what they show: how the bias currents track at each corner, the phase lag beyond the three-pole model, and the settling and offset against the model's. A real-number SystemVerilog model of the filter (model/biquad.sv) serves the chip's simulations and carries the long frequency and distortion records. Its parameters come from its own bench's block runs at each corner. The datasheet is doc/datasheet.rst.
+logsize-biquad is a second-order switched-capacitor low-pass filter that drives the SAR ADC input of a microcontroller. It is a Fleischer-Laker biquad of two integrators, clocked at 5 MHz, with a 100 kHz Butterworth response (Q 0.7071) and a DC gain of 0 dB set by the ratio of two capacitors of the same number of units, with no trim. It is built in IHP SG13G2 from sg13_hv MOS transistors and cap_cmim capacitors, and works from 3.0 to 3.6 V and -40 to 105 C. Its folded-cascode OTAs are sized by a geometric program on monomial fits of the kit's own devices, with each constraint's sensitivity read from the dual. The load terms are condensed round by round, and each round's program is solved to its global optimum. Between rounds the sizer runs the project's own OTA benches on the design it found and holds the next program to what they show: how the bias currents track at each corner, the phase lag beyond the pole model, and the settling and offset against the model's.
 
-## Block diagram
+The repository holds two products. The single-ended filter `biquad` is signed off against the specification's rows (`signoff/biquad.toml`, with its drawn OTA core in `signoff/ota.toml`). Its real-number SystemVerilog model (model/biquad.sv) serves the chip's simulations and carries the long frequency and distortion records, and its datasheet is doc/datasheet.rst. The fully differential filter `biquad_fd` is built beside it for a SAR with a differential input, with switched-capacitor common-mode feedback and OTAs sized by the same program. It is held by rows of the project's own in `signoff/biquad_fd.toml`, on the schematic, which carry the specification's limits in differential form. A change to a cell that both use (tgate, clkgen) reruns both.
+
+## Single-ended filter (biquad)
+
+### Block diagram
 
 ```
  ibias (10 uA in) ─► bias ──vbn vbnc vbp vbpc──────────────► both OTAs
@@ -14,6 +18,8 @@ logsize-biquad is a second-order switched-capacitor low-pass filter that drives 
  vcm (1.5 V) ─► non-inverting OTA inputs and the reference plate of every switched capacitor
 ```
 
+### Pins
+
 | Port | Direction | Level | Function |
 | --- | --- | --- | --- |
 | vdd | supply | 3.0 to 3.6 V | the only supply, also for the clock drivers |
@@ -24,41 +30,109 @@ logsize-biquad is a second-order switched-capacitor low-pass filter that drives 
 | ibias | input | 10 uA into the pin | bias current, sunk by an nMOS diode |
 | clk | input | 0 to vdd, 5 MHz, 50 % | clock; phase 1 is high while clk is high |
 
-## Results
+### Results
 
-The figures below come from one run of `make test` by `.ci/run` on a clean clone of b1ee775 with an empty HOME on 2026-12-25 (`signoff run signoff/biquad.toml` and `signoff run signoff/ota.toml`, both SIGNOFF PASS). The OTA core is drawn and simulated on its extracted netlist (capacitance only). The bias network, the switches and the clock generator are simulated from their schematics. Each figure is the worst over the four corners (tt, ss_hot, ss_cold, ff_cold) unless the row names one corner. The sizer's predictions come from `make size` (sizer/ota_sizes.toml). They are model figures from the program's device fits, operating points of the sized core and the tgate, and the sizer's own runs of the OTA benches on the schematic. The page doc/sizer_against_benches.rst sets each beside the benches at every corner and crossing. The datasheet is doc/datasheet.rst.
+The figures below come from one run of `make test` by `.ci/run` on a clean clone of 7dbefee with an empty HOME on 2026-12-26 (`signoff run signoff/biquad.toml` and `signoff run signoff/ota.toml`, both SIGNOFF PASS). The OTA core is drawn and simulated on its extracted netlist (capacitance only). The bias network, the switches and the clock generator are simulated from their schematics. Each figure is the worst over the four corners (tt, ss_hot, ss_cold, ff_cold) unless the row names one corner. The sizer's predictions come from `make size` (sizer/ota_sizes.toml, rebuilt equal in the same run). They are model figures from the program's device fits, operating points of the sized core and the tgate, and the sizer's own runs of the OTA benches on the schematic. The page doc/sizer_against_benches.rst sets each beside the benches at every corner and crossing. The datasheet is doc/datasheet.rst.
 
 | Row | Limit | Worst figure | Corner | Source | Sizer's prediction |
 | --- | --- | --- | --- | --- | --- |
-| OTA DC gain | at least 66 dB | 68.33 dB | ss_cold | extracted | 68.00 dB at ss_cold |
-| OTA DC gain, signoff/ota.toml | at least 66 dB | 68.33 dB | ss_cold | extracted | 68.00 dB at ss_cold |
-| OTA unity-gain frequency into 2 pF | at least 40 MHz | 117.5 MHz | ss_hot | extracted | 118.4 MHz at ss_hot |
-| OTA phase margin into 2 pF | at least 60 deg | 67.14 deg | ff_cold | extracted | 64.59 deg at ff_cold |
-| OTA phase margin at ff, 3.0 V, 105 C, cap bcs | at least 60 deg | 65.87 deg | crossing | extracted | 63.55 deg |
-| OTA offset sigma, 40 seeds | at most 3 mV | 1.72 mV | tt | extracted | 2.40 mV (schematic) |
-| Filter DC gain, two levels | 0 ± 0.1 dB | -0.0074 dB | ss_cold | extracted OTA | exactly 0 dB from the unit counts |
-| Response against Butterworth at 50, 100, 200 kHz, typical | at most 0.2 dB | 0.149 dB | tt | extracted OTA | 0.038 dB from the unit counts |
-| Response against Butterworth, every corner | at most 0.2 dB | 0.168 dB | ff_cold | extracted OTA | 0.038 dB from the unit counts |
-| Supply power | at most 7 mW | 3.32 mW | tt | extracted OTA | 3.12 mW for the two cores alone |
-| Settling to 0.1 % of a 1 V step | at most 90 ns | 81.5 ns | ss_hot | extracted | 79.9 ns at ss_hot |
-| Loop phase margin in the filter, worst of eight | at least 60 deg | 70.64 deg | ff_cold | extracted OTA | 63.54 deg at the crossing, hold phase |
-| Loop phase margin at ff, 3.0 V, 105 C, cap bcs | at least 60 deg | 69.00 deg | crossing | extracted OTA | 63.54 deg, hold phase |
+| OTA DC gain | at least 66 dB | 68.11 dB | ss_cold | extracted | 67.99 dB at ss_cold |
+| OTA DC gain, signoff/ota.toml | at least 66 dB | 68.11 dB | ss_cold | extracted | 67.99 dB at ss_cold |
+| OTA unity-gain frequency into 2 pF | at least 40 MHz | 105.1 MHz | ss_hot | extracted | 103.2 MHz at ss_hot |
+| OTA phase margin into 2 pF | at least 60 deg | 66.33 deg | ff_cold | extracted | 63.81 deg at ff_cold |
+| OTA phase margin at ff, 3.0 V, 105 C, cap bcs | at least 60 deg | 65.78 deg | crossing | extracted | 63.52 deg |
+| OTA offset sigma, 40 seeds | at most 3 mV | 1.78 mV | tt | extracted | 1.78 mV (schematic) |
+| Filter DC gain, two levels | 0 ± 0.1 dB | -0.0075 dB | ss_cold | extracted OTA | exactly 0 dB from the unit counts |
+| Response against Butterworth at 50, 100, 200 kHz, typical | at most 0.2 dB | 0.152 dB | tt | extracted OTA | 0.038 dB from the unit counts |
+| Response against Butterworth, every corner | at most 0.2 dB | 0.170 dB | ff_cold | extracted OTA | 0.038 dB from the unit counts |
+| Supply power | at most 7 mW | 3.24 mW | tt | extracted OTA | 3.02 mW for the two cores alone |
+| Settling to 0.1 % of a 1 V step | at most 90 ns | 80.1 ns | ss_hot | extracted | 80.2 ns at ss_hot |
+| Loop phase margin in the filter, worst of eight | at least 60 deg | 69.71 deg | ff_cold | extracted OTA | 63.84 deg at the crossing, hold phase |
+| Loop phase margin at ff, 3.0 V, 105 C, cap bcs | at least 60 deg | 68.61 deg | crossing | extracted OTA | 63.84 deg, hold phase |
 | Clock non-overlap (own row) | at least 1.5 ns | 2.82 ns | ff_cold | schematic | |
 | Early phase lead (own row) | at least 1.0 ns | 1.078 ns | ff_cold | schematic | |
 | Settling window (own row) | at least 90 ns | 91.45 ns | ss_hot | schematic | |
 | Phase nets low, highest level (own row) | at most 30 mV | 4.8 mV | ff_cold | schematic | |
 | Phase nets high, drop below vdd (own row) | at most 30 mV | 2.6 mV | ss_cold | schematic | |
-| Power-up, vout within 2 mV (own row) | at most 14 us | 12.30 us | every corner | extracted OTA | |
-| Model's settled level against the transistors | at most 0.5 % | 0.158 % | ff_cold | model against extracted OTA | |
-| Model's 1 % settling time against the transistors | at most 10 % | 0.049 % | ff_cold | model against extracted OTA | |
-| Stretch: OTA input noise at 1 kHz | at most 60 nV/rtHz | 158.4 nV/rtHz, missed | ss_hot | extracted (.noise estimate) | 151.6 nV/rtHz at tt |
-| Stretch: THD of 1 Vpp at 10 kHz | at most -70 dBc | -96.8 dBc | ss_hot | model | |
+| Power-up, vout within 2 mV (own row) | at most 14 us | 12.50 us | every corner | extracted OTA | |
+| Model's settled level against the transistors | at most 0.5 % | 0.157 % | ff_cold | model against extracted OTA | |
+| Model's 1 % settling time against the transistors | at most 10 % | 0.037 % | ff_cold | model against extracted OTA | |
+| Stretch: OTA input noise at 1 kHz | at most 60 nV/rtHz | 141.0 nV/rtHz, missed | ss_hot | extracted (.noise estimate) | 126.1 nV/rtHz at tt |
+| Stretch: THD of 1 Vpp at 10 kHz | at most -70 dBc | -98.4 dBc | ff_cold | model | |
 
-"Extracted OTA" marks a whole-filter row in which both OTA cores are the extracted netlist and the other blocks their schematics. "Model against extracted OTA" compares the real-number model, whose parameters come from the model bench's own block runs at that corner, with the transistor filter's response to a 1 V step. In the model bench of the same run, the model runs that step about 800 to 900 times as fast as ngspice runs the transistor filter. signoff's own tables label every figure of signoff/biquad.toml "schematic", the model's THD too; the OTA core in those runs is the extracted netlist (build/signoff/biquad/netlists/ota.spice) and the THD is the model's. `signoff/pending` holds a 'tool:' row for that labelling and one part not built yet: the settle bench carries 42 units of fixed load where the filter has 36, so the settling row reads pessimistic, and aligning it resizes and redraws the OTA core (the design failure note "Settle bench carries more fixed load than the filter"). The noise stretch is out of reach with the binding rows held: the sizer's phase-one problem declares 60 nV/rtHz infeasible (the design failure note "Noise stretch is out of reach at the OTA's binding rows"). The specification asks for the noise estimate on the schematic, and the noise bench now runs on the extracted core with the other OTA rows, so its figure includes the layout's wiring.
+"Extracted OTA" marks a whole-filter row in which both OTA cores are the extracted netlist and the other blocks their schematics. "Model against extracted OTA" compares the real-number model, whose parameters come from the model bench's own block runs at that corner, with the transistor filter's response to a 1 V step. In the model bench of the same run, the model runs that step about 580 to 1030 times as fast as ngspice runs the transistor filter. signoff's own tables label every figure of signoff/biquad.toml "schematic", the model's THD too; the OTA core in those runs is the extracted netlist (build/signoff/biquad/netlists/ota.spice) and the THD is the model's. `signoff/pending` holds a 'tool:' row for that labelling. The settle bench carries the filter's own 34 units of fixed load, the sizer's count (the design failure note "Settle bench carries more fixed load than the filter").
+
+filter_dc also prints the filter's output offset without mismatch, the mean of its two settled outputs less the mean of its two inputs. It has no row and no limit, and reads -1.12 mV at tt and -2.11 to -0.48 mV over the corners (most negative at ff_cold, extracted OTA, same run). It cancels in any two-level measurement.
+
+The noise stretch is out of reach with the binding rows held. The sizer holds 126 nV/rtHz at tt, the lowest bound it finds feasible, at 6.3 % more power than without it, and its phase-one problem misses 60 nV/rtHz by a factor of 1.31 (the design failure notes "Noise stretch is out of reach at the OTA's binding rows" and "Noise bound rises once the program is held to the benches"). The specification asks for the noise estimate on the schematic, and the noise bench runs on the extracted core with the other OTA rows, so its figure includes the layout's wiring.
 
 The extracted netlist counts the fringe between each capacitor unit's own plates twice (0.54 fF a unit, 1.1 % of each integrating array, from `signoff extract` of the drawn core), once in the kit's cap_cmim model and once in the extraction, so the response rows read pessimistic. On the charge model (a model), arrays 1.1 % larger move the largest deviation at 50, 100 and 200 kHz from 0.038 dB to 0.137 dB (doc/layout.rst and the design failure note "Filter response misses with the extracted OTA core").
 
-The run took 23 minutes and 138 CPU-minutes on eight cores. Both planted circuit faults are caught in it: the vbnc diode's gate on vbn by ota_gain, and a tail bias diode typed at twice its width by settling. That second fault moves the model's slewing current from 221 to 133 uA at ss_hot (the model bench by `signoff sim` on a patched copy, OTA core extracted). The crossings (`make crossings`) and the DC gain under mismatch (`make mismatch`) are recorded in doc/verification.rst, and the layout in doc/layout.rst.
+The whole `make test`, which signs off both products side by side, took 37.5 minutes and 205 CPU-minutes on eight cores. Both planted circuit faults of the single-ended product are caught in it: the vbnc diode's gate on vbn by ota_gain (40.1 dB at ff_cold), and a tail bias diode typed at twice its width by settling (127.8 ns at ss_hot). The crossings (`make crossings`) and the DC gain under mismatch (`make mismatch`) are recorded in doc/verification.rst, and the layout in doc/layout.rst.
+
+## Fully differential filter (biquad_fd)
+
+The fully differential filter is two copies of the single-ended network, one a side, around two fully differential folded-cascode OTAs (cells/ota_fd.spice). Each side keeps the single-ended unit counts (input 5, feedback 5, coupling 9, damping 10, 51-unit integrating arrays) and phasing, so the differential response is the single-ended one and the differential DC gain is again a ratio of equal unit counts. Each OTA's output common mode is held by a switched-capacitor common-mode feedback (cells/cmfb.spice): sense capacitors from each output to the sinks' gate node ctrl, and refresh capacitors that are charged to vcm − vref on phase 1 and shared with the sense capacitors on phase 2, with no static current. vref comes from a replica of the current that the sinks must carry in bias_fd, so the output common mode settles on vcm without a loop gain to divide its error. Each output slews on at most half the tail, so the FD core runs about 1.6 times the single-ended tail. The switches (tgate) and the clock generator (clkgen) are the single-ended product's cells, unchanged; the FD filter loads each late phase with 16 switches and each early phase with 6.
+
+### Block diagram
+
+```
+ ibias (10 uA in) ─► bias_fd ──vbn vbnc vbp vbpc, vref──► both OTA cores and both CMFBs
+ clk (5 MHz) ──────► clkgen ──p1 p1e p2 p2e and complements──► every tgate
+
+ vinp/vinn ─► input (5+5) ─► ota_fd 1 ═ v1p/v1n ═► coupling (9+9) ─► ota_fd 2 ═► voutp/voutn ─► SAR (2 pF each side)
+                   ▲           │ cmfb 1 (ctrl1)                       │ cmfb 2 (ctrl2)       │
+                   └── feedback (5+5) ◄──── damping (10+10) ◄──────────┴──────────────────────┘
+ vcm (1.5 V) ─► the reference plate of every switched capacitor and the CMFBs' target
+```
+
+### Pins
+
+| Port | Direction | Level | Function |
+| --- | --- | --- | --- |
+| vdd | supply | 3.0 to 3.6 V | the only supply, also for the clock drivers |
+| vss | ground | 0 V | substrate and ground |
+| vinp, vinn | input | vcm ± 0.5 V each, vcm ± 0.25 V common mode | differential signal, ±1 V differential, sampled by switched capacitors |
+| voutp, voutn | output | vcm ± 0.5 V each | differential output, valid at the end of phase 2 (clk rising), each side loaded by the SAR's 2 pF |
+| vcm | input | 1.5 V | common-mode reference and output common-mode target, decoupled inside the IP |
+| ibias | input | 10 uA into the pin | bias current, sunk by an nMOS diode |
+| clk | input | 0 to vdd, 5 MHz, 50 % | clock; phase 1 is high while clk is high |
+
+### Results
+
+The figures below come from `signoff run signoff/biquad_fd.toml` in one run of `make test` by `.ci/run` on a clean clone of 4cdc83a with an empty HOME on 2026-12-26 (SIGNOFF PASS: spec 24 of 24 rows, the planted fault caught, the FD sizer's result rebuilt equal). Every block of the fully differential filter, its OTA cores included, is simulated from its schematic with estimated wire loads; its OTA core is not drawn yet. Each figure is the worst over the four corners unless the row names one. The limits are the project's own, and they carry the specification's limits in differential form. The FD program's predictions come from `make size-fd` (sizer/ota_fd_sizes.toml), model figures from the same device fits and its calibration on the FD benches.
+
+| Row | Limit | Worst figure | Corner | Source | FD program's prediction |
+| --- | --- | --- | --- | --- | --- |
+| OTA differential DC gain, with its CMFB | at least 66 dB | 68.10 dB | ss_hot | schematic | 68.01 dB at ss_hot |
+| OTA unity-gain frequency into 2 pF a side | at least 40 MHz | 131.4 MHz | ss_hot | schematic | 131.5 MHz at ss_hot |
+| OTA phase margin into 2 pF a side | at least 60 deg | 69.22 deg | ff_cold | schematic | 69.20 deg at ff_cold |
+| OTA phase margin at ff, 3.0 V, 105 C, cap bcs | at least 60 deg | 70.60 deg | crossing | schematic | |
+| OTA held output common mode, with its CMFB | within vcm ± 30 mV | -13.46 mV | ss_hot | schematic | |
+| OTA differential offset sigma, 40 seeds | at most 3 mV | 1.62 mV | tt | schematic | 1.60 mV |
+| Settling to 0.1 % of a 2 V differential step | at most 90 ns | 80.55 ns | ss_hot | schematic | 80.35 ns at ss_hot |
+| Common mode back within 1 mV after a 1 V kick | at most 45 ns | 33.73 ns | ss_hot | schematic | 34.09 ns at ss_hot |
+| Filter differential DC gain, two levels of ±1 V | 0 ± 0.1 dB | -0.0102 dB | ss_hot | schematic | exactly 0 dB from the unit counts |
+| Response against Butterworth at 50, 100, 200 kHz, typical | at most 0.2 dB | 0.052 dB | tt | schematic | 0.038 dB from the unit counts |
+| Response against Butterworth, every corner | at most 0.2 dB | 0.055 dB | ss_hot | schematic | 0.038 dB from the unit counts |
+| Supply power | at most 7 mW | 5.55 mW | tt | schematic | 5.19 mW for the two cores alone |
+| Output common mode, DC run | within vcm ± 30 mV | 3.20 mV | ff_cold | schematic | |
+| Output common mode, tone run | within vcm ± 30 mV | 3.10 mV | ff_cold | schematic | |
+| Power-up: differential output within 4 mV and common mode within 2 mV | at most 13 us | 12.10 us | every corner | schematic | |
+| Differential loop phase margin in the filter, worst of eight | at least 60 deg | 75.44 deg | ff_cold | schematic | |
+| Common-mode loop phase margin in the filter, worst of eight | at least 60 deg | 74.72 deg | ss_hot | schematic | 88.1 deg (model only) |
+| Differential and common-mode loop margins at ff, 3.0 V, 105 C, cap bcs | at least 60 deg | 76.62 and 75.85 deg | crossing | schematic | |
+| Clock non-overlap under the FD switch load | at least 1.5 ns | 2.86 ns | ff_cold | schematic | |
+| Early phase lead under the FD switch load | at least 1.0 ns | 1.013 ns | ff_cold | schematic | |
+| Settling window under the FD switch load | at least 90 ns | 91.45 ns | ss_hot | schematic | |
+| Phase nets low, highest level | at most 30 mV | 6.8 mV | ff_cold | schematic | |
+| Phase nets high, drop below vdd | at most 30 mV | 11.3 mV | ss_hot | schematic | |
+| Stretch: input common mode ±0.25 V, differential output move | at most 1 mV (printed) | 0.186 mV | ss_cold | schematic | |
+| Stretch: OTA differential input noise at 1 kHz | at most 60 nV/rtHz | 109.8 nV/rtHz, missed | ss_hot | schematic (.noise estimate) | no noise row in the FD program |
+
+The differential output offset of the whole filter reads 0.033 to 0.037 mV over the corners (filter_fd_dc's offset_mv, printed, no row). The held output common mode of the OTA benches is the hold's, not the filter's: at 105 C the switches' junction leakage into ctrl flows through the 1 GOhm holds and puts it up to 22 mV low, while in the running filter the refresh restores ctrl every period (the DC and tone runs read at most 3.2 mV). The early phase lead has 13 ps of margin at ff_cold on an estimated 50 fF of wiring on each phase net, where the single-ended product has 78 ps. A switch of one refresh capacitor typed on the charge phase is the planted fault of this product: it puts the held output common mode 234 to 334 mV off, and row fd_ota_output_cm fails at every corner.
+
+The fully differential filter is not drawn, has no real-number model and no datasheet yet, and its crossings and mismatch runs are not made; `signoff/pending` lists these parts. Its noise stretch is missed as the single-ended one is.
 
 ## Commands
 
@@ -66,8 +140,9 @@ You need GNU Make, Python 3 with venv, ngspice 45 with the IHP SG13G2 kit under 
 
 | Command | What it does |
 | --- | --- |
-| `make` | characterises the kit's devices, sizes the OTA (`make size`), draws the OTA core and runs every bench at the typical corner side by side |
-| `make test` | runs pytest and the layout rule script, rebuilds the sizer's result, then runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make` | characterises the kit's devices, sizes both OTAs (`make size`, `make size-fd`), draws the single-ended OTA core and runs every bench of both products at the typical corner side by side |
+| `make test` | runs pytest and the layout rule script, rebuilds both sizers' results while `signoff/ota.toml` runs, then runs `signoff run` on `signoff/biquad.toml` and `signoff/biquad_fd.toml` side by side and prints `signoff/pending` |
+| `make size-fd` | sizes the fully differential OTA core, its CMFB and bias_fd (`sizer/ota_fd_sizes.toml`), about 5 minutes |
 | `make layout` | draws the OTA core into `build/layout/ota.gds` (`make layout-plot` renders `doc/ota_layout.png`) |
 | `make rules` | measures LU.b and the wide-metal spacing rules on the drawn core |
 | `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and passive ranges, outside CI |
@@ -82,13 +157,13 @@ The last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF
 
 | Folder | Content |
 | --- | --- |
-| `cells/` | one hand-written subcircuit a file: bias, ota, tgate, clkgen, and the top level biquad |
-| `sizer/` | device characterisation, the geometric-program solver, the OTA program, the runs of the OTA benches that calibrate it, and its generated result `sizer/ota_sizes.toml` |
+| `cells/` | one hand-written subcircuit a file: bias, ota, tgate, clkgen and the top level biquad; ota_fd, bias_fd, cmfb and the top level biquad_fd |
+| `sizer/` | device characterisation, the geometric-program solver, the single-ended and fully differential OTA programs, the runs of the OTA benches that calibrate them, and their generated results `sizer/ota_sizes.toml` and `sizer/ota_fd_sizes.toml` |
 | `layout/` | the Magic script of the OTA core, its plot, and the project's own rule script |
-| `filter/` | the charge model of the switched-capacitor network, the derivation of its unit counts, and its mismatch spread |
+| `filter/` | the charge model of the switched-capacitor network and its fully differential form, the derivation of its unit counts, the tone benches' start state, and its mismatch spread |
 | `model/` | the real-number model `biquad_model`, its run harness, its self-checking Icarus testbench and the long records (`model/README.md`) |
-| `datasheet/` | the scripts that write the datasheet's characteristics table, plots and kT/C noise estimate |
+| `datasheet/` | the scripts that write the datasheet's characteristics table, plots and kT/C noise estimate, and the table of each bench's run time |
 | `benches/` | ngspice decks, their measurement scripts, the model's command bench, and the configurations for the crossings and the mismatch run |
-| `signoff/` | the sign-off configurations (`biquad.toml` of kind models, `ota.toml` of kind analog for the drawn core), the copy of the locked limits, and the pending list |
+| `signoff/` | the sign-off configurations (`biquad.toml` of kind models, `ota.toml` of kind analog for the drawn core, `biquad_fd.toml` of kind models with the project's own rows), the copy of the locked limits, and the pending list of both products |
 | `tests/` | pytest for the sizer, the unit counts, the layout rules and every measurement script; `faults/` holds the planted faults |
 | `doc/` | the datasheet, the layout guide, the verification record, the sizer's predictions beside the benches, the design review table and the design failure notes |
