@@ -124,8 +124,9 @@ bcs) is where the OTA's phase margin is lowest, so it has rows of its own.
 Characteristics
 ---------------
 
-The table below holds every row of `signoff run signoff/biquad.toml`.
-"Extracted" means the OTA core's extracted netlist (capacitance only) with
+The table below holds every row of `signoff run signoff/biquad.toml`, and
+last the filter's output offset, which filter_dc prints without a row or a
+limit of its own. "Extracted" means the OTA core's extracted netlist (capacitance only) with
 the bias network on its schematic. "Extracted OTA" marks a whole-filter
 row in which both OTA cores are extracted and the bias, switches and clock
 generator are schematics. "Model" marks a figure of the real-number model.
@@ -145,9 +146,12 @@ shortest bench at all three crossings is in doc/verification.rst
 Typical curves
 --------------
 
-The model's curves come from make model-sweep on b1ee775, which runs the
-model bench at the four corners and the model's long records on each
-corner's parameter file.
+The model's curves come from the two steps of make model-sweep, run by
+hand on 4cdc83a on 2026-12-26, whose single-ended circuit and benches are
+those of the sign-off run above: `signoff sim` of the model bench at the
+four corners, which printed the same figures as the sign-off run, and then
+model/sweep.py, the model's long records on each corner's parameter file. The transistor filter's tones and step and the
+OTA's loop come from the sign-off run above.
 
 .. figure:: response.png
    :width: 90 %
@@ -184,7 +188,7 @@ vcm, and sample vout at the rising edge of clk. The output settles to its
 new value during phase 2. Early in phase 1 the feedback branch's bottom
 plate is switched onto vout and kicks it, and the second OTA restores it
 within its settling, so take the SAR's sample at the end of phase 2. The
-filter needs about 12.3 us from power-up (the supply ramp with the clock
+filter needs about 12.5 us from power-up (the supply ramp with the clock
 running) until vout stays within 2 mV of its level (filter_startup,
 extracted OTA, the sign-off run above).
 
@@ -192,13 +196,13 @@ The DC gain is set by the input and feedback branches alone. Their
 mismatch, and not the OTAs, sets the DC gain's spread. filter_dc prints
 the output offset without mismatch as offset_mv: the mean of its two
 settled outputs less the mean of its two inputs. The characteristics table
-gives its minimum and maximum over the corners. On the present sizes it
-reads -1.12 mV at tt and -0.59 mV at ss_cold (signoff sim of filter_dc, OTA
-core extracted). The offset cancels in any two-level measurement.
+gives its minimum and maximum over the corners: -1.12 mV at tt, and from
+-2.11 mV at ff_cold to -0.48 mV at ss_hot (filter_dc, OTA core extracted,
+the sign-off run above). The offset cancels in any two-level measurement.
 
 The OTA's input-referred noise at 1 kHz is 107.8 to 141.0 nV/rtHz,
-estimated from .noise on the extracted core (signoff sim of ota_noise at
-the four corners). ngspice has no
+estimated from .noise on the extracted core (ota_noise, the sign-off run
+above). ngspice has no
 periodic noise analysis and its devices are silent in transient, so the
 filter's sampled noise is an estimate as well. python3 datasheet/noise.py
 adds the kT/C of every switched capacitor through the impulse responses of
@@ -260,10 +264,10 @@ source. Its largest level error, 0.16 % at ff_cold in the sign-off run
 above, is 1.6 mV between the settled levels. The transistor filter already
 drifts from its .ic level to 1.5 mV below the model's before the step, so
 that difference is an output offset of the transistor filter that the
-OTA's transfer curve does not carry. On the step record, the transistor filter took 302 to 328 s of
-ngspice analysis and the model 0.36 to 0.39 s of vvp, including 40 us of
-lead-in at the low level, so the model runs about 800 to 900 times as fast
-(model bench in the sign-off run above). make model-sweep runs the long records on each corner's
+OTA's transfer curve does not carry. On the step record, the transistor
+filter took 351 to 382 s of ngspice analysis and the model 0.36 to 0.61 s
+of vvp, including 40 us of lead-in at the low level, so the model runs
+about 580 to 1030 times as fast (model bench in the sign-off run above). make model-sweep runs the long records on each corner's
 parameter file: the frequency response from 1 kHz to 2.5 MHz and the THD
 against amplitude and frequency.
 
@@ -335,7 +339,7 @@ power. Each constraint's logarithmic sensitivity is its dual variable.
      - the sizer runs the OTA benches on its own result and holds the next
        program to them (bias tracking, excess phase lag, settling and
        offset ratios)
-     - the bias network's currents track by 0.83 to 1.43 over the corners
+     - the bias network's currents track by 0.83 to 1.41 over the corners
        (operating points of the schematic in make size)
 
 The constraints that bind, from the duals of the final program (a model
@@ -383,32 +387,35 @@ at ff_hot, the noise row itself, the settling at ss_hot and the shortest
 pMOS cascode as the rows that block it, because input devices large enough
 for it load the folding nodes and the summing node. The design reads 107.8
 to 141.0 nV/rtHz (123.2 at tt, worst at ss_hot) against the sizer's 126.1
-nV/rtHz at tt (.noise estimate, extracted core, signoff sim of ota_noise at
-the four corners).
+nV/rtHz at tt (.noise estimate, extracted core, ota_noise in the sign-off
+run above).
 
 The sizer's predictions are set beside the benches at every corner and
 crossing on the page "Sizer against the benches"
 (doc/sizer_against_benches.rst). The predictions are model figures. The
 bench figures at the corners come from the sign-off run above, and those
 at the crossings from the OTA benches run there (make sizer-compare), all
-on the extracted core. Every prediction lies within 1.63 dB in gain, 1.4 %
-in unity-gain frequency, 5.0 % in phase margin and 5.6 % in settling.
+on the extracted core. Every prediction lies within 1.31 dB in gain, 4.3 %
+in unity-gain frequency, 5.3 % in phase margin and 4.8 % in settling.
 
 Mismatch
 --------
 
 The OTA's input offset sigma over 40 fixed-seed mismatch samples at tt is
-1.78 mV on the extracted core (the limit is 3 mV, signoff sim of ota_offset
-on the present sizes, 1.69 to 1.90 mV over the four corners). On the
+1.78 mV on the extracted core (the limit is 3 mV, ota_offset in the
+sign-off run above). `signoff sim signoff/biquad.toml ota_offset` on the
+same sizes reads 1.69 to 1.90 mV over the four corners on the extracted
+core (worst at ss_cold), and 1.78 mV at tt with `--schematic`. On the
 earlier sizes the extracted core read 1.72 mV and the schematic 2.41 mV
-(signoff sim signoff/biquad.toml
-ota_offset --corner tt --schematic, design failure note "Offset sigma
-differs between the schematic and the extracted core"), because the extracted netlist holds one instance a finger and
-averages the kit's length and width draws. The filter's DC gain over 10
+(design failure note "Offset sigma differs between the schematic and the
+extracted core"), because the extracted netlist holds one instance a finger
+and averages the kit's length and width draws. The present input pair has
+1.4 times the area (194 against 136 um² a device), and the two now agree
+within 0.01 mV. The filter's DC gain over 10
 fixed-seed samples at tt has a sigma of 0.0095 dB and extremes of -0.0196
 and +0.0101 dB (make mismatch, whole filter with the OTA core extracted,
-run before the array's plate wiring was redrawn and recorded in
-doc/verification.rst). The charge model (a model), drawing every unit with
+run on the earlier sizes before the array's plate wiring was redrawn, and
+recorded in doc/verification.rst). The charge model (a model), drawing every unit with
 the kit's sigma 4000 times, gives 0.0097 dB.
 
 Layout
@@ -424,5 +431,5 @@ Layout
 The core measures 165.1 um by 98.7 um (the drawn layout). In the sign-off
 run above it is clean in the kit's DRC and matches its schematic in LVS
 (signoff/ota.toml), and the project's own rule script (make rules, in the
-same run) measures LU.b at 5.58 um at worst (the rule allows 20 um). See
+same run) measures LU.b at 5.88 um at worst (the rule allows 20 um). See
 doc/layout.rst for the floorplan, the extraction and the rules.

@@ -70,10 +70,10 @@ said to be on the charge model comes from the filter's charge equations.
      - serious
      - Pair coefficients (9.9 and 6.4 mV·um, 0.71 and 0.57 %·um) with the
        current-factor terms, aiming at 2.3 mV.
-     - Row ota_offset: 1.78 mV over 40 seeds on the extracted core. The
-       sizer holds the schematic's 40-seed figure to at most 2.4 mV, and
-       its own run of it on the present sizes reads 1.78 mV (make size).
-       On the earlier sizes the schematic read 2.41 mV against 1.72 mV
+     - Row ota_offset: 1.78 mV over 40 seeds on the extracted core, and
+       1.78 mV on the schematic (signoff sim of ota_offset at tt with
+       --schematic). The sizer holds the schematic's 40-seed figure to at
+       most 2.4 mV. On the earlier sizes the schematic read 2.41 mV against 1.72 mV
        extracted (design failure note "Offset sigma differs between the
        schematic and the extracted core").
    * - 7
@@ -209,9 +209,10 @@ said to be on the charge model comes from the filter's charge equations.
        the settle corner"). The sizes did not change.
      - python3 -m sizer.compare (make sizer-compare) sets every prediction
        beside the benches at the four corners and three crossings on the
-       page "Sizer against the benches": every prediction within 1.63 dB
-       in gain, 1.4 % in unity-gain frequency, 5.0 % in phase margin and
-       5.6 % in settling; tests/test_sizer_compare.py.
+       page "Sizer against the benches": on the present sizes every
+       prediction lies within 1.31 dB in gain, 4.3 % in unity-gain
+       frequency, 5.3 % in phase margin and 4.8 % in settling;
+       tests/test_sizer_compare.py.
 
 Fully differential filter
 -------------------------

@@ -86,7 +86,7 @@ edge and leave it on Metal2 to their trunks.
 
 The pair takes two rows when one row would stand more than 1.4 times as
 long as the widest other row, which is the case with the present sizes
-(26 fingers of 9.355 um each in the schematic, drawn as 9.36 um).
+(30 fingers of 9.955 um each in the schematic, drawn as 9.96 um).
 
 Matching and dummies
 --------------------
@@ -187,9 +187,9 @@ schematic's names.
 Results
 -------
 
-The figures below come from `signoff run signoff/ota.toml -j 3 --out
-build/signoff/layout_fix_ota` on the layout drawn from the present
-cells/ota.spice. The run ended SIGNOFF PASS.
+The figures below come from `signoff run signoff/ota.toml` in make test,
+run by .ci/run on a clean clone of 7dbefee on 2026-12-26, on the layout
+drawn from the present cells/ota.spice. The run ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -198,15 +198,15 @@ cells/ota.spice. The run ended SIGNOFF PASS.
    * - Check
      - Result
    * - Size
-     - 151.9 um by 98.7 um, 14991 um2 (ota.area_um2)
+     - 165.1 um by 98.7 um, 16289 um2 (ota.area_um2)
    * - DRC, the kit's KLayout deck
      - no violation (density and antenna rules not run)
    * - LVS
      - 62 devices and 11 ports match, the shorted dummies dropped
    * - Extraction, capacitance only
-     - 462.6 fF of wiring capacitance (ota.wiring_fF)
-   * - Planted layout fault tail_gate_on_vbnc
-     - caught by lvs
+     - 532.5 fF of wiring capacitance (ota.wiring_fF)
+   * - Planted layout faults tail_gate_on_vbnc and cascode_gate_on_vbp
+     - both caught by lvs
 
 The ota_gain row simulates the extracted core, with the bias network on
 its schematic, in unity feedback into 2 pF (benches/ota_gain.sp):
@@ -220,19 +220,19 @@ its schematic, in unity feedback into 2 pF (benches/ota_gain.sp):
      - Limit
      - Source
    * - tt
-     - 69.64 dB
+     - 69.32 dB
      - at least 66 dB
      - extracted
    * - ss_hot
-     - 69.64 dB
+     - 69.30 dB
      - at least 66 dB
      - extracted
    * - ss_cold
-     - 68.33 dB
+     - 68.11 dB
      - at least 66 dB
      - extracted
    * - ff_cold
-     - 69.20 dB
+     - 69.00 dB
      - at least 66 dB
      - extracted
 
@@ -248,20 +248,20 @@ before the core was drawn:
      - Extracted
      - Largest parts
    * - fold1
-     - 70.0 fF
-     - 17.6 fF to tail, 10.3 fF to fold2 (estimate 20 fF)
+     - 79.2 fF
+     - 18.1 fF to tail, 11.3 fF to fold2 (estimate 20 fF)
    * - fold2
-     - 68.5 fF
-     - 17.6 fF to tail, 10.7 fF to out (estimate 20 fF)
+     - 78.2 fF
+     - 20.1 fF to tail, 11.3 fF to fold1 (estimate 20 fF)
    * - out
-     - 42.6 fF
-     - 11.2 fF to mirror, 10.7 fF to fold2 (estimate 30 fF)
+     - 45.9 fF
+     - 13.6 fF to mirror, 10.7 fF to fold2 (estimate 30 fF)
    * - inn
-     - 45.0 fF
-     - 22.2 fF to vss, 9.5 fF to tail (estimate 15 fF)
+     - 57.7 fF
+     - 29.0 fF to vss, 12.2 fF to tail (estimate 15 fF)
    * - mirror
-     - 49.9 fF
-     - 11.3 fF to vss, 11.2 fF to out
+     - 54.2 fF
+     - 13.6 fF to out, 12.7 fF to vss
 
 The array's plates carry this capacitance besides the 51 cap_cmim
 devices:
@@ -353,15 +353,15 @@ layout with no N+ outside a well ends with RULES FAIL: cannot measure
 (exit 2), and a layout with N+ but no tie fails LU.b. tests/test_layout_rules.py
 draws its own small layouts on each side of every limit.
 
-On the present core (`make rules`), lu_b_worst_um reads 5.58 um against
-20 um and the only wide-metal space under twice its limit is M1.e, 0.40 um
+On the present core (`make rules` in the same make test), lu_b_worst_um
+reads 5.88 um against 20 um and the only wide-metal space under twice its limit is M1.e, 0.40 um
 against 0.22 um. The verdict is RULES PASS.
 
 Following the schematic
 -----------------------
 
-The layout was drawn once more in a copy with the input pair 10 % wider
-(235.83 um in 22 fingers) and checked with `signoff run --only drc,lvs`
+On an earlier sizing, the layout was drawn once more in a copy with the
+input pair 10 % wider (235.83 um in 22 fingers) and checked with `signoff run --only drc,lvs`
 on a copy of the configuration that points at it. DRC and LVS passed, with
 the same cell size. Finger widths are rounded to 10 nm and lengths land on
 Magic's 5 nm grid about the finger's centre (a length of 1.135 um, which an earlier sizing gave, was drawn as 1.14 um),

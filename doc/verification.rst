@@ -138,6 +138,14 @@ cut misses the early-to-late gap at ff_cold"). With the filter's own 4 and
 Power-up
 --------
 
+The tables of this section and of Run time were made on the OTA's earlier
+sizes, before the settle bench took the filter's own fixed load and the
+core was resized. In make test by .ci/run on a clean clone of 7dbefee, on
+the present sizes with the OTA core extracted, filter_dc read -0.00652,
+-0.00669, -0.00750 and -0.00675 dB at tt, ss_hot, ss_cold and ff_cold,
+start-up at 12.50 us at every corner, and its last two blocks at most
+0.00143 % apart.
+
 Each level of the DC gain bench (benches/filter_dc.sp) now starts from
 power-up. The supply ramps from zero to its corner value in 1 us with the
 clock running, and no net has an initial condition. The bench clock's high
@@ -959,6 +967,15 @@ out. The spread agrees with the charge model's to within the scatter of a
 
 Crossings
 ---------
+
+The table below was made on the OTA's earlier sizes. On the present sizes
+(``signoff sim benches/crossings.toml`` with the OTA core extracted, trtol=20,
+run once outside CI) ff_hot_low, ss_hot_bcs and ff_cold_wcs read: OTA gain
+69.87, 69.30 and 69.00 dB, unity-gain frequency 128.1, 121.9 and 143.2 MHz,
+phase margin 65.78, 66.49 and 69.50 deg, settling 60.23, 66.40 and
+61.29 ns, loop margin 68.61, 69.03 and 71.99 deg, DC gain -0.00625,
+-0.00685 and -0.00671 dB, start-up 12.50 us at each, output offset -0.443,
+-0.498 and -1.790 mV, and the clock rows as before. Every row held.
 
 Before the corners count as closed, each block's shortest bench is run
 once at the crossings that the specification's ranges allow. Slow and cold
