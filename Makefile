@@ -7,10 +7,10 @@ JOBS ?= $(shell nproc)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # The benches' measurement scripts run as python3, so the environment's interpreter comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
-# One BLAS thread a process: the sizers' small programs gain nothing from more, and their results stay equal on
-# machines with any number of cores
-export OPENBLAS_NUM_THREADS := 1
-export OMP_NUM_THREADS := 1
+# The sizers run with one BLAS thread: their small programs gain nothing from more, and their results stay equal
+# on machines with any number of cores. It is not exported, because signoff takes OMP_NUM_THREADS as its own
+# limit of parallel runs.
+ONE_THREAD := OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ota_ac ota_offset ota_noise clkgen filter_dc filter_tone settle loop model
 FD_BENCHES := ota_fd_ac ota_fd_offset ota_fd_noise settle_fd clkgen_fd filter_fd_dc filter_fd_tone loop_fd
@@ -69,8 +69,8 @@ pytest: venv
 # each run's last whole-filter benches would otherwise leave cores idle.
 signoff: characterise layout
 	@echo "make: rebuilding both sizers' results in the background"
-	@( $(PYTHON) -m sizer.size --fits build/sizer/fits.json --out build/sizer/ota_sizes.toml > build/sizer/size.log 2>&1 & single=$$!; \
-	   $(PYTHON) -m sizer.size_fd --fits build/sizer/fits.json --out build/sizer/ota_fd_sizes.toml > build/sizer/size_fd.log 2>&1 & fd=$$!; \
+	@( $(ONE_THREAD) $(PYTHON) -m sizer.size --fits build/sizer/fits.json --out build/sizer/ota_sizes.toml > build/sizer/size.log 2>&1 & single=$$!; \
+	   $(ONE_THREAD) $(PYTHON) -m sizer.size_fd --fits build/sizer/fits.json --out build/sizer/ota_fd_sizes.toml > build/sizer/size_fd.log 2>&1 & fd=$$!; \
 	   wait $$single; single_status=$$?; wait $$fd; fd_status=$$?; \
 	   [ $$single_status -eq 0 ] && [ $$fd_status -eq 0 ] ) & sizers=$$!; \
 	for config in $(filter-out signoff/biquad.toml signoff/biquad_fd.toml,$(CONFIGS)); do \
