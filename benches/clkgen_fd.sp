@@ -11,8 +11,11 @@ bclock clock 0 v = v(vdd) * v(pulse)
 rclock clock clk 100
 bcommon common 0 v = {vcm} * v(shape)
 rcommon common vcm 200
-bhigh high_source 0 v = {vcm + 0.5} * v(shape)
-blow low_source 0 v = {vcm - 0.5} * v(shape)
+* ngspice strips the braces of a parameter expression in a B source without grouping it, so each
+* level is bracketed: {vcm + 0.5} * v(shape) alone reads vcm + 0.5 * v(shape), which holds the
+* switches' far sides at vcm before the supply rises.
+bhigh high_source 0 v = ({vcm + 0.5}) * v(shape)
+blow low_source 0 v = ({vcm - 0.5}) * v(shape)
 breference reference_source 0 v = 0.8 * v(shape)
 
 * The far sides of the switches sit at their levels in the filter. The inputs and the OTA outputs are
@@ -175,6 +178,10 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd) v(clk) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb)
 
+* Every source is at zero at t=0, so Newton finds the operating point directly. Turn off ngspice's
+* fallback to a pseudo-transient, so that an operating point that Newton does not find fails the
+* run instead of leaving the latch's state to chance.
+optran 1 1 1 0 1u 0
 echo clkgen_fd: supply ramp of 1 us, then 15 clock periods
 tran 0.5n 4u
 wrdata clkgen.txt v(vdd) v(clk) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb)
