@@ -15,12 +15,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ota_ac ota_offset ota_noise clkgen filter_dc filter_tone settle loop model
 FD_BENCHES := ota_fd_ac ota_fd_offset ota_fd_noise settle_fd clkgen_fd filter_fd_dc filter_fd_tone loop_fd
 CORNERS := tt,ss_hot,ss_cold,ff_cold
-# The single-ended filter's runs are the longer, so they take every core and the fully differential ones half
-SINGLE_JOBS ?= $(JOBS)
-FD_JOBS ?= $(shell n=$(JOBS); echo $$(( n > 1 ? n / 2 : 1 )))
+# Both filters' sign-offs run side by side with about half the cores each and one worker more, so that neither
+# leaves a core idle while its last long runs finish
+SINGLE_JOBS ?= $(shell n=$(JOBS); echo $$(( n / 2 + 1 )))
+FD_JOBS ?= $(shell n=$(JOBS); echo $$(( n / 2 + 1 )))
 
-.PHONY: all venv size size-fd characterise layout layout-plot rules benches test pytest signoff pending \
-        crossings mismatch model-sweep sizer-compare datasheet clean
+.PHONY: all venv size size-fd characterise layout layout-plot rules reduced benches test pytest signoff pending \
+        crossings mismatch model-sweep sizer-compare datasheet reduced-compare clean
 
 all: size size-fd layout benches
 
@@ -54,8 +55,16 @@ layout-plot: layout venv
 rules: layout venv
 	$(PYTHON) layout/rules.py build/layout/ota.gds
 
+# Reduced extraction that the whole-filter runs simulate. Each device whose per-instance length draw sets
+# the offset keeps its fingers in several instances (doc/layout.rst, Reduced extraction).
+REDUCE_INSTANCES := --instances inp=3 --instances inn=3 --instances mirror=3 --instances vbp=4
+reduced: layout venv
+	$(SIGNOFF) extract signoff/ota.toml ota
+	@mkdir -p build/reduced
+	$(PYTHON) layout/reduce.py build/extracted/ota.spice --out build/reduced/ota.spice $(REDUCE_INSTANCES)
+
 # Typical-corner benches, run side by side
-benches: layout
+benches: reduced
 	$(SIGNOFF) sim signoff/biquad.toml $(BENCHES) --corner tt -j $(JOBS)
 	$(SIGNOFF) sim signoff/biquad_fd.toml $(FD_BENCHES) --corner tt -j $(JOBS)
 
@@ -67,7 +76,7 @@ pytest: venv
 # Both sizers' results are rebuilt side by side while the other configurations run, so that signoff compares them
 # with the committed copies. The two filters' runs then share the machine with more workers than cores, because
 # each run's last whole-filter benches would otherwise leave cores idle.
-signoff: characterise layout
+signoff: characterise reduced
 	@echo "make: rebuilding both sizers' results in the background"
 	@( $(ONE_THREAD) $(PYTHON) -m sizer.size --fits build/sizer/fits.json --out build/sizer/ota_sizes.toml > build/sizer/size.log 2>&1 & single=$$!; \
 	   $(ONE_THREAD) $(PYTHON) -m sizer.size_fd --fits build/sizer/fits.json --out build/sizer/ota_fd_sizes.toml > build/sizer/size_fd.log 2>&1 & fd=$$!; \
@@ -87,17 +96,17 @@ signoff: characterise layout
 	[ $$single_status -eq 0 ] && [ $$fd_status -eq 0 ] || { echo "make: a sign-off run failed" >&2; exit 1; }
 
 # Each block's shortest bench, and the DC gain from power-up, at the crossings of the specification's ranges (outside CI)
-crossings: layout venv
+crossings: reduced
 	$(SIGNOFF) sim benches/crossings.toml ota_ac settle clkgen loop -j $(JOBS) --corner ff_hot_low,ss_hot_bcs,ff_cold_wcs --out build/signoff/crossings
 	$(SIGNOFF) sim benches/crossings.toml filter_dc -j $(JOBS) --corner ff_hot_low,ss_hot_bcs,ff_cold_wcs --out build/signoff/crossings_filter_dc
 
 # Filter DC gain over 10 fixed-seed mismatch samples at tt, beside the charge model's spread (outside CI)
-mismatch: layout venv
+mismatch: reduced
 	$(SIGNOFF) sim benches/mismatch.toml filter_dc --corner tt -j $(JOBS) --out build/signoff/mismatch
 	$(PYTHON) filter/mismatch_spread.py
 
 # The model's parameters from its bench at every corner, then its long records (outside CI)
-model-sweep: layout venv
+model-sweep: reduced
 	$(SIGNOFF) sim signoff/biquad.toml model --corner $(CORNERS) -j $(JOBS) --out build/signoff/model_sweep
 	@for corner in $$(echo $(CORNERS) | tr , ' '); do \
 	  echo "make: model sweep at $$corner"; \
@@ -106,7 +115,7 @@ model-sweep: layout venv
 	done
 
 # The sizer's predictions beside the last sign-off run and the crossings' OTA benches (outside CI)
-sizer-compare: venv
+sizer-compare: reduced
 	$(SIGNOFF) sim benches/crossings.toml ota_ac settle -j $(JOBS) --corner ff_hot_low,ss_hot_bcs,ff_cold_wcs --out build/signoff/sizer_crossings
 	$(PYTHON) -m sizer.compare --run build/signoff/biquad --crossings build/signoff/sizer_crossings
 
@@ -114,6 +123,33 @@ sizer-compare: venv
 datasheet: venv
 	$(PYTHON) datasheet/tables.py --signoff build/signoff/biquad --run "$(RUN)"
 	$(PYTHON) datasheet/plots.py --spec build/signoff/biquad/spec --sweep build/model_sweep --out doc
+
+# The reduced netlist beside Magic's and the schematic: the OTA benches and the tone bench at two corners,
+# and the offset pooled over mismatch samples from seeds other than the row's (outside CI)
+COMPARE_BENCHES := ota_ac settle filter_tone
+COMPARE_SEEDS := 21 31 41 51
+COMPARE_SAMPLES := 480
+COMPARE := build/reduced_compare
+reduced-compare: reduced
+	@rm -rf $(COMPARE)
+	@echo "make: benches on Magic's netlist, the reduced one and the schematic, side by side"
+	@$(SIGNOFF) sim signoff/biquad.toml $(COMPARE_BENCHES) --corner tt,ss_hot -j 2 \
+	   -D ota_netlist=build/extracted/ota.spice --out $(COMPARE)/magic > $(COMPARE)-magic.log 2>&1 & magic=$$!; \
+	 $(SIGNOFF) sim signoff/biquad.toml $(COMPARE_BENCHES) --corner tt,ss_hot -j 2 \
+	   --out $(COMPARE)/reduced > $(COMPARE)-reduced.log 2>&1 & reduced=$$!; \
+	 $(SIGNOFF) sim signoff/biquad.toml $(COMPARE_BENCHES) --corner tt,ss_hot -j 2 --schematic \
+	   --out $(COMPARE)/schematic > $(COMPARE)-schematic.log 2>&1 & schematic=$$!; \
+	 status=0; for job in $$magic $$reduced $$schematic; do wait $$job || status=1; done; \
+	 tail -n 3 $(COMPARE)-magic.log $(COMPARE)-reduced.log $(COMPARE)-schematic.log; exit $$status
+	@echo "make: offset over $(COMPARE_SAMPLES) samples at each of the seeds $(COMPARE_SEEDS), on both netlists"
+	@for seed in $(COMPARE_SEEDS); do \
+	   echo "$(SIGNOFF) sim signoff/biquad.toml ota_offset --corner tt -j 1 --samples $(COMPARE_SAMPLES) --seed $$seed -D ota_netlist=build/extracted/ota.spice --out $(COMPARE)/offset_magic_$$seed"; \
+	   echo "$(SIGNOFF) sim signoff/biquad.toml ota_offset --corner tt -j 1 --samples $(COMPARE_SAMPLES) --seed $$seed --out $(COMPARE)/offset_reduced_$$seed"; \
+	 done | xargs -P $(JOBS) -I{} sh -c '{} > /dev/null 2>&1 || { echo "make: failed: {}" >&2; exit 255; }'
+	$(PYTHON) layout/length_sensitivity.py build/extracted/ota.spice $(REDUCE_INSTANCES) --doc doc/verification.rst
+	$(PYTHON) layout/reduced_compare.py --magic $(COMPARE)/magic --reduced $(COMPARE)/reduced \
+	  --schematic $(COMPARE)/schematic --offset-magic $(COMPARE)/offset_magic_* \
+	  --offset-reduced $(COMPARE)/offset_reduced_* --doc doc/verification.rst
 
 pending:
 	@echo "make: open items in signoff/pending"
