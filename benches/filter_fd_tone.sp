@@ -120,6 +120,36 @@ xsar_n40 voutn 0 cap_cmim w=5.77u l=5.77u
 .ic v(xdut.xnetwork.p1)=0 v(xdut.xnetwork.p1b)={vdd} v(xdut.xnetwork.p1e)=0 v(xdut.xnetwork.p1eb)={vdd}
 .ic v(xdut.xnetwork.p2)={vdd} v(xdut.xnetwork.p2b)=0 v(xdut.xnetwork.p2e)={vdd} v(xdut.xnetwork.p2eb)=0
 
+* Newton finds this operating point only from a start near it. The other nets of the clock generator start
+* from their phase 2 levels, and the nets of the bias network and both OTA cores from levels within 0.12 V
+* of their operating points at the four corners. nand1 and wide2x sit between two off devices, at 0.05 to
+* 1.45 V over the corners.
+* clock buffer and latch
+.nodeset v(xdut.xnetwork.xclock.clock_buffered)=0 v(xdut.xnetwork.xclock.clock_inverted)={vdd}
++ v(xdut.xnetwork.xclock.nand1)=1.2 v(xdut.xnetwork.xclock.nand2)=0
+* phase 1 chain, low
+.nodeset v(xdut.xnetwork.xclock.start1)={vdd} v(xdut.xnetwork.xclock.delay1a)=0
++ v(xdut.xnetwork.xclock.early1)={vdd} v(xdut.xnetwork.xclock.delay1c)=0
++ v(xdut.xnetwork.xclock.late1)={vdd} v(xdut.xnetwork.xclock.wide1)=0 v(xdut.xnetwork.xclock.wide1x)=0
++ v(xdut.xnetwork.xclock.drive1e)={vdd} v(xdut.xnetwork.xclock.drive1eb)=0
++ v(xdut.xnetwork.xclock.drive1)={vdd} v(xdut.xnetwork.xclock.drive1b)=0
+* phase 2 chain, high
+.nodeset v(xdut.xnetwork.xclock.start2)=0 v(xdut.xnetwork.xclock.delay2a)={vdd}
++ v(xdut.xnetwork.xclock.early2)=0 v(xdut.xnetwork.xclock.delay2c)={vdd}
++ v(xdut.xnetwork.xclock.late2)=0 v(xdut.xnetwork.xclock.wide2)={vdd} v(xdut.xnetwork.xclock.wide2x)=1.2
++ v(xdut.xnetwork.xclock.drive2e)=0 v(xdut.xnetwork.xclock.drive2eb)={vdd}
++ v(xdut.xnetwork.xclock.drive2)=0 v(xdut.xnetwork.xclock.drive2b)={vdd}
+* bias network and common-mode reference
+.nodeset v(ibias)=0.96 v(xdut.vbn)=0.97 v(xdut.vbnc)=1.11 v(xdut.vbp)={vdd - 1.02} v(xdut.vbpc)={vdd - 1.59}
++ v(xdut.vref)=0.75 v(xdut.xnetwork.xbias.sn)={vdd - 0.4} v(xdut.xnetwork.xbias.sp)={vdd - 0.4}
++ v(xdut.xnetwork.xbias.sc)={vdd - 0.4} v(xdut.xnetwork.xbias.fold_ref)={vdd - 0.4}
++ v(xdut.xnetwork.xbias.tail_ref)=0.35 v(xdut.xnetwork.xbias.low_ref)=0.34
+* OTA cores
+.nodeset v(xdut.xota1.tail)=0.69 v(xdut.xota1.foldp)={vdd - 0.4} v(xdut.xota1.foldn)={vdd - 0.4}
++ v(xdut.xota1.low_outp)=0.35 v(xdut.xota1.low_outn)=0.35
+.nodeset v(xdut.xota2.tail)=0.69 v(xdut.xota2.foldp)={vdd - 0.4} v(xdut.xota2.foldn)={vdd - 0.4}
++ v(xdut.xota2.low_outp)=0.35 v(xdut.xota2.low_outn)=0.35
+
 * The DFT window starts at 6.1 us and spans 20 us, whole periods of all three tones. From this start the
 * charge model moves no tone's gain in that window, and a start 3 % off moves it by under 0.01 dB
 * (python3 filter/tone_start.py, tests/test_tone_start.py). The window opens 2 us later than the
@@ -129,6 +159,10 @@ xsar_n40 voutn 0 cap_cmim w=5.77u l=5.77u
 .control
 set wr_singlescale
 set wr_vecnames
+
+* Turn off ngspice's fallback to a pseudo-transient, so that an operating point that Newton does not
+* find fails the run instead of standing in for it. The setting holds through reset.
+optran 1 1 1 0 1u 0
 
 echo filter_fd_tone: vref of this corner from the held operating point
 save v(xdut.vref)

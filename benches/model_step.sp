@@ -8,8 +8,10 @@ vsupply vdd 0 {vdd}
 ibench vdd ibias {ibias}
 
 * common mode, input and clock through bench source resistances
-vcommon common 0 {vcm}
-rcommon common vcm 200
+* As a voltage source behind 200 Ohm, vcm carried about 1 pA, and a 1 pA wobble of that branch current
+* failed Newton's check against abstol with every node converged. Its Norton form has no branch current.
+icommon 0 vcm {vcm / 200}
+rcommon vcm 0 200
 vinput source 0 pwl(0 {vcm - 0.5} @STEP_START@ {vcm - 0.5} @STEP_END@ {vcm + 0.5})
 rsource source vin 300
 vclock clock 0 pulse(0 {vdd} 100n 2.5n 2.5n 97.5n 200n)
@@ -67,9 +69,42 @@ xsar40 vout 0 cap_cmim w=5.77u l=5.77u
 .ic v(xdut.xnetwork.p1)=0 v(xdut.xnetwork.p1b)={vdd} v(xdut.xnetwork.p1e)=0 v(xdut.xnetwork.p1eb)={vdd}
 .ic v(xdut.xnetwork.p2)={vdd} v(xdut.xnetwork.p2b)=0 v(xdut.xnetwork.p2e)={vdd} v(xdut.xnetwork.p2eb)=0
 
+* Newton finds this operating point only from a start near it. The other nets of the clock generator start
+* from their phase 2 levels, and the nets of the bias network and both OTA cores from levels within 70 mV
+* of their operating points at the four corners. nand1 and wide2x sit between two off devices, at 0.05 to
+* 1.45 V over the corners.
+* clock buffer and latch
+.nodeset v(xdut.xnetwork.xclock.clock_buffered)=0 v(xdut.xnetwork.xclock.clock_inverted)={vdd}
++ v(xdut.xnetwork.xclock.nand1)=1.2 v(xdut.xnetwork.xclock.nand2)=0
+* phase 1 chain, low
+.nodeset v(xdut.xnetwork.xclock.start1)={vdd} v(xdut.xnetwork.xclock.delay1a)=0
++ v(xdut.xnetwork.xclock.early1)={vdd} v(xdut.xnetwork.xclock.delay1c)=0
++ v(xdut.xnetwork.xclock.late1)={vdd} v(xdut.xnetwork.xclock.wide1)=0 v(xdut.xnetwork.xclock.wide1x)=0
++ v(xdut.xnetwork.xclock.drive1e)={vdd} v(xdut.xnetwork.xclock.drive1eb)=0
++ v(xdut.xnetwork.xclock.drive1)={vdd} v(xdut.xnetwork.xclock.drive1b)=0
+* phase 2 chain, high
+.nodeset v(xdut.xnetwork.xclock.start2)=0 v(xdut.xnetwork.xclock.delay2a)={vdd}
++ v(xdut.xnetwork.xclock.early2)=0 v(xdut.xnetwork.xclock.delay2c)={vdd}
++ v(xdut.xnetwork.xclock.late2)=0 v(xdut.xnetwork.xclock.wide2)={vdd} v(xdut.xnetwork.xclock.wide2x)=1.2
++ v(xdut.xnetwork.xclock.drive2e)=0 v(xdut.xnetwork.xclock.drive2eb)={vdd}
++ v(xdut.xnetwork.xclock.drive2)=0 v(xdut.xnetwork.xclock.drive2b)={vdd}
+* bias network
+.nodeset v(ibias)=0.91 v(xdut.vbn)=0.93 v(xdut.vbnc)=1.19 v(xdut.vbp)={vdd - 1.03} v(xdut.vbpc)={vdd - 1.33}
++ v(xdut.xnetwork.xbias.sn)={vdd - 0.4} v(xdut.xnetwork.xbias.sp)={vdd - 0.4} v(xdut.xnetwork.xbias.sc)={vdd - 0.4}
+* OTA cores
+.nodeset v(xdut.xota1.tail)=0.67 v(xdut.xota1.fold1)={vdd - 0.4} v(xdut.xota1.fold2)={vdd - 0.4}
++ v(xdut.xota1.mirror)=0.83 v(xdut.xota1.low1)=0.35 v(xdut.xota1.low2)=0.35
+.nodeset v(xdut.xota2.tail)=0.67 v(xdut.xota2.fold1)={vdd - 0.4} v(xdut.xota2.fold2)={vdd - 0.4}
++ v(xdut.xota2.mirror)=0.83 v(xdut.xota2.low1)=0.35 v(xdut.xota2.low2)=0.35
+
 .control
 set wr_singlescale
 set wr_vecnames
+
+* Turn off ngspice's fallback to a pseudo-transient, so that an operating point that Newton does not
+* find fails the run instead of standing in for it.
+optran 1 1 1 0 1u 0
+
 save v(clk) v(vin) v(xdut.v1) v(vout) v(xdut.xnetwork.p1) v(xdut.xnetwork.p1e) v(xdut.xnetwork.p2) v(xdut.xnetwork.p2e)
 
 echo model step: transient of @STOP@, input step at @STEP_START@
