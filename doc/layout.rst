@@ -298,6 +298,58 @@ network is not drawn and not listed in signoff/ota.toml. signoff copies
 that subcircuit into the deck as it stands and notes the 52 kit devices
 that lie in no layout (the bias network and the 2 pF load).
 
+Reduced extraction
+------------------
+
+Magic's netlist of the core holds one transistor a finger and every dummy:
+150 MOS and 99 cap_cmim instances, against 11 and 51 in the schematic. A
+whole-filter run on it costs about three times its schematic run, so the
+configurations of kind models simulate a reduced extraction instead.
+`make reduced` runs `signoff extract signoff/ota.toml ota`, which writes
+Magic's netlist to build/extracted/ota.spice, and then layout/reduce.py,
+which writes build/reduced/ota.spice. make builds it before every sign-off
+run, and it is never committed. signoff/biquad.toml names it as the ota
+cell's extracted netlist (the variable ota_netlist), and signoff checks in
+each run that it matches the schematic and holds Magic's wiring
+capacitance. signoff/ota.toml keeps Magic's own netlist, so DRC, LVS, the
+core's gain row and its layout faults stand on the drawn devices finger by
+finger.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - In Magic's netlist
+     - In the reduced netlist
+   * - Fingers with the same four nets, in either orientation, the same
+       length and the same finger width
+     - one instance, with w, ad, as, pd and ps summed and ng the number of
+       fingers; a finger drawn the other way round adds its source area and
+       perimeter to the merged device's drain and the reverse
+   * - Fingers of a device whose gate is on inp, inn, mirror or vbp
+     - dealt in turn to 3, 3, 3 and 4 instances of that device
+   * - A transistor or capacitor unit whose terminals all sit on one net
+       (8 dummy fingers and 48 dummy units)
+     - dropped
+   * - The 51 cap_cmim units of the array
+     - kept, unit by unit
+   * - Every wiring capacitor (89, 532.46 fF)
+     - kept as it is
+   * - A line that it can't read, a device other than sg13_hv_nmos,
+       sg13_hv_pmos and cap_cmim, or a file with no subcircuit
+     - the script stops with a message that names the line
+
+The reduced core holds 25 transistors and 51 units. The instance counts come
+from the offset. The kit draws a length and width shift of 3 nm once an
+instance, not scaled by area, so a device merged into one instance draws it
+once where Magic's fingers draw it each. Fully merged, the length draws of the
+input pair, the folding sources and the mirror raise the offset sigma by about
+14 % against Magic's netlist. Dealt to a few instances each, they raise it by
+a few percent, within the comparison's 5 %, while each whole-filter run stays
+near its schematic run's time. doc/verification.rst (Reduced extraction) gives
+each device's share and the comparison with Magic's netlist. Run
+`make reduced-compare` to repeat it after a change of the core.
+
 Rule script
 -----------
 

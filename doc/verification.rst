@@ -914,6 +914,322 @@ lists that. On a machine of two cores the same work needs about 103 minutes
 at that CPU time, inside CI's 120 minutes, and fewer runs share the cores
 there.
 
+Reduced extraction
+------------------
+
+Each configuration simulates the OTA core from the netlist that its checks
+need:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 30 44
+
+   * - Configuration
+     - OTA core
+     - Why
+   * - signoff/ota.toml
+     - Magic's netlist, one transistor a finger, dummies included
+     - DRC, LVS, the core's gain row and its layout faults judge the drawn
+       devices finger by finger
+   * - signoff/biquad.toml, and benches/crossings.toml and
+       benches/mismatch.toml, which include it
+     - the reduced extraction (build/reduced/ota.spice)
+     - its whole-filter runs, four corners of the DC, tone, loop and model
+       benches, cost about their schematic runs, and every figure stays
+       within the budgets below of Magic's netlist
+   * - signoff/biquad_fd.toml
+     - the schematic, with estimated wire loads
+     - the fully differential core is not drawn yet
+
+doc/layout.rst (Reduced extraction) says what the reduction keeps and
+drops. `make reduced-compare` runs ota_ac, settle and filter_tone at tt and
+ss_hot on Magic's netlist, on the reduced one and on the schematic, three
+configurations side by side with two workers each, and the offset over 480
+mismatch samples at each of the seeds 21, 31, 41 and 51 on both netlists
+(the row's own samples are the first 40 of the default draw, which none of these seeds repeats). It writes the table below.
+A difference in percent is taken against Magic's netlist.
+
+.. reduced-compare: begin
+
+Written by ``make reduced-compare``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Magic's netlist
+     - Reduced
+     - Difference
+     - Budget
+     - Within
+   * - OTA DC gain, dB
+     - tt
+     - 69.3181
+     - 69.3177
+     - -0.0003732
+     - within 0.05
+     - yes
+   * - OTA DC gain, dB
+     - ss_hot
+     - 69.3002
+     - 69.3001
+     - -7.853e-05
+     - within 0.05
+     - yes
+   * - OTA unity-gain frequency, MHz
+     - tt
+     - 133.819
+     - 133.812
+     - -0.004798 %
+     - within 0.5 %
+     - yes
+   * - OTA unity-gain frequency, MHz
+     - ss_hot
+     - 105.117
+     - 105.109
+     - -0.007327 %
+     - within 0.5 %
+     - yes
+   * - OTA phase margin, deg
+     - tt
+     - 68.0434
+     - 67.8921
+     - -0.1513
+     - within 0.5
+     - yes
+   * - OTA phase margin, deg
+     - ss_hot
+     - 69.6447
+     - 69.5362
+     - -0.1085
+     - within 0.5
+     - yes
+   * - Settling to 0.1 %, ns
+     - tt
+     - 61.813
+     - 61.783
+     - -0.04853 %
+     - within 0.5 %
+     - yes
+   * - Settling to 0.1 %, ns
+     - ss_hot
+     - 80.051
+     - 80.021
+     - -0.03748 %
+     - within 0.5 %
+     - yes
+   * - Response against Butterworth, dB
+     - tt
+     - 0.15173
+     - 0.15148
+     - -0.00025
+     - within 0.002
+     - yes
+   * - Response against Butterworth, dB
+     - ss_hot
+     - 0.1396
+     - 0.1388
+     - -0.0008
+     - within 0.002
+     - yes
+   * - Supply power, mW
+     - tt
+     - 3.23671
+     - 3.23671
+     - +0
+     -
+     -
+   * - Supply power, mW
+     - ss_hot
+     - 2.85571
+     - 2.8557
+     - -1e-05
+     -
+     -
+   * - OTA offset sigma over 1920 samples, mV
+     - tt
+     - 1.3784
+     - 1.40202
+     - +1.71 %
+     - within 5 %
+     - yes
+
+ngspice's analysis time of each run, in seconds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Magic's netlist
+     - Reduced
+     - Schematic
+     - Reduced over schematic
+   * - ota_ac
+     - tt
+     - 1.4
+     - 0.2
+     - 0.2
+     - 1.08
+   * - ota_ac
+     - ss_hot
+     - 0.7
+     - 0.1
+     - 0.1
+     - 0.86
+   * - settle
+     - tt
+     - 16.5
+     - 9.9
+     - 8.4
+     - 1.17
+   * - settle
+     - ss_hot
+     - 15.6
+     - 9.9
+     - 7.9
+     - 1.26
+   * - filter_tone
+     - tt
+     - 544.6
+     - 235.0
+     - 198.9
+     - 1.18
+   * - filter_tone
+     - ss_hot
+     - 527.4
+     - 225.0
+     - 194.5
+     - 1.16
+
+.. reduced-compare: end
+
+The phase margin moves with the number of instances of the input pair.
+The kit's PSP model adds a gate resistance of RGO, 35 Ohm, once an instance,
+and divides only the gate's sheet and contact terms by the number of
+fingers. An operating point of one sg13_hv_nmos at tt (ngspice, `show`)
+reads rg = 61.3 Ohm for one 9.96 um finger and 35.9 Ohm for the 30-finger
+instance of the same total width. Magic's 30 fingers of one input device
+therefore have 2.0 Ohm of gate resistance in parallel, and the merged
+device 35.9 Ohm in series with its 0.56 pF of gate capacitance, which lags
+the loop by about 0.4 deg at its 134 MHz crossover. ota_ac at tt with the
+rest of the core merged and the pair's fingers dealt to 1, 2, 5 and 30
+instances a side read the margin 0.394, 0.197, 0.067 and 0 deg below Magic's
+netlist (``signoff sim signoff/biquad.toml ota_ac --corner tt -D
+ota_netlist=NETLIST``, with each NETLIST from layout/reduce.py). The other
+merged devices moved it by 0.07 deg, and no node's capacitance changed,
+because the junction areas and every wiring capacitor are kept. The drawn
+pair meets its metal gate bar on every finger, so the contact resistance
+that RGO stands for is 30 times in parallel, and Magic's netlist is the
+truer for the margin. The reduced netlist keeps the pair in three instances
+a side, and reads the margin 0.15 deg low at tt and 0.11 deg low at ss_hot,
+on the safe side.
+
+The offset moves with the kit's length draw, 3 nm once an instance, which
+near the shortest lengths is a large term of the offset. The table below
+gives, for each device of the fully merged core, the offset that one 3 nm
+shorter draw moves, from an operating point with the device 1 nm shorter
+(layout/length_sensitivity.py, run by `make reduced-compare`). A device of
+N fingers in k instances keeps 1/k of its draw's variance where Magic's
+netlist keeps 1/N. This sets the instance counts of the reduction.
+
+.. length-sensitivity: begin
+
+Written by ``make reduced-compare`` (layout/length_sensitivity.py).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device (drain, gate, source)
+     - l, um
+     - Fingers
+     - Offset from a 3 nm shorter draw, mV
+     - Variance finger by finger, mV²
+     - Instances kept
+     - Variance added, mV²
+   * - sg13_hv_nmos vss mirror low2
+     - 0.57
+     - 6
+     - -0.331
+     - 0.0182
+     - 3
+     - 0.0182
+   * - sg13_hv_nmos fold1 inp tail
+     - 0.65
+     - 30
+     - +0.414
+     - 0.0057
+     - 3
+     - 0.0513
+   * - sg13_hv_nmos tail inn fold2
+     - 0.65
+     - 30
+     - -0.414
+     - 0.0057
+     - 3
+     - 0.0513
+   * - sg13_hv_nmos tail vbn vss
+     - 1
+     - 6
+     - +0.001
+     - 0.0000
+     - 1
+     - 0.0000
+   * - sg13_hv_pmos vdd vbp fold2
+     - 1.14
+     - 14
+     - +0.306
+     - 0.0067
+     - 4
+     - 0.0168
+   * - sg13_hv_pmos out vbpc fold2
+     - 0.5
+     - 12
+     - +0.020
+     - 0.0000
+     - 1
+     - 0.0004
+   * - sg13_hv_pmos fold1 vbpc mirror
+     - 0.5
+     - 12
+     - -0.021
+     - 0.0000
+     - 1
+     - 0.0004
+   * - sg13_hv_pmos fold1 vbp vdd
+     - 1.14
+     - 14
+     - -0.308
+     - 0.0068
+     - 4
+     - 0.0169
+   * - sg13_hv_nmos vss mirror low1
+     - 0.57
+     - 6
+     - +0.330
+     - 0.0181
+     - 3
+     - 0.0181
+   * - sg13_hv_nmos low1 vbnc mirror
+     - 0.5
+     - 6
+     - +0.016
+     - 0.0000
+     - 1
+     - 0.0002
+   * - sg13_hv_nmos out vbnc low2
+     - 0.5
+     - 6
+     - -0.017
+     - 0.0000
+     - 1
+     - 0.0002
+
+Fully merged, the length draws add 0.689 mV² to the offset's variance against Magic's netlist; with the instances kept they add 0.174 mV².
+
+.. length-sensitivity: end
+
 DC gain under mismatch
 ----------------------
 
