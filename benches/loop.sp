@@ -7,8 +7,10 @@ vsupply vdd 0 {vdd}
 ibench vdd ibias {ibias}
 
 * common mode, input and clock through bench source resistances
-vcommon common 0 {vcm}
-rcommon common vcm 200
+* As a voltage source behind 200 Ohm, vcm carries about 1 pA, and a 1 pA wobble of that branch current
+* can fail Newton's check against abstol with every node converged. Its Norton form has no branch current.
+icommon 0 vcm {vcm / 200}
+rcommon vcm 0 200
 vinput input_source 0 {vcm}
 rinput input_source vin 300
 vclock clock_source 0 {vdd * clock_level}

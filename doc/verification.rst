@@ -20,7 +20,15 @@ and their far sides on bench sources at VCM and VCM ± 0.5 V, as in the
 filter. tests/test_clkgen_load.py holds the counts to the filter's. Each
 phase net also carries 30 fF of estimated wiring. The supply ramps from
 zero in 1 us with the clock running and no initial condition, so the
-bench shows the clock generator starting as well. The transient's largest
+bench shows the clock generator starting as well. Every bench source is at
+zero with the supply, so Newton solves the first point directly, and the
+deck turns off ngspice's fallback to a pseudo-transient, so that a point
+that Newton does not find fails the run. Until both levels of the far sides
+were bracketed in their B sources, they sat at VCM before the supply rose,
+and at ss_cold the fallback found the first point (design failure note
+"Clock generator benches start from an unpowered operating point that is
+not zero"). No figure moved by more than 0.003 ns or 0.03 mV with the
+mend. The transient's largest
 step is 0.5 ns. Against 0.1 ns it moved the non-overlap by 0.008 ns and
 the levels by 0.03 mV, and took 31 to 34 s in place of 53 to 62 s.
 benches/clkgen_measure.py reads ten periods from 2 us and prints:

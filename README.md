@@ -141,9 +141,11 @@ You need GNU Make, Python 3 with venv, ngspice 45 with the IHP SG13G2 kit under 
 | Command | What it does |
 | --- | --- |
 | `make` | characterises the kit's devices, sizes both OTAs (`make size`, `make size-fd`), draws the single-ended OTA core and runs every bench of both products at the typical corner side by side |
-| `make test` | runs pytest and the layout rule script, rebuilds both sizers' results while `signoff/ota.toml` runs, then runs `signoff run` on `signoff/biquad.toml` and `signoff/biquad_fd.toml` side by side and prints `signoff/pending` |
+| `make test` | runs pytest and the layout rule script, builds the reduced extraction, rebuilds both sizers' results while `signoff/ota.toml` runs, then runs `signoff run` on `signoff/biquad.toml` and `signoff/biquad_fd.toml` side by side and prints `signoff/pending` |
 | `make size-fd` | sizes the fully differential OTA core, its CMFB and bias_fd (`sizer/ota_fd_sizes.toml`), about 5 minutes |
 | `make layout` | draws the OTA core into `build/layout/ota.gds` (`make layout-plot` renders `doc/ota_layout.png`) |
+| `make reduced` | extracts the drawn core (`signoff extract signoff/ota.toml ota`) and writes the reduced extraction `build/reduced/ota.spice` that `signoff/biquad.toml` simulates |
+| `make reduced-compare` | runs the OTA benches and the tone bench at tt and ss_hot, and the offset over 1920 mismatch samples, on Magic's netlist, the reduced one and the schematic, and writes the comparison into doc/verification.rst, outside CI |
 | `make rules` | measures LU.b and the wide-metal spacing rules on the drawn core |
 | `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and passive ranges, outside CI |
 | `make mismatch` | runs the DC gain over 10 fixed-seed mismatch samples at tt beside the charge model's spread, outside CI |
@@ -159,7 +161,7 @@ The last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF
 | --- | --- |
 | `cells/` | one hand-written subcircuit a file: bias, ota, tgate, clkgen and the top level biquad; ota_fd, bias_fd, cmfb and the top level biquad_fd |
 | `sizer/` | device characterisation, the geometric-program solver, the single-ended and fully differential OTA programs, the runs of the OTA benches that calibrate them, and their generated results `sizer/ota_sizes.toml` and `sizer/ota_fd_sizes.toml` |
-| `layout/` | the Magic script of the OTA core, its plot, and the project's own rule script |
+| `layout/` | the Magic script of the OTA core, its plot, the project's own rule script, and the reduction of the extracted netlist with its comparison against Magic's |
 | `filter/` | the charge model of the switched-capacitor network and its fully differential form, the derivation of its unit counts, the tone benches' start state, and its mismatch spread |
 | `model/` | the real-number model `biquad_model`, its run harness, its self-checking Icarus testbench and the long records (`model/README.md`) |
 | `datasheet/` | the scripts that write the datasheet's characteristics table, plots and kT/C noise estimate, and the table of each bench's run time |

@@ -53,3 +53,7 @@ The response moved by at most 0.00037 dB. Over the window, vout differs between 
 For the model at ss_hot, level_error_pct reads 0.0025379 before and 0.0023962 after, settle_error_pct 0.005145 and 0.008432, transistor_level_v 1.9984 in both, transistor_settle_us 10.630 and 10.628, and settle_window_ns 91.103 and 91.102. Every other printed figure is the same in both runs. The 2 ns change in the transistor's 1 % settling time is a linear interpolation between readings 200 ns apart, where the transistor level differs by 1 uV (1.998402 against 1.998401 V). At tt the model after the change reads level_error_pct 0.06086 and settle_error_pct 0.018137, with no value before.
 
 In filter_fd_tone the response error, the power, v1_peak_v and v1_peak_ratio did not change in their printed digits at any corner. The response error is 0.05223, 0.05486 (0.05485 after), 0.05382 and 0.05136 dB, and the power is 5.546, 4.9912, 4.9828 and 6.1305 mW at tt, ss_hot, ss_cold and ff_cold. The largest output common-mode error moved from 1.1649 to 1.1302 mV at tt, 1.0146 to 1.0166 mV at ss_hot, 1.8122 to 1.8173 mV at ss_cold and 3.0995 to 3.1094 mV at ff_cold, against a limit of 30 mV. Its mean over the window moved by at most 0.014 mV. The common mode is held by charge on the switched-capacitor feedback's ctrl nodes, and the difference between the two runs wanders by about ±50 uV over the whole record and does not decay from the start. The differential output agrees within 0.3 uV at tt and 0.07 uV at ff_cold, so this difference is integration noise of the common mode and not a different start.
+
+## The loop bench
+
+The loop bench (benches/loop.sp) finds the operating point of each held clock state by Newton from nodesets on the clock generator, with gmin stepping where it needs it and the pseudo-transient off. On the reduced extraction whose input pair, mirror and folding sources keep 3, 3 and 4 instances, its first state (phase 1, SAR connected) at tt failed in `make test` by .ci/run on a clean clone of ada307e: Newton, both gmin steppings and source stepping all gave up, so the row loop_stability had no value at tt. Its common-mode source is the same 1.5 V source behind 200 Ohm. Driven by the Norton form, as in the tone and step benches, every state at every corner solves again by dynamic gmin stepping (`signoff sim signoff/biquad.toml loop --corner tt,ss_hot,ss_cold,ff_cold -j 4`), and the margins at ss_hot, ss_cold, ff_cold and the crossing ff, 3.0 V, 105 C equal those of that CI run in every printed digit. Nodesets on the bias network and both cores, as in the tone bench, were tried as well and changed nothing, so the deck does without them.
