@@ -297,9 +297,15 @@ block, OTA cores included), unless it names another run.
        differential and common-mode margins from one held operating point a
        phase and SAR state, by Newton. The single-ended tone bench starts from
        the tones' steady state (26.2 us instead of 38.2 us) and both
-       loop benches dropped their pseudo-transient operating points.
-     - .ci/run on a clean clone of 4cdc83a: 30 min 31 s and 205 CPU-minutes on eight cores for both products (a row of signoff/pending while it stays above 30 minutes and 200 CPU-minutes). The CPU time of every bench run of
-       both products is in doc/verification.rst, Run time.
+       loop benches dropped their pseudo-transient operating points. The
+       single-ended whole-filter runs simulate a reduced extraction of the
+       drawn core, at about 1.2 times the schematic's cost where Magic's
+       netlist took about 3 times.
+     - .ci/run on a clean clone of 04044ff: 20 min 23 s and 122 CPU-minutes
+       on eight cores for both products, where 4cdc83a took 30 min 31 s and
+       205 CPU-minutes. The CPU time of every bench run of both products is
+       in doc/verification.rst, Run time of both products, and the reduced
+       extraction beside Magic's netlist under Reduced extraction.
    * - 23
      - Adding the common-mode reference to the shared bias cell breaks the
        single-ended sizes and moves its signed-off figures; resizing the clock
@@ -315,6 +321,16 @@ block, OTA cores included), unless it names another run.
        tests/test_clkgen_fd_load.py counts the bench's switches against
        cells/biquad_fd.spice and cells/cmfb.spice; signoff/biquad.toml's
        [[rebuilt]] holds the single-ended sizes.
+
+The review of the plan's reduced extraction and modes found the reduction
+sound: merging fingers and dropping single-net dummies loses nothing that a
+capacitance-only extraction carries. In simulation the offset's share held
+only once the input pair, the mirror and the folding sources kept their
+fingers in a few instances each, because the kit draws its length mismatch
+once an instance (design failure note "Fully merged extraction reads the
+offset high"). `make reduced-compare` holds every figure of the reduced
+netlist beside Magic's (doc/verification.rst, Reduced extraction). The
+review's findings on the modes are taken up with the modes.
 
 Two statements of the plan did not hold in simulation, and neither needed a change
 of the design. An input common mode of vcm ± 0.25 V moves the first OTA's input

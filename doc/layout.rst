@@ -343,10 +343,10 @@ The reduced core holds 25 transistors and 51 units. The instance counts come
 from the offset. The kit draws a length and width shift of 3 nm once an
 instance, not scaled by area, so a device merged into one instance draws it
 once where Magic's fingers draw it each. Fully merged, the length draws of the
-input pair, the folding sources and the mirror raise the offset sigma by about
-14 % against Magic's netlist. Dealt to a few instances each, they raise it by
-a few percent, within the comparison's 5 %, while each whole-filter run stays
-near its schematic run's time. doc/verification.rst (Reduced extraction) gives
+input pair, the folding sources and the mirror raise the offset sigma by 13 %
+against Magic's netlist over 1920 mismatch samples. Dealt to 3, 4 and 3
+instances, they raise it by 1.7 %, within the comparison's 5 %, while a
+whole-filter run takes about 1.2 times its schematic run. doc/verification.rst (Reduced extraction) gives
 each device's share and the comparison with Magic's netlist. Run
 `make reduced-compare` to repeat it after a change of the core.
 

@@ -594,15 +594,18 @@ wall time and 138 CPU-minutes on eight cores.
 Run time of both products
 -------------------------
 
-CI runs both products in one make test: pytest, the layout rule script, both
-sizers side by side (each rebuilds its sizes file from fresh device fits and
-reruns its bench calibration), then `signoff run` on signoff/biquad.toml and
-signoff/biquad_fd.toml side by side (five and three workers on eight cores),
-then signoff/ota.toml. With the single-ended product alone at 142 CPU-minutes,
-the fully differential rows would have taken CI past 200 CPU-minutes, so two
-benches of the single-ended product were cut where nothing that they measure
-changes, and the fully differential benches were built to ride on as few
-whole-filter runs as possible.
+CI runs both products in one make test: pytest, the layout rule script and
+the reduced extraction, then `signoff run` on signoff/ota.toml while both
+sizers rebuild their sizes files side by side (each from fresh device fits,
+with its bench calibration), then `signoff run` on signoff/biquad.toml and
+signoff/biquad_fd.toml side by side, each with half the cores and one worker
+more. With the single-ended product alone at 142 CPU-minutes, the fully
+differential rows would have taken CI past 200 CPU-minutes, so two benches of
+the single-ended product were cut where nothing that they measure changes,
+and the fully differential benches were built to ride on as few whole-filter
+runs as possible. The single-ended product's whole-filter runs then moved to
+the reduced extraction of the drawn core, which took both products to about
+122 CPU-minutes (the tables below).
 
 The tone bench starts from the three tones' steady state instead of from
 power-up. v1 and vout start at the values that the charge model gives at the
@@ -714,13 +717,14 @@ deck, and with ``signoff sim signoff/biquad_fd.toml loop_fd``.
 The tables below give ngspice's time for every bench run of both
 configurations, in seconds, summed over the samples of the offset rows and
 over the logs of the model bench, from make test by .ci/run on a clean clone
-of 7dbefee (the sign-off runs with five and three workers on eight cores,
-so every core carried one run). They were written by ``python3
-datasheet/run_times.py build/signoff/biquad`` and ``python3
-datasheet/run_times.py build/signoff/biquad_fd``, which read the largest
-"Total elapsed time" or "Total analysis time" of each log. A fault's runs are
-listed under its patch's name. The single-ended OTA core is extracted,
-every fully differential block is a schematic.
+of 04044ff with an empty HOME. The two filters' sign-offs ran side by side
+with five workers each, so up to ten runs shared the eight cores. The
+tables were written by ``python3 datasheet/run_times.py build/signoff/biquad``
+and ``python3 datasheet/run_times.py build/signoff/biquad_fd``, which read
+the largest "Total elapsed time" or "Total analysis time" of each log. A
+fault's runs are listed under its patch's name. The single-ended OTA core is
+the reduced extraction (Reduced extraction, below), and every fully
+differential block is a schematic.
 
 Single-ended product (signoff/biquad.toml):
 
@@ -735,89 +739,89 @@ Single-ended product (signoff/biquad.toml):
      - crossing
      - Sum
    * - clkgen
-     - 21
-     - 19
-     - 23
+     - 25
      - 22
+     - 28
+     - 27
      -
-     - 84
+     - 101
    * - filter_dc
-     - 956
-     - 897
-     - 934
-     - 977
+     - 420
+     - 395
+     - 430
+     - 439
      -
-     - 3764
+     - 1685
    * - filter_tone
-     - 500
-     - 522
-     - 498
-     - 511
+     - 235
+     - 235
+     - 218
+     - 244
      -
-     - 2031
+     - 932
    * - loop
-     - 56
-     - 63
-     - 51
-     - 61
-     - 89
-     - 320
+     - 30
+     - 36
+     - 36
+     - 31
+     - 32
+     - 165
    * - model
-     - 380
-     - 369
-     - 400
-     - 399
+     - 189
+     - 180
+     - 181
+     - 172
      -
-     - 1548
+     - 722
    * - ota_ac
-     - 1
-     - 1
-     - 1
+     - 0
+     - 0
+     - 0
+     - 0
      - 0
      - 1
-     - 3
    * - ota_noise
      - 0
      - 0
      - 0
      - 0
      -
-     - 1
-   * - ota_offset
-     - 10
-     -
-     -
-     -
-     -
-     - 10
-   * - settle
-     - 18
-     - 17
-     - 21
-     - 24
-     -
-     - 80
-   * - fault tail_diode_double_width
-     - 18
-     - 17
-     - 18
-     - 18
-     -
-     - 71
-   * - fault vbnc_diode_gate_on_vbn
-     - 1
-     - 1
-     - 1
      - 0
+   * - ota_offset
+     - 2
+     -
+     -
+     -
      -
      - 2
+   * - settle
+     - 14
+     - 14
+     - 12
+     - 17
+     -
+     - 56
+   * - fault tail_diode_double_width
+     - 9
+     - 9
+     - 10
+     - 11
+     -
+     - 39
+   * - fault vbnc_diode_gate_on_vbn
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+     - 1
    * - Sum
      -
      -
      -
      -
      -
-     - 7914
+     - 3704
 
 Fully differential product (signoff/biquad_fd.toml):
 
@@ -832,40 +836,40 @@ Fully differential product (signoff/biquad_fd.toml):
      - crossing
      - Sum
    * - clkgen_fd
-     - 39
-     - 32
+     - 33
+     - 31
      - 34
-     - 34
+     - 35
      -
-     - 138
+     - 133
    * - filter_fd_dc
-     - 402
-     - 383
-     - 427
-     - 439
+     - 499
+     - 523
+     - 549
+     - 555
      -
-     - 1652
+     - 2126
    * - filter_fd_tone
-     - 241
-     - 237
-     - 240
-     - 249
+     - 301
+     - 293
+     - 260
+     - 257
      -
-     - 966
+     - 1111
    * - loop_fd
-     - 54
-     - 34
-     - 51
-     - 50
-     - 60
-     - 250
+     - 66
+     - 43
+     - 61
+     - 58
+     - 70
+     - 298
    * - ota_fd_ac
      - 0
      - 0
      - 0
      - 0
      - 0
-     - 2
+     - 1
    * - ota_fd_noise
      - 0
      - 0
@@ -881,12 +885,12 @@ Fully differential product (signoff/biquad_fd.toml):
      -
      - 3
    * - settle_fd
-     - 47
-     - 41
-     - 26
-     - 45
+     - 64
+     - 49
+     - 29
+     - 58
      -
-     - 158
+     - 200
    * - fault cmfb_share_switch_on_charge_phase
      - 2
      - 1
@@ -900,27 +904,25 @@ Fully differential product (signoff/biquad_fd.toml):
      -
      -
      -
-     - 3177
+     - 3880
 
-ngspice spends about 132 CPU-minutes on the single-ended product and 53
-on the fully differential one. The rest of make test is the two sizers
-(about 6.4 and 7.9 CPU-minutes, each with its bench calibration), pytest
-(about 1 minute), the device characterisation, the layout, the drawn core's
-sign-off and the start of every ngspice run. That whole run took 37 min 30 s
-and 205 CPU-minutes (user and system time of .ci/run under /usr/bin/time -v).
-Its sizers ran before the sign-off runs, and the fully differential run's
-three workers idled for the last 12 minutes of the single-ended run. The
-next run (4cdc83a) rebuilt both sizers while signoff/ota.toml ran, started
-the longest benches first and gave the single-ended run eight workers and the
-fully differential one four. It took 30 min 31 s and 205 CPU-minutes, with
-every figure of both configurations equal to the former run's. With twelve
-runs on eight cores ngspice's own times in that run read about 1.45 times
-the ones above, because they count time-shared wall time, while the user time
-of the whole run did not move. Both products therefore stay about 2 %
-over 200 CPU-minutes and at 30 minutes on eight cores, and signoff/pending
-lists that. On a machine of two cores the same work needs about 103 minutes
-at that CPU time, inside CI's 120 minutes, and fewer runs share the cores
-there.
+ngspice spends about 62 CPU-minutes on the single-ended product and 65 on
+the fully differential one. The single-ended whole-filter benches
+(filter_dc, filter_tone, model and loop) took 3504 s, where they took 7663 s
+on Magic's netlist in the run of 7dbefee. The fully differential figures
+read higher than in that run (3880 s against 3177 s) although nothing of
+that product changed, because ngspice's times count time-shared wall time,
+and that run gave the fully differential sign-off three workers where this
+one gives it five. The rest of make test is the two sizers, pytest, the
+device characterisation, the layout, the reduction, the drawn core's
+sign-off and the start of every ngspice run. The whole run took 20 min 23 s
+and 122 CPU-minutes (user and system time of .ci/run under /usr/bin/time
+-v), within 30 minutes and 140 CPU-minutes. A run of ada307e, one commit
+earlier, took 20 min 38 s and 123 CPU-minutes and failed only because the
+loop bench found no operating point at tt (design failure note "Tone and
+model step benches reach their operating point only through fallbacks").
+On a machine of two cores the same work needs about 61 minutes at that CPU
+time, inside CI's 120 minutes.
 
 Reduced extraction
 ------------------
@@ -1113,6 +1115,18 @@ ngspice's analysis time of each run, in seconds:
 
 .. reduced-compare: end
 
+Every figure lies within its budget. On Magic's netlist a tone run takes
+2.3 times as long as on the reduced one, and the reduced one 1.16 to 1.18
+times its schematic run. The OTA benches are too short to time, and settle
+runs one OTA, so the tone bench's ratio is the one that sets CI's time.
+The offset row's own 40 samples read 1.02 mV on the reduced netlist and
+1.78 mV on Magic's netlist (make test by .ci/run on a clean clone of
+04044ff, and of 7dbefee), because each netlist takes the samples' draws for
+other instances. Both sets lie in the scatter of 40-sample sets: the four
+sets of 40 in the first 160 samples of the row's draw read 1.02, 1.27, 1.14
+and 1.57 mV on the reduced netlist (``signoff sim signoff/biquad.toml
+ota_offset --corner tt --samples 160``).
+
 The phase margin moves with the number of instances of the input pair.
 The kit's PSP model adds a gate resistance of RGO, 35 Ohm, once an instance,
 and divides only the gate's sheet and contact terms by the number of
@@ -1122,14 +1136,19 @@ instance of the same total width. Magic's 30 fingers of one input device
 therefore have 2.0 Ohm of gate resistance in parallel, and the merged
 device 35.9 Ohm in series with its 0.56 pF of gate capacitance, which lags
 the loop by about 0.4 deg at its 134 MHz crossover. ota_ac at tt with the
-rest of the core merged and the pair's fingers dealt to 1, 2, 5 and 30
-instances a side read the margin 0.394, 0.197, 0.067 and 0 deg below Magic's
-netlist (``signoff sim signoff/biquad.toml ota_ac --corner tt -D
-ota_netlist=NETLIST``, with each NETLIST from layout/reduce.py). The other
-merged devices moved it by 0.07 deg, and no node's capacitance changed,
-because the junction areas and every wiring capacitor are kept. The drawn
-pair meets its metal gate bar on every finger, so the contact resistance
-that RGO stands for is 30 times in parallel, and Magic's netlist is the
+rest of the core merged and the pair's fingers dealt to 1, 2 and 5
+instances a side read the margin 0.39, 0.19 and 0.07 deg below the same
+netlist with every finger of the pair an instance of its own (``signoff sim
+signoff/biquad.toml ota_ac --corner tt -D ota_netlist=NETLIST``, each
+NETLIST written by layout/reduce.py), so the lag falls as one over the
+number of instances. That netlist in turn read 0.07 deg below Magic's,
+mostly from the folding sources and the pMOS cascodes, whose gates carry
+the same resistance once an instance. No node's capacitance moves, because
+the junction areas and perimeters on each net and every wiring capacitor
+are kept. The kit's
+generator contacts the gate of every finger of the drawn pair (layout/ota.tcl
+draws each unit with its gates connected), so the contact resistance that
+RGO stands for is 30 times in parallel, and Magic's netlist is the
 truer for the margin. The reduced netlist keeps the pair in three instances
 a side, and reads the margin 0.15 deg low at tt and 0.11 deg low at ss_hot,
 on the safe side.
@@ -1237,6 +1256,13 @@ Written by ``make reduced-compare`` (layout/length_sensitivity.py).
 Fully merged, the length draws add 0.689 mV² to the offset's variance against Magic's netlist; with the instances kept they add 0.174 mV².
 
 .. length-sensitivity: end
+
+Added to the variance of Magic's netlist, the table's 0.174 mV² would raise
+its sigma by 4.5 %, and the fully merged netlist's 0.689 mV² by 17 %, where
+the pooled samples above read 1.7 % and 13 %. The table counts the length
+draws alone, from one linear step each, and each pooled sigma of 1920
+samples carries about 1.6 % of scatter, so the table is the cautious guide
+for choosing the counts and the pooled comparison the figure that stands.
 
 DC gain under mismatch
 ----------------------

@@ -32,35 +32,37 @@ The repository holds two products. The single-ended filter `biquad` is signed of
 
 ### Results
 
-The figures below come from one run of `make test` by `.ci/run` on a clean clone of 7dbefee with an empty HOME on 2026-12-26 (`signoff run signoff/biquad.toml` and `signoff run signoff/ota.toml`, both SIGNOFF PASS). The OTA core is drawn and simulated on its extracted netlist (capacitance only). The bias network, the switches and the clock generator are simulated from their schematics. Each figure is the worst over the four corners (tt, ss_hot, ss_cold, ff_cold) unless the row names one corner. The sizer's predictions come from `make size` (sizer/ota_sizes.toml, rebuilt equal in the same run). They are model figures from the program's device fits, operating points of the sized core and the tgate, and the sizer's own runs of the OTA benches on the schematic. The page doc/sizer_against_benches.rst sets each beside the benches at every corner and crossing. The datasheet is doc/datasheet.rst.
+The figures below come from one run of `make test` by `.ci/run` on a clean clone of 04044ff with an empty HOME on 2026-12-26 (`signoff run signoff/biquad.toml` and `signoff run signoff/ota.toml`, both SIGNOFF PASS). The OTA core is drawn and extracted (capacitance only). The row of signoff/ota.toml simulates Magic's netlist of it, one transistor a finger. Every row of signoff/biquad.toml simulates the reduced extraction of the same netlist (layout/reduce.py), in which parallel fingers are merged into a few instances and the dummies dropped, and which keeps every wiring capacitor (doc/layout.rst, Reduced extraction). The bias network, the switches and the clock generator are simulated from their schematics. Each figure is the worst over the four corners (tt, ss_hot, ss_cold, ff_cold) unless the row names one corner. The sizer's predictions come from `make size` (sizer/ota_sizes.toml, rebuilt equal in the same run). They are model figures from the program's device fits, operating points of the sized core and the tgate, and the sizer's own runs of the OTA benches on the schematic. The page doc/sizer_against_benches.rst sets each beside the benches at every corner and crossing. The datasheet is doc/datasheet.rst.
 
 | Row | Limit | Worst figure | Corner | Source | Sizer's prediction |
 | --- | --- | --- | --- | --- | --- |
 | OTA DC gain | at least 66 dB | 68.11 dB | ss_cold | extracted | 67.99 dB at ss_cold |
 | OTA DC gain, signoff/ota.toml | at least 66 dB | 68.11 dB | ss_cold | extracted | 67.99 dB at ss_cold |
 | OTA unity-gain frequency into 2 pF | at least 40 MHz | 105.1 MHz | ss_hot | extracted | 103.2 MHz at ss_hot |
-| OTA phase margin into 2 pF | at least 60 deg | 66.33 deg | ff_cold | extracted | 63.81 deg at ff_cold |
-| OTA phase margin at ff, 3.0 V, 105 C, cap bcs | at least 60 deg | 65.78 deg | crossing | extracted | 63.52 deg |
-| OTA offset sigma, 40 seeds | at most 3 mV | 1.78 mV | tt | extracted | 1.78 mV (schematic) |
-| Filter DC gain, two levels | 0 ± 0.1 dB | -0.0075 dB | ss_cold | extracted OTA | exactly 0 dB from the unit counts |
-| Response against Butterworth at 50, 100, 200 kHz, typical | at most 0.2 dB | 0.152 dB | tt | extracted OTA | 0.038 dB from the unit counts |
+| OTA phase margin into 2 pF | at least 60 deg | 66.13 deg | ff_cold | extracted | 63.81 deg at ff_cold |
+| OTA phase margin at ff, 3.0 V, 105 C, cap bcs | at least 60 deg | 65.65 deg | crossing | extracted | 63.52 deg |
+| OTA offset sigma, 40 seeds | at most 3 mV | 1.02 mV | tt | extracted | 1.78 mV (schematic) |
+| Filter DC gain, two levels | 0 ± 0.1 dB | -0.0074 dB | ss_cold | extracted OTA | exactly 0 dB from the unit counts |
+| Response against Butterworth at 50, 100, 200 kHz, typical | at most 0.2 dB | 0.151 dB | tt | extracted OTA | 0.038 dB from the unit counts |
 | Response against Butterworth, every corner | at most 0.2 dB | 0.170 dB | ff_cold | extracted OTA | 0.038 dB from the unit counts |
 | Supply power | at most 7 mW | 3.24 mW | tt | extracted OTA | 3.02 mW for the two cores alone |
-| Settling to 0.1 % of a 1 V step | at most 90 ns | 80.1 ns | ss_hot | extracted | 80.2 ns at ss_hot |
-| Loop phase margin in the filter, worst of eight | at least 60 deg | 69.71 deg | ff_cold | extracted OTA | 63.84 deg at the crossing, hold phase |
-| Loop phase margin at ff, 3.0 V, 105 C, cap bcs | at least 60 deg | 68.61 deg | crossing | extracted OTA | 63.84 deg, hold phase |
+| Settling to 0.1 % of a 1 V step | at most 90 ns | 80.0 ns | ss_hot | extracted | 80.2 ns at ss_hot |
+| Loop phase margin in the filter, worst of eight | at least 60 deg | 69.57 deg | ff_cold | extracted OTA | 63.84 deg at the crossing, hold phase |
+| Loop phase margin at ff, 3.0 V, 105 C, cap bcs | at least 60 deg | 68.52 deg | crossing | extracted OTA | 63.84 deg, hold phase |
 | Clock non-overlap (own row) | at least 1.5 ns | 2.82 ns | ff_cold | schematic | |
 | Early phase lead (own row) | at least 1.0 ns | 1.078 ns | ff_cold | schematic | |
 | Settling window (own row) | at least 90 ns | 91.45 ns | ss_hot | schematic | |
 | Phase nets low, highest level (own row) | at most 30 mV | 4.8 mV | ff_cold | schematic | |
 | Phase nets high, drop below vdd (own row) | at most 30 mV | 2.6 mV | ss_cold | schematic | |
 | Power-up, vout within 2 mV (own row) | at most 14 us | 12.50 us | every corner | extracted OTA | |
-| Model's settled level against the transistors | at most 0.5 % | 0.157 % | ff_cold | model against extracted OTA | |
-| Model's 1 % settling time against the transistors | at most 10 % | 0.037 % | ff_cold | model against extracted OTA | |
+| Model's settled level against the transistors | at most 0.5 % | 0.159 % | ff_cold | model against extracted OTA | |
+| Model's 1 % settling time against the transistors | at most 10 % | 0.046 % | ff_cold | model against extracted OTA | |
 | Stretch: OTA input noise at 1 kHz | at most 60 nV/rtHz | 141.0 nV/rtHz, missed | ss_hot | extracted (.noise estimate) | 126.1 nV/rtHz at tt |
 | Stretch: THD of 1 Vpp at 10 kHz | at most -70 dBc | -98.4 dBc | ff_cold | model | |
 
-"Extracted OTA" marks a whole-filter row in which both OTA cores are the extracted netlist and the other blocks their schematics. "Model against extracted OTA" compares the real-number model, whose parameters come from the model bench's own block runs at that corner, with the transistor filter's response to a 1 V step. In the model bench of the same run, the model runs that step about 580 to 1030 times as fast as ngspice runs the transistor filter. signoff's own tables label every figure of signoff/biquad.toml "schematic", the model's THD too; the OTA core in those runs is the extracted netlist (build/signoff/biquad/netlists/ota.spice) and the THD is the model's. `signoff/pending` holds a 'tool:' row for that labelling. The settle bench carries the filter's own 34 units of fixed load, the sizer's count (the design failure note "Settle bench carries more fixed load than the filter").
+"Extracted" marks a row of the OTA core alone on its extracted netlist, and "extracted OTA" a whole-filter row in which both OTA cores are the extracted netlist and the other blocks their schematics; in signoff/biquad.toml that netlist is the reduced extraction. "Model against extracted OTA" compares the real-number model, whose parameters come from the model bench's own block runs at that corner, with the transistor filter's response to a 1 V step. In the model bench of the same run, the model runs that step about 220 to 420 times as fast as ngspice runs the transistor filter on the reduced extraction. signoff's own tables label every figure of signoff/biquad.toml "schematic", the model's THD too; the OTA core in those runs is the reduced extraction (build/signoff/biquad/netlists/ota.spice) and the THD is the model's. `signoff/pending` holds a 'tool:' row for that labelling. The settle bench carries the filter's own 34 units of fixed load, the sizer's count (the design failure note "Settle bench carries more fixed load than the filter").
+
+The offset row reads 1.02 mV over its 40 samples on the reduced extraction, where the same samples read 1.78 mV on Magic's netlist, because each netlist takes the samples' draws for other instances. Neither set of 40 is typical: over 1920 samples from other seeds the sigma is 1.40 mV on the reduced extraction and 1.38 mV on Magic's netlist (doc/verification.rst, Reduced extraction, from `make reduced-compare`), and the four sets of 40 in the first 160 samples of the row's own draw read 1.02 to 1.57 mV on the reduced extraction.
 
 filter_dc also prints the filter's output offset without mismatch, the mean of its two settled outputs less the mean of its two inputs. It has no row and no limit, and reads -1.12 mV at tt and -2.11 to -0.48 mV over the corners (most negative at ff_cold, extracted OTA, same run). It cancels in any two-level measurement.
 
@@ -68,7 +70,7 @@ The noise stretch is out of reach with the binding rows held. The sizer holds 12
 
 The extracted netlist counts the fringe between each capacitor unit's own plates twice (0.54 fF a unit, 1.1 % of each integrating array, from `signoff extract` of the drawn core), once in the kit's cap_cmim model and once in the extraction, so the response rows read pessimistic. On the charge model (a model), arrays 1.1 % larger move the largest deviation at 50, 100 and 200 kHz from 0.038 dB to 0.137 dB (doc/layout.rst and the design failure note "Filter response misses with the extracted OTA core").
 
-The whole `make test`, which signs off both products side by side, took 37.5 minutes and 205 CPU-minutes on eight cores in that run, and 30.5 minutes and 205 CPU-minutes in the run of 4cdc83a, which schedules the runs better (doc/verification.rst, Run time of both products). Both planted circuit faults of the single-ended product are caught in it: the vbnc diode's gate on vbn by ota_gain (40.1 dB at ff_cold), and a tail bias diode typed at twice its width by settling (127.8 ns at ss_hot). The crossings (`make crossings`) and the DC gain under mismatch (`make mismatch`) are recorded in doc/verification.rst, and the layout in doc/layout.rst.
+The whole `make test`, which signs off both products side by side, took 20.4 minutes and 122 CPU-minutes on eight cores in that run, where it took 30.5 minutes and 205 CPU-minutes in the run of 4cdc83a with the single-ended core on Magic's netlist (doc/verification.rst, Run time of both products). On Magic's netlist a tone run took 2.3 times as long as on the reduced extraction, which takes 1.2 times its schematic run (doc/verification.rst, Reduced extraction). Both planted circuit faults of the single-ended product are caught in it: the vbnc diode's gate on vbn by ota_gain (40.1 dB at ff_cold), and a tail bias diode typed at twice its width by settling (127.8 ns at ss_hot). The crossings (`make crossings`) and the DC gain under mismatch (`make mismatch`) are recorded in doc/verification.rst, and the layout in doc/layout.rst.
 
 ## Fully differential filter (biquad_fd)
 
@@ -100,7 +102,7 @@ The fully differential filter is two copies of the single-ended network, one a s
 
 ### Results
 
-The figures below come from `signoff run signoff/biquad_fd.toml` in one run of `make test` by `.ci/run` on a clean clone of 4cdc83a with an empty HOME on 2026-12-26 (SIGNOFF PASS: spec 24 of 24 rows, the planted fault caught, the FD sizer's result rebuilt equal). Every block of the fully differential filter, its OTA cores included, is simulated from its schematic with estimated wire loads; its OTA core is not drawn yet. Each figure is the worst over the four corners unless the row names one. The limits are the project's own, and they carry the specification's limits in differential form. The FD program's predictions come from `make size-fd` (sizer/ota_fd_sizes.toml), model figures from the same device fits and its calibration on the FD benches.
+The figures below come from `signoff run signoff/biquad_fd.toml` in one run of `make test` by `.ci/run` on a clean clone of 04044ff with an empty HOME on 2026-12-26 (SIGNOFF PASS: spec 24 of 24 rows, the planted fault caught, the FD sizer's result rebuilt equal). Every block of the fully differential filter, its OTA cores included, is simulated from its schematic with estimated wire loads; its OTA core is not drawn yet. Each figure is the worst over the four corners unless the row names one. The limits are the project's own, and they carry the specification's limits in differential form. The FD program's predictions come from `make size-fd` (sizer/ota_fd_sizes.toml), model figures from the same device fits and its calibration on the FD benches.
 
 | Row | Limit | Worst figure | Corner | Source | FD program's prediction |
 | --- | --- | --- | --- | --- | --- |
@@ -117,7 +119,7 @@ The figures below come from `signoff run signoff/biquad_fd.toml` in one run of `
 | Response against Butterworth, every corner | at most 0.2 dB | 0.055 dB | ss_hot | schematic | 0.038 dB from the unit counts |
 | Supply power | at most 7 mW | 5.55 mW | tt | schematic | 5.19 mW for the two cores alone |
 | Output common mode, DC run | within vcm ± 30 mV | 3.20 mV | ff_cold | schematic | |
-| Output common mode, tone run | within vcm ± 30 mV | 3.10 mV | ff_cold | schematic | |
+| Output common mode, tone run | within vcm ± 30 mV | 3.11 mV | ff_cold | schematic | |
 | Power-up: differential output within 4 mV and common mode within 2 mV | at most 13 us | 12.10 us | every corner | schematic | |
 | Differential loop phase margin in the filter, worst of eight | at least 60 deg | 75.44 deg | ff_cold | schematic | |
 | Common-mode loop phase margin in the filter, worst of eight | at least 60 deg | 74.72 deg | ss_hot | schematic | 88.1 deg (model only) |
@@ -167,5 +169,5 @@ The last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF
 | `datasheet/` | the scripts that write the datasheet's characteristics table, plots and kT/C noise estimate, and the table of each bench's run time |
 | `benches/` | ngspice decks, their measurement scripts, the model's command bench, and the configurations for the crossings and the mismatch run |
 | `signoff/` | the sign-off configurations (`biquad.toml` of kind models, `ota.toml` of kind analog for the drawn core, `biquad_fd.toml` of kind models with the project's own rows), the copy of the locked limits, and the pending list of both products |
-| `tests/` | pytest for the sizer, the unit counts, the layout rules and every measurement script; `faults/` holds the planted faults |
+| `tests/` | pytest for the sizer, the unit counts, the layout rules, the reduced extraction and every measurement script; `faults/` holds the planted faults |
 | `doc/` | the datasheet, the layout guide, the verification record, the sizer's predictions beside the benches, the design review table and the design failure notes |
