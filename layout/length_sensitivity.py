@@ -48,7 +48,10 @@ def main():
     parser.add_argument("--out", type=Path, default=Path("build/length_sensitivity"))
     parser.add_argument("--doc", type=Path, help="RST file whose marked section is written")
     arguments = parser.parse_args()
-    instances = {net: int(count) for net, _, count in (entry.partition("=") for entry in arguments.instances)}
+    try:
+        instances = reduction.parse_instances(arguments.instances)
+    except ValueError as error:
+        parser.error(str(error))
 
     try:
         text = Path(arguments.netlist).read_text()

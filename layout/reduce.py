@@ -94,7 +94,7 @@ def parse(text):
                         raise NetlistError(f"{where}: {model} has no {name}")
                 numbers = {name: value(parameters[name], where) for name in SUMMED + ("l", "ng") if name in parameters}
                 mos.append({"name": tokens[0], "model": model, "nets": nets, "parameters": parameters,
-                            "numbers": numbers, "line": number})
+                            "numbers": numbers})
             elif model in CAPACITOR_MODELS:
                 if len(nets) != 2:
                     raise NetlistError(f"{where}: {model} needs two nets, has {len(nets)}")
@@ -147,7 +147,7 @@ def merge(mos, instances=None):
         if key not in groups:
             groups[key] = {"model": device["model"], "nets": list(device["nets"]),
                            "parameters": device["parameters"], "l": device["numbers"]["l"],
-                           "sums": {name: 0.0 for name in SUMMED}, "given": set(), "ng": 0, "fingers": 0}
+                           "sums": {name: 0.0 for name in SUMMED}, "given": set(), "ng": 0}
         group = groups[key]
         reversed_ = device["nets"][0] != group["nets"][0]
         for name in SUMMED:
@@ -156,7 +156,6 @@ def merge(mos, instances=None):
                 group["sums"][target] += device["numbers"][name]
                 group["given"].add(target)
         group["ng"] += int(round(device["numbers"].get("ng", 1.0)))
-        group["fingers"] += 1
     for group in groups.values():
         missing = group["given"] ^ set(SUMMED)
         if group["given"] and missing:
@@ -203,6 +202,17 @@ def reduce_netlist(text, source_name="Magic's netlist", instances=None):
     return write(subcircuit, groups, kept_units, kept_wires, source_name), summary
 
 
+def parse_instances(entries):
+    """Instance counts by gate net from NET=COUNT entries."""
+    instances = {}
+    for entry in entries:
+        net, _, count = entry.partition("=")
+        if not net or not count.isdigit() or int(count) < 1:
+            raise ValueError(f"--instances {entry}: expected NET=COUNT with a whole count of at least 1")
+        instances[net] = int(count)
+    return instances
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", help="Magic's netlist of the core, as signoff extract writes it")
@@ -211,12 +221,10 @@ def main(argv=None):
                         help="deal the fingers of each device whose gate is on NET to COUNT instances")
     arguments = parser.parse_args(argv)
 
-    instances = {}
-    for entry in arguments.instances:
-        net, _, count = entry.partition("=")
-        if not net or not count.isdigit() or int(count) < 1:
-            parser.error(f"--instances {entry}: expected NET=COUNT with a whole count of at least 1")
-        instances[net] = int(count)
+    try:
+        instances = parse_instances(arguments.instances)
+    except ValueError as error:
+        parser.error(str(error))
 
     print(f"reduce: reading {arguments.netlist}")
     try:
