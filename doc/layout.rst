@@ -310,8 +310,8 @@ Magic's netlist to build/extracted/ota.spice, and then layout/reduce.py,
 which writes build/reduced/ota.spice. make builds it before every sign-off
 run, and it is never committed. signoff/biquad.toml names it as the ota
 cell's extracted netlist (the variable ota_netlist), and signoff checks in
-each run that it matches the schematic and holds Magic's wiring
-capacitance. signoff/ota.toml keeps Magic's own netlist, so DRC, LVS, the
+each run that it matches the schematic and holds at least half of Magic's
+wiring capacitance (it holds all of it). signoff/ota.toml keeps Magic's own netlist, so DRC, LVS, the
 core's gain row and its layout faults stand on the drawn devices finger by
 finger.
 
@@ -346,9 +346,10 @@ once where Magic's fingers draw it each. Fully merged, the length draws of the
 input pair, the folding sources and the mirror raise the offset sigma by 13 %
 against Magic's netlist over 1920 mismatch samples. Dealt to 3, 4 and 3
 instances, they raise it by 1.7 %, within the comparison's 5 %, while a
-whole-filter run takes about 1.2 times its schematic run. doc/verification.rst (Reduced extraction) gives
-each device's share and the comparison with Magic's netlist. Run
-`make reduced-compare` to repeat it after a change of the core.
+whole-filter run takes about 1.2 times its schematic run.
+doc/verification.rst (Reduced extraction) gives each device's share and the
+comparison with Magic's netlist. Run `make reduced-compare` to repeat it
+after a change of the core.
 
 Rule script
 -----------
