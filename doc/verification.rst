@@ -921,8 +921,12 @@ and 122 CPU-minutes (user and system time of .ci/run under /usr/bin/time
 earlier, took 20 min 38 s and 123 CPU-minutes and failed only because the
 loop bench found no operating point at tt (design failure note "Tone and
 model step benches reach their operating point only through fallbacks").
-On a machine of two cores the same work needs about 61 minutes at that CPU
-time, inside CI's 120 minutes.
+Three later runs of the same circuits and benches (d8fdfa4, e785f11 and
+332f62b, whose commits change only documents and the reduction script's
+tidying, with the reduced netlist equal) took 20 min 33 s to 22 min 23 s and
+123 to 135 CPU-minutes, so the same work varies by about 10 % from run to
+run on this machine. On a machine of two cores it needs about 61 to 68
+minutes at those CPU times, inside CI's 120 minutes.
 
 Reduced extraction
 ------------------
