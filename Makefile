@@ -21,7 +21,7 @@ SINGLE_JOBS ?= $(shell n=$(JOBS); echo $$(( n / 2 + 1 )))
 FD_JOBS ?= $(shell n=$(JOBS); echo $$(( n / 2 + 1 )))
 
 .PHONY: all venv size size-fd characterise layout layout-plot rules reduced benches test pytest signoff pending \
-        crossings mismatch model-sweep sizer-compare datasheet reduced-compare clean
+        crossings mismatch model-sweep sizer-compare datasheet reduced-compare offset-pool clean
 
 all: size size-fd layout benches
 
@@ -150,6 +150,36 @@ reduced-compare: reduced
 	$(PYTHON) layout/reduced_compare.py --magic $(COMPARE)/magic --reduced $(COMPARE)/reduced \
 	  --schematic $(COMPARE)/schematic --offset-magic $(COMPARE)/offset_magic_* \
 	  --offset-reduced $(COMPARE)/offset_reduced_* --doc doc/verification.rst
+
+# Both OTA cores' offset sigma at tt pooled over sets of mismatch samples from seeds other than the rows', on the
+# schematic, and each offset row on its own seeds, for the sizers' offset calibration (outside CI). A set whose
+# sigma exceeds the row's limit makes signoff exit 1, so exit 1 goes on to the reader, which checks every sample.
+OFFSET_POOL := build/offset_pool
+OFFSET_POOL_SAMPLES := 40
+OFFSET_POOL_SINGLE_ENDED_SEEDS := 101 102 103
+OFFSET_POOL_FULLY_DIFFERENTIAL_SEEDS := 201 202 203 204 205 206
+offset-pool: reduced
+	@rm -rf $(OFFSET_POOL)
+	@mkdir -p $(OFFSET_POOL)/single_ended $(OFFSET_POOL)/fully_differential
+	@echo "make: offset over $(OFFSET_POOL_SAMPLES) samples at each seed on the schematic, and each row on its own seeds"
+	@{ out=$(OFFSET_POOL)/fully_differential/row; \
+	   echo "$(SIGNOFF) sim signoff/biquad_fd.toml ota_fd_offset --corner tt -j 1 --out $$out > $$out.log 2>&1"; \
+	   for seed in $(OFFSET_POOL_FULLY_DIFFERENTIAL_SEEDS); do out=$(OFFSET_POOL)/fully_differential/seed_$$seed; \
+	     echo "$(SIGNOFF) sim signoff/biquad_fd.toml ota_fd_offset --corner tt --schematic -j 1 --samples $(OFFSET_POOL_SAMPLES) --seed $$seed --out $$out > $$out.log 2>&1"; \
+	   done; \
+	   out=$(OFFSET_POOL)/single_ended/row; \
+	   echo "$(SIGNOFF) sim signoff/biquad.toml ota_offset --corner tt -j 1 --out $$out > $$out.log 2>&1"; \
+	   for seed in $(OFFSET_POOL_SINGLE_ENDED_SEEDS); do out=$(OFFSET_POOL)/single_ended/seed_$$seed; \
+	     echo "$(SIGNOFF) sim signoff/biquad.toml ota_offset --corner tt --schematic -j 1 --samples $(OFFSET_POOL_SAMPLES) --seed $$seed --out $$out > $$out.log 2>&1"; \
+	   done; } | xargs -P $(JOBS) -I{} sh -c '{}; status=$$?; \
+	     if [ $$status -gt 1 ]; then echo "make: failed: {}" >&2; exit 255; fi; \
+	     if [ $$status -eq 1 ]; then echo "make: exit 1, a missed row or a failed run: {}"; fi; exit 0'
+	$(PYTHON) -m sizer.offset_pool --samples $(OFFSET_POOL_SAMPLES) \
+	  --single-ended $(addprefix $(OFFSET_POOL)/single_ended/seed_,$(OFFSET_POOL_SINGLE_ENDED_SEEDS)) \
+	  --single-ended-row $(OFFSET_POOL)/single_ended/row \
+	  --fully-differential $(addprefix $(OFFSET_POOL)/fully_differential/seed_,$(OFFSET_POOL_FULLY_DIFFERENTIAL_SEEDS)) \
+	  --fully-differential-row $(OFFSET_POOL)/fully_differential/row \
+	  --out sizer/offset_pool.toml --doc doc/verification.rst
 
 pending:
 	@echo "make: open items in signoff/pending"

@@ -39,18 +39,19 @@ rhold2p sum2p voutp 1meg
 rhold2n sum2n voutn 1meg
 
 * The CMFB gives ctrl no DC path. Each sense capacitor is held at vcm - vref, its voltage in the running
-* filter, by a bench source across it and 1 GOhm into ctrl. The holds' pole near 200 Hz lies five
-* decades below the common-mode crossovers. At 105 C the switches' leakage into ctrl, up to 43 pA, flows
-* through the holds and puts the held common mode up to 22 mV low; in the running filter the refresh
-* capacitors reset ctrl every period, so the offset is the bench's alone.
+* filter, by a grounded source that follows its output and 10 MOhm into ctrl. The switches' junction
+* leakage into ctrl, up to 80 pA at ff, 3.6 V, 105 C, then moves the held common mode by under 0.5 mV,
+* where 1 GOhm moved it by 40 mV; in the running filter the refresh capacitors reset ctrl every period.
+* With 1.6 pF on ctrl in phase 1 and 2.4 pF in phase 2, the holds' pole lies at 20 and 13 kHz, three
+* decades below the lowest common-mode crossover (cm_crossover_mhz), 24 MHz at ss_hot.
 bhold1p hold1p 0 v = v(v1p) - v(vcm) + v(vref)
 bhold1n hold1n 0 v = v(v1n) - v(vcm) + v(vref)
 bhold2p hold2p 0 v = v(voutp) - v(vcm) + v(vref)
 bhold2n hold2n 0 v = v(voutn) - v(vcm) + v(vref)
-rsense1p hold1p ctrl1 1g
-rsense1n hold1n ctrl1 1g
-rsense2p hold2p ctrl2 1g
-rsense2n hold2n ctrl2 1g
+rsense1p hold1p ctrl1 10meg
+rsense1n hold1n ctrl1 10meg
+rsense2p hold2p ctrl2 10meg
+rsense2n hold2n ctrl2 10meg
 
 * SAR input, 2 pF on each side, connected or removed by its bench resistors
 rsar_p voutp sar_p {sar_resistance}

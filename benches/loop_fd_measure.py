@@ -39,6 +39,7 @@ def measure(folder):
 
     # Margin of every loop
     margins = {mode: {} for mode in MODES}
+    common_crossings = {}
     for mode in MODES:
         for ota in (1, 2):
             for held in HELD:
@@ -50,6 +51,8 @@ def measure(folder):
                     raise RecordError(f"{case}: {error}") from None
                 print(f"loop_fd: {case} crosses 0 dB at {crossing / 1e6:.2f} MHz with {margin:.2f} degrees of margin")
                 margins[mode][case] = margin
+                if mode == "common":
+                    common_crossings[case] = crossing
 
     figures = {f"pm_{case}_deg": margin for mode in MODES for case, margin in margins[mode].items()}
     for mode, name in (("differential", "pm_deg"), ("common", "cm_pm_deg")):
@@ -57,6 +60,11 @@ def measure(folder):
         print(f"loop_fd: worst {mode} case {lowest}")
         figures[name] = margins[mode][lowest]
     figures["held_cm_mv"] = 1e3 * worst_common
+
+    # Lowest common-mode crossover, which the holds' pole must stay far below
+    lowest = min(common_crossings, key=common_crossings.get)
+    print(f"loop_fd: lowest common-mode crossover in {lowest}")
+    figures["cm_crossover_mhz"] = common_crossings[lowest] / 1e6
     return figures
 
 

@@ -21,19 +21,29 @@ vphase2b phase2b_source 0 {vdd * phase_one}
 rphase2b phase2b_source p2b 100
 
 * device in differential unity feedback, its arrays' plates on vcm, Tian probes at both outputs
-xdut feedback_n feedback_p outp outn vcm vcm vcm vcm ctrl vbn vbnc vbp vbpc vdd 0 ota_fd
+xdut return_n return_p outp outn vcm vcm vcm vcm ctrl vbn vbnc vbp vbpc vdd 0 ota_fd
 xcmfb outp outn ctrl vcm vref p1 p1b p2 p2b vdd 0 cmfb
 vprobe_p feedback_p outp dc 0 ac 0
 iprobe_p 0 feedback_p dc 0 ac 0
 vprobe_n feedback_n outn dc 0 ac 0
 iprobe_n 0 feedback_n dc 0 ac 0
 
-* The sense capacitors give ctrl no DC path. Each is held at vcm - vref through 1 GOhm, which is
-* what the refresh leaves on it without switch charge; the pole lies near 100 Hz.
-ehold_p hold_p outp vref vcm 1
-rhold_p hold_p ctrl 1g
-ehold_n hold_n outn vref vcm 1
-rhold_n hold_n ctrl 1g
+* Shifts in the feedback paths hold each output at vcm plus its value while both inputs stay at vcm,
+* as at the filter's summing nodes. They are 0 V for the sweep.
+vshift_p feedback_p return_p dc 0
+vshift_n feedback_n return_n dc 0
+
+* The sense capacitors give ctrl no DC path. Each is held at vcm - vref, what the refresh leaves on
+* it without switch charge, by a source that follows its output and 10 MOhm into ctrl. The switches'
+* junction leakage into ctrl, up to 80 pA at ff, 3.6 V, 105 C, then moves the held common mode by
+* under 0.5 mV, where 1 GOhm moved it by 40 mV. With 1.6 pF on ctrl in phase 1 and 2.4 pF in phase 2,
+* the holds' pole lies at 20 and 13 kHz, three decades below the lowest common-mode crossover of
+* loop_fd, 24 MHz at ss_hot. The sources are grounded, so that the holds' current stays off the
+* outputs, where 10 MOhm would load the differential gain.
+bhold_p hold_p 0 v = v(outp) - v(vcm) + v(vref)
+rhold_p hold_p ctrl 10meg
+bhold_n hold_n 0 v = v(outn) - v(vcm) + v(vref)
+rhold_n hold_n ctrl 10meg
 
 * SAR input, 2 pF of cap_cmim units on each side
 xload_p1 outp 0 cap_cmim w=5.77u l=5.77u
@@ -123,6 +133,10 @@ set wr_singlescale
 set wr_vecnames
 save outp outn feedback_p feedback_n vprobe_p#branch vprobe_n#branch vcm vref ctrl
 
+* Turn off ngspice's fallback to a pseudo-transient, so that an operating point that Newton does not
+* find fails instead of standing in for it.
+optran 1 1 1 0 1u 0
+
 foreach phase 1 2
   if $phase = 1
     alterparam phase_one = 1
@@ -168,6 +182,72 @@ foreach phase 1 2
   let loop_real = real(loop)
   let loop_imaginary = imag(loop)
   wrdata $loop_record loop_real loop_imaginary
+
+  * loop gain at 1 Hz with the outputs at the ends of the swing in antiphase
+  foreach shift 0.6 -0.6
+    alter vshift_p dc = $shift
+    if $shift > 0
+      alter vshift_n dc = -0.6
+      set end = high
+    else
+      alter vshift_n dc = 0.6
+      set end = low
+    end
+    set swing_record = ota_fd_ac_phase{$phase}_outp_{$end}.out
+
+    * held operating point
+    op
+    let common_mode_v = (v(outp) + v(outn))/2
+    let vcm_v = v(vcm)
+    let outp_v = v(outp)
+    let outn_v = v(outn)
+    set operating_plot = "$curplot"
+
+    * inject voltage, then current, at 1 Hz
+    alter vprobe_p acmag=1
+    alter vprobe_n acmag=1
+    alter vprobe_n acphase=180
+    ac lin 1 1 1
+    let returned = -(v(outp) - v(outn))/(v(feedback_p) - v(feedback_n))
+    set voltage_plot = "$curplot"
+    alter vprobe_p acmag=0
+    alter vprobe_n acmag=0
+    alter iprobe_p acmag=1
+    alter iprobe_n acmag=1
+    alter iprobe_n acphase=180
+    ac lin 1 1 1
+    set current_plot = "$curplot"
+    alter iprobe_p acmag=0
+    alter iprobe_n acmag=0
+
+    * A failed ac makes no plot, so each analysis must have made its own. A missing record then fails
+    * the measurement.
+    strcmp voltage_same "$voltage_plot" "$operating_plot"
+    strcmp current_same "$current_plot" "$voltage_plot"
+    if $voltage_same = 0
+      echo error ota_fd_ac: the analysis in phase $phase with outp at the $end end failed and no record is written
+    else
+      if $current_same = 0
+        echo error ota_fd_ac: the analysis in phase $phase with outp at the $end end failed and no record is written
+      else
+        let forward = -(i(vprobe_p) - i(vprobe_n))/2
+        let current_ratio = -forward/(forward + 1)
+        let voltage_ratio = {$voltage_plot}.returned
+        let loop = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
+        let loop_real = real(loop)
+        let loop_imaginary = imag(loop)
+        let loop_db = db(loop)
+        let common_mode_v = {$operating_plot}.common_mode_v
+        let vcm_v = {$operating_plot}.vcm_v
+        let outp_v = {$operating_plot}.outp_v
+        let outn_v = {$operating_plot}.outn_v
+        echo ota_fd_ac: phase $phase with outp at the $end end: outputs $&outp_v V and $&outn_v V and loop gain $&loop_db dB at 1 Hz
+        print common_mode_v vcm_v outp_v outn_v loop_real loop_imaginary > $swing_record
+      end
+    end
+  end
+  alter vshift_p dc = 0
+  alter vshift_n dc = 0
 end
 echo ota_fd_ac: loop gain written for both held phases
 rusage time

@@ -1,4 +1,4 @@
-# Gain, unity-gain frequency and phase margin of the fully differential OTA
+# Gain, unity-gain frequency, phase margin and swing gain of the fully differential OTA
 
 import math
 import os
@@ -6,11 +6,23 @@ import sys
 
 import numpy as np
 
-from fd_common_mode import BAND_V, check_band, held_common_mode
+from fd_common_mode import BAND_V, check_band, held_common_mode, read_operating
 from loop_measure import phase_margin, read_loop
 from wrdata import RecordError
 
 PHASES = (1, 2)
+
+# Ends of the swing: outp's side of vcm, the outputs moved in antiphase by SWING_V each
+ENDS = {"high": 1, "low": -1}
+SWING_V = 0.6
+SWING_NAMES = ("common_mode_v", "vcm_v", "outp_v", "outn_v", "loop_real", "loop_imaginary")
+
+# A differential output further than this from 2 SWING_V is not at the end of the swing
+SWING_TOLERANCE_V = 0.1
+
+
+class Refused(Exception):
+    """A figure withheld because its records do not show a sound loop at the filter's operating point."""
 
 
 def held_modes(folder):
@@ -39,6 +51,40 @@ def measure(folder, modes):
     return {"gain_db": min(gains), "ugf_mhz": min(crossings) / 1e6, "pm_deg": min(margins)}
 
 
+def swing_points(folder):
+    """Label, outputs apart, held common mode less vcm and loop gain at 1 Hz of each end of the swing."""
+    points = []
+    for phase in PHASES:
+        for end, sign in ENDS.items():
+            values = read_operating(os.path.join(folder, f"ota_fd_ac_phase{phase}_outp_{end}.out"), SWING_NAMES)
+            label = f"ota_fd_ac phase {phase} outp {end}"
+            apart = values["outp_v"] - values["outn_v"]
+            mode = values["common_mode_v"] - values["vcm_v"]
+            loop = complex(values["loop_real"], values["loop_imaginary"])
+            gain = 20 * math.log10(abs(loop)) if loop else -math.inf
+            print(f"{label}: outputs {apart:+.4f} V apart, common mode {1e3 * mode:+.2f} mV from vcm, "
+                  f"loop gain {gain:.2f} dB at 1 Hz")
+            points.append((label, sign * 2 * SWING_V, apart, mode, loop))
+    return points
+
+
+def swing_gain(points):
+    """Worst loop gain at the ends of the swing, refused where an end is off its operating point or not a sound loop."""
+    gains = []
+    for label, wanted, apart, mode, loop in points:
+        if not abs(apart - wanted) <= SWING_TOLERANCE_V:
+            raise Refused(f"{label}: the outputs lie {apart:+.3f} V apart, not {wanted:+.1f} V")
+        if not abs(mode) <= BAND_V:
+            raise Refused(f"{label}: the held output common mode lies {1e3 * mode:+.1f} mV from vcm, outside "
+                          f"+-{1e3 * BAND_V:.0f} mV")
+        if not loop.real > 0:
+            raise Refused(f"{label}: the loop gain at 1 Hz is {loop:.4g}, not positive")
+        gains.append((20 * math.log10(abs(loop)), label))
+    gain, label = min(gains)
+    print(f"ota_fd_ac: lowest swing gain at {label}")
+    return gain
+
+
 def main(arguments):
     if len(arguments) > 1:
         folder = arguments[1]
@@ -63,12 +109,21 @@ def main(arguments):
         return 0
     try:
         figures = measure(folder, modes)
+        points = swing_points(folder)
     except RecordError as error:
         print(f"ota_fd_ac: error: {error}", file=sys.stderr)
         return 1
     print(f"output_cm_mv = {1e3 * worst:.4f}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
+
+    # The swing figure alone is refused where an end of the swing is off its operating point or not a sound loop.
+    try:
+        gain = swing_gain(points)
+    except Refused as error:
+        print(f"ota_fd_ac: error: {error}, so no swing figure is printed", file=sys.stderr)
+        return 0
+    print(f"swing_gain_db = {gain:.4f}")
     return 0
 
 

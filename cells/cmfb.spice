@@ -1,17 +1,25 @@
 * Switched-capacitor common-mode feedback
 .subckt cmfb outp outn ctrl vcm vref p1 p1b p2 p2b vdd vss
-* sense capacitors, 5 units a side, top plates on the floating ctrl; enough against the sinks'
+* sense capacitors, 9 units a side, top plates on the floating ctrl; enough against the sinks'
 * gates for the common-mode step to recover within 36 ns at ss_hot
 xsense_p1 ctrl outp cap_cmim w=5.77u l=5.77u
 xsense_p2 ctrl outp cap_cmim w=5.77u l=5.77u
 xsense_p3 ctrl outp cap_cmim w=5.77u l=5.77u
 xsense_p4 ctrl outp cap_cmim w=5.77u l=5.77u
 xsense_p5 ctrl outp cap_cmim w=5.77u l=5.77u
+xsense_p6 ctrl outp cap_cmim w=5.77u l=5.77u
+xsense_p7 ctrl outp cap_cmim w=5.77u l=5.77u
+xsense_p8 ctrl outp cap_cmim w=5.77u l=5.77u
+xsense_p9 ctrl outp cap_cmim w=5.77u l=5.77u
 xsense_n1 ctrl outn cap_cmim w=5.77u l=5.77u
 xsense_n2 ctrl outn cap_cmim w=5.77u l=5.77u
 xsense_n3 ctrl outn cap_cmim w=5.77u l=5.77u
 xsense_n4 ctrl outn cap_cmim w=5.77u l=5.77u
 xsense_n5 ctrl outn cap_cmim w=5.77u l=5.77u
+xsense_n6 ctrl outn cap_cmim w=5.77u l=5.77u
+xsense_n7 ctrl outn cap_cmim w=5.77u l=5.77u
+xsense_n8 ctrl outn cap_cmim w=5.77u l=5.77u
+xsense_n9 ctrl outn cap_cmim w=5.77u l=5.77u
 * refresh capacitors, 9 units a side, so that the switch charge moves ctrl by under 5 mV at ff_cold
 xrefresh_p1 refresh_top_p refresh_bottom_p cap_cmim w=5.77u l=5.77u
 xrefresh_p2 refresh_top_p refresh_bottom_p cap_cmim w=5.77u l=5.77u

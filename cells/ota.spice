@@ -1,21 +1,21 @@
 * Folded-cascode OTA with integrating array
 .subckt ota inp inn out cp cn vbn vbnc vbp vbpc vdd vss
 * tail, 240 uA by design (0.83 to 1.01 of it over the corners), long enough to copy the bias diode
-xtail tail vbn vss vss sg13_hv_nmos w=48u l=1u ng=6
-* input pair, gm for settling in the switched-capacitor loop, area for 126 nV/rtHz at 1 kHz
-xin1 fold1 inp tail vss sg13_hv_nmos w=298.65u l=0.65u ng=30
-xin2 fold2 inn tail vss sg13_hv_nmos w=298.65u l=0.65u ng=30
-* folding sources, 211 uA each, wide for 0.4 V of drop, long for their flicker noise
-xsrc1 fold1 vbp vdd vdd sg13_hv_pmos w=133.07u l=1.14u ng=14
-xsrc2 fold2 vbp vdd vdd sg13_hv_pmos w=133.07u l=1.14u ng=14
+xtail tail vbn vss vss sg13_hv_nmos w=48.06u l=1u ng=6
+* input pair, gm for settling in the switched-capacitor loop, area for 127 nV/rtHz at 1 kHz
+xin1 fold1 inp tail vss sg13_hv_nmos w=291u l=0.635u ng=30
+xin2 fold2 inn tail vss sg13_hv_nmos w=291u l=0.635u ng=30
+* folding sources, 210 uA each, wide for 0.4 V of drop, long for their flicker noise
+xsrc1 fold1 vbp vdd vdd sg13_hv_pmos w=130.69u l=1.125u ng=14
+xsrc2 fold2 vbp vdd vdd sg13_hv_pmos w=130.69u l=1.125u ng=14
 * pmos cascodes, shortest length for the folding pole
-xcasp1 mirror vbpc fold1 vdd sg13_hv_pmos w=113.52u l=0.5u ng=12
-xcasp2 out vbpc fold2 vdd sg13_hv_pmos w=113.52u l=0.5u ng=12
-* wide-swing nmos cascode mirror, 91 uA by design (1.14 to 1.41 times that as the bias delivers it)
-xcasn1 mirror vbnc low1 vss sg13_hv_nmos w=58.89u l=0.5u ng=6
-xcasn2 out vbnc low2 vss sg13_hv_nmos w=58.89u l=0.5u ng=6
-xmir1 low1 mirror vss vss sg13_hv_nmos w=42.99u l=0.565u ng=6
-xmir2 low2 mirror vss vss sg13_hv_nmos w=42.99u l=0.565u ng=6
+xcasp1 mirror vbpc fold1 vdd sg13_hv_pmos w=111.42u l=0.5u ng=12
+xcasp2 out vbpc fold2 vdd sg13_hv_pmos w=111.42u l=0.5u ng=12
+* wide-swing nmos cascode mirror, 90 uA by design (1.14 to 1.41 times that as the bias delivers it)
+xcasn1 mirror vbnc low1 vss sg13_hv_nmos w=57.6u l=0.5u ng=6
+xcasn2 out vbnc low2 vss sg13_hv_nmos w=57.6u l=0.5u ng=6
+xmir1 low1 mirror vss vss sg13_hv_nmos w=42.3u l=0.565u ng=6
+xmir2 low2 mirror vss vss sg13_hv_nmos w=42.3u l=0.565u ng=6
 * integrating array, 51 units of 50 fF
 xcint1 cp cn cap_cmim w=5.77u l=5.77u
 xcint2 cp cn cap_cmim w=5.77u l=5.77u

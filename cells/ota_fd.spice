@@ -1,27 +1,31 @@
 * Fully differential folded-cascode OTA with integrating arrays
 .subckt ota_fd inp inn outp outn cpa cna cpb cnb ctrl vbn vbnc vbp vbpc vdd vss
 * Sizes from the FD program (sizer/ota_fd_sizes.toml), the least power that settles 2 V differential
-* in 80 ns at ss_hot in settle_fd; each side slews on half the tail, hence about twice the single-ended tail.
-* tail, 379 uA; its area sets the area of its twentieth copy in bias_fd, and so part of vref's mismatch
-xtail tail vbn vss vss sg13_hv_nmos w=136.43u l=2.09u ng=14
-* input pair, 190 uA each, shortest length for gm; area for the 2.4 mV offset target with the sinks and sources
+* in 80 ns at ss_hot in settle_fd with 60 nV/rtHz at tt; each side slews on half the tail, hence about
+* twice the single-ended tail.
+* tail, 387 uA; its area sets the area of its twentieth copy in bias_fd, and so part of vref's mismatch
+xtail tail vbn vss vss sg13_hv_nmos w=120.75u l=1.86u ng=14
+* input pair, 193 uA each, area for the 60 nV/rtHz noise row; 0.69 um, past the threshold's roll-off,
+* so one instance's 3 nm length draw moves it by about 0.2 mV, where 0.5 um gave 1.4 mV
 * outp sits on the folding node of inn's device, so it rises with inp
-xin_p foldp inp tail vss sg13_hv_nmos w=358.2u l=0.5u ng=36
-xin_n foldn inn tail vss sg13_hv_nmos w=358.2u l=0.5u ng=36
-* folding sources, 385 uA each, at least the whole tail so that the cascode never starves in slewing;
-* saturated with 0.1 V to spare in their 0.4 V at ss_hot
-xsource_p foldp vbp vdd vdd sg13_hv_pmos w=194.6u l=0.955u ng=20
-xsource_n foldn vbp vdd vdd sg13_hv_pmos w=194.6u l=0.955u ng=20
-* pmos cascodes, 195 uA each, narrow to keep the folding node light for the phase margin at ff_cold
-xcascode_p outn vbpc foldp vdd sg13_hv_pmos w=48.03u l=0.605u ng=6
-xcascode_n outp vbpc foldn vdd sg13_hv_pmos w=48.03u l=0.605u ng=6
-* nmos cascodes of the sinks, wide for a low saturation voltage, which the replica's diode in bias_fd needs
-xncascode_outp outp vbnc low_outp vss sg13_hv_nmos w=253.24u l=0.5u ng=26
-xncascode_outn outn vbnc low_outn vss sg13_hv_nmos w=253.24u l=0.5u ng=26
+xin_p foldp inp tail vss sg13_hv_nmos w=536.49u l=0.69u ng=54
+xin_n foldn inn tail vss sg13_hv_nmos w=536.49u l=0.69u ng=54
+* folding sources, 387 uA each, at least the whole tail so that the cascode never starves in slewing;
+* saturated with 0.1 V to spare in their 0.4 V at ss_hot; long for their flicker noise, and their
+* output resistance holds the gain where the output at the top squeezes its cascode
+xsource_p foldp vbp vdd vdd sg13_hv_pmos w=532.71u l=2.41u ng=54
+xsource_n foldn vbp vdd vdd sg13_hv_pmos w=532.71u l=2.41u ng=54
+* pmos cascodes, 194 uA each, narrow to keep the folding node light for the phase margin at ff_cold
+xcascode_p outn vbpc foldp vdd sg13_hv_pmos w=39.68u l=0.5u ng=4
+xcascode_n outp vbpc foldn vdd sg13_hv_pmos w=39.68u l=0.5u ng=4
+* nmos cascodes of the sinks, shortest length, wide enough for the replica's diode in bias_fd at ff_hot
+xncascode_outp outp vbnc low_outp vss sg13_hv_nmos w=60.04u l=0.5u ng=8
+xncascode_outn outn vbnc low_outn vss sg13_hv_nmos w=60.04u l=0.5u ng=8
 * Both sinks take their gate from ctrl alone. A part on a fixed bias would multiply the
-* common-mode error that the replica in bias_fd leaves. 195 uA each, gm for the common-mode loop.
-xsink_outp low_outp ctrl vss vss sg13_hv_nmos w=236.16u l=0.725u ng=24
-xsink_outn low_outn ctrl vss vss sg13_hv_nmos w=236.16u l=0.725u ng=24
+* common-mode error that the replica in bias_fd leaves. 194 uA each, gm for the common-mode loop,
+* long for their flicker noise.
+xsink_outp low_outp ctrl vss vss sg13_hv_nmos w=173.07u l=1.08u ng=18
+xsink_outn low_outn ctrl vss vss sg13_hv_nmos w=173.07u l=1.08u ng=18
 * estimated wire loads, the single-ended core's extracted values
 xwire_foldp foldp vss cparasitic c=62f
 xwire_foldn foldn vss cparasitic c=62f

@@ -707,7 +707,14 @@ At 105 C the switches' leakage into ctrl (up to 43 pA, read from the
 operating point) flows through the holds and puts the held common mode up to
 22 mV low. The running filter refreshes ctrl every period, so that offset is
 the bench's alone (design failure note "Held output common mode drifts at high
-temperature in the FD OTA benches"). Each single-ended loop run takes 56 to
+temperature in the FD OTA benches"). At ff, 3.6 V, 105 C that offset reached 40.5 mV
+and refused every loop figure there, so both FD benches now hold ctrl through
+10 MOhm from grounded sources instead. The leakage then moves the held common
+mode by under 0.5 mV, the holds' pole (13 to 20 kHz) lies three decades under
+the lowest common-mode crossover (23.8 MHz at ss_hot), and no loop margin
+moved by more than 0.12 degrees (design failure note "Sense capacitors held
+through 1 GOhm leave the loop bench's common mode off", section "Later"). The
+table above is the 1 GOhm deck's. Each single-ended loop run takes 56 to
 90 s of ngspice's elapsed time against 188 to 221 s, and each fully
 differential one 38 to 66 s against 177 to 263 s. You can repeat the
 comparison with ``signoff sim signoff/biquad.toml loop --corner tt,ff_cold``
@@ -1267,6 +1274,126 @@ the pooled samples above read 1.7 % and 13 %. The table counts the length
 draws alone, from one linear step each, and each pooled sigma of 1920
 samples carries about 1.6 % of scatter, so the table is the cautious guide
 for choosing the counts and the pooled comparison the figure that stands.
+
+Pooled offset
+-------------
+
+The offset rows, ota_offset of the single-ended product and fd_ota_offset of
+the fully differential one, take the sigma of 40 mismatch samples with fixed
+seeds, the first 40 of signoff's default draw. A sigma of 40 samples
+scatters by about 11 % from one set of seeds to another, and more where one
+term dominates, as the kit's length draw does in an input pair of one
+instance near the shortest length. Both sizers therefore calibrate their
+offset models on a pool of at least 120 samples from other seeds, made
+outside CI, and never on the rows' own 40.
+
+``make offset-pool`` runs at tt, on each core's schematic, three sets of 40
+samples of ota_offset (``--seed`` 101, 102 and 103) and six sets of 40 of
+ota_fd_offset (``--seed`` 201 to 206), each set in its own folder under
+build/offset_pool/, and each row once on its own seeds, with at most JOBS
+ngspice runs at a time (make's variable, the machine's cores unless you set
+it). With JOBS=3 and the reduced extraction already built (``make -o
+reduced offset-pool JOBS=3``) the runs took 1 min 38 s and 4.4
+CPU-minutes. The table gives the ngspice seeds that the runs' decks set,
+and the reader fails if a pooled sample repeats one of the row's.
+sizer/offset_pool.py reads every sample's offset from the runs'
+logs and fails on a missing or unparsed sample, a wrong sample count or a
+value that is not finite. It writes sizer/offset_pool.toml, on which the
+sizers calibrate, and the table below. The file records the core's device
+sizes that were simulated, and tests/test_offset_pool.py holds them equal to
+cells/ota.spice and cells/ota_fd.spice: after you resize a core, run
+``make offset-pool`` again.
+
+The single-ended row runs on the reduced extraction, which keeps the input
+pair, the folding sources and the mirror in several instances with a length
+draw each, so it reads lower than the schematic, where each device is one
+instance. Compare its figure with the pool on the same netlist: Reduced
+extraction, above, pools 1920 samples of ota_offset at the seeds 21, 31, 41
+and 51 to 1.402 mV (``make reduced-compare``, reduced extraction). The
+sizer sizes the schematic, so its pool is the schematic's.
+
+.. offset-pool: begin
+
+Written by ``make offset-pool`` (sizer/offset_pool.py), at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Product
+     - Figure
+     - Run
+     - Netlist
+     - Samples
+     - Sigma, mV
+   * - Single-ended
+     - Pooled sigma (mean -0.457 mV)
+     - ``signoff sim signoff/biquad.toml ota_offset --corner tt --schematic --samples 40 --seed SEED``, SEED = 101, 102, 103
+     - schematic
+     - 120, ngspice seeds 1010001 to 1030040
+     - 1.512
+   * - Single-ended
+     - Each set of 40, in the order of SEED
+     - the same runs
+     - schematic
+     - 40 each
+     - 1.371, 1.624, 1.558
+   * - Single-ended
+     - Row ota_offset on its own seeds
+     - ``signoff sim signoff/biquad.toml ota_offset --corner tt``
+     - reduced extraction (build/reduced/ota.spice)
+     - 40, ngspice seeds 1 to 40
+     - 1.280
+   * - Single-ended
+     - Program's model alone
+     - ``make size``, predicted.offset_sigma_mv in sizer/ota_sizes.toml over its offset ratio
+     - model
+     -
+     - 1.551
+   * - Single-ended
+     - Sizer's prediction, scaled by the pool
+     - ``make size``, predicted.offset_sigma_mv in sizer/ota_sizes.toml
+     - model
+     -
+     - 1.512
+   * - Fully differential
+     - Pooled sigma (mean +0.012 mV)
+     - ``signoff sim signoff/biquad_fd.toml ota_fd_offset --corner tt --schematic --samples 40 --seed SEED``, SEED = 201, 202, 203, 204, 205, 206
+     - schematic
+     - 240, ngspice seeds 2010001 to 2060040
+     - 0.965
+   * - Fully differential
+     - Each set of 40, in the order of SEED
+     - the same runs
+     - schematic
+     - 40 each
+     - 0.936, 0.884, 0.916, 1.127, 0.845, 1.019
+   * - Fully differential
+     - Row fd_ota_offset on its own seeds
+     - ``signoff sim signoff/biquad_fd.toml ota_fd_offset --corner tt``
+     - schematic
+     - 40, ngspice seeds 1 to 40
+     - 0.693
+   * - Fully differential
+     - Program's model alone
+     - ``make size-fd``, predicted.offset_sigma_mv in sizer/ota_fd_sizes.toml over its offset ratio
+     - model
+     -
+     - 0.876
+   * - Fully differential
+     - Sizer's prediction, scaled by the pool
+     - ``make size-fd``, predicted.offset_sigma_mv in sizer/ota_fd_sizes.toml
+     - model
+     -
+     - 0.965
+
+The single-ended pool reads 0.98 times its program's model alone, the ratio by
+which the sizer scales its prediction; its sets of 40 span 1.371 to 1.624 mV,
+and its pooled sigma of 120 samples has a standard error of about 6.5 %. The
+fully differential pool reads 1.10 times its program's model alone, the ratio
+by which the sizer scales its prediction; its sets of 40 span 0.845 to 1.127
+mV, and its pooled sigma of 240 samples has a standard error of about 4.6 %.
+
+.. offset-pool: end
 
 DC gain under mismatch
 ----------------------

@@ -57,10 +57,11 @@ proc via {kind x0 y0 x1 y1} {
     units microns
 }
 
-# Round a finger width to the 10 nm grid of the kit's PCells
+# Round a finger width to the 10 nm grid of the kit's PCells. A whole width such as w=291u reads as an
+# integer, which Tcl would divide as one, so the division is in floating point.
 proc finger_width {name} {
     global mos
-    set width [expr {[dict get $mos $name w] / [dict get $mos $name ng]}]
+    set width [expr {double([dict get $mos $name w]) / [dict get $mos $name ng]}]
     return [format %.2f [expr {round($width * 100.0) / 100.0}]]
 }
 

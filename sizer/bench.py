@@ -1,6 +1,5 @@
 """The project's own OTA benches, run on a candidate design for the sizer."""
 
-import math
 import os
 import re
 import subprocess
@@ -15,7 +14,6 @@ ROOT = Path(__file__).resolve().parent.parent
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 INTEGRATING_UNITS = 51
 UNIT_SIDE = "5.77u"
-OFFSET_SAMPLES = 40
 WORKERS = int(os.environ.get("SIZER_JOBS", "4"))
 SWITCH_PROBE_V = 1e-3
 FIXED_LOAD = re.compile(r"^xfixed\d+ out 0 cap_cmim w=\S+ l=\S+\n", re.M)
@@ -117,17 +115,6 @@ def settling(cells, corner, folder, load_units=None):
     if done.returncode != 0 or not found:
         raise SweepError(f"{where}: the settling measurement failed: {done.stderr.strip()[-200:]}")
     return float(found.group(1))
-
-
-def offset_sigma(cells, corner, folder):
-    """Sigma of ota_offset over the fixed seeds that the sign-off draws, in mV."""
-    def one(seed):
-        where = Path(folder) / "ota_offset" / f"seed_{seed}"
-        return figure(run_bench("ota_offset", corner, where, cells, seed, mismatch=True), "offset_mv", where)
-    with ThreadPoolExecutor(WORKERS) as pool:
-        offsets = list(pool.map(one, range(1, OFFSET_SAMPLES + 1)))
-    mean = sum(offsets) / len(offsets)
-    return math.sqrt(sum((value - mean) ** 2 for value in offsets) / (len(offsets) - 1))
 
 
 def switch_resistance(corners, folder):

@@ -14,7 +14,6 @@ from .trim import printed_value
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("ota_fd", "bias_fd", "cmfb")
-OFFSET_SAMPLES = 40
 WORKERS = int(os.environ.get("SIZER_FD_JOBS", "3"))
 UNIT = "cap_cmim w=5.77u l=5.77u"
 
@@ -124,11 +123,6 @@ def settling(cells, corner, folder):
     return measured("settle_fd_measure.py", folder)
 
 
-def offset(cells, corner, folder, seed):
-    run_fd_bench("ota_fd_offset", corner, folder, cells, seed, mismatch=True)
-    return measured("ota_fd_measure.py", folder, "offset")["offset_mv"]
-
-
 def sample_sigma(values):
     """Sample standard deviation; fewer than two values can't give one."""
     if len(values) < 2:
@@ -137,23 +131,21 @@ def sample_sigma(values):
     return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
 
 
-def run_benches(cells, corners, settle_corner, offset_corner, folder):
-    """ota_fd_ac at every corner, settle_fd at the settle corner and ota_fd_offset over its fixed seeds, side by side.
+def run_benches(cells, corners, settle_corner, folder):
+    """ota_fd_ac at every corner and settle_fd at the settle corner, side by side.
 
-    Returns the ac figures by corner, the settle figures, and the offsets in seed order.
+    Returns the ac figures by corner and the settle figures.
     """
     folder = Path(folder)
     with ThreadPoolExecutor(WORKERS) as pool:
         settle = pool.submit(settling, cells, corners[settle_corner], folder / "settle_fd" / settle_corner)
         ac = {name: pool.submit(loop_gain, cells, corner, folder / "ota_fd_ac" / name)
               for name, corner in corners.items()}
-        offsets = [pool.submit(offset, cells, corners[offset_corner], folder / "ota_fd_offset" / f"seed_{seed}", seed)
-                   for seed in range(1, OFFSET_SAMPLES + 1)]
-        return ({name: job.result() for name, job in ac.items()}, settle.result(),
-                [job.result() for job in offsets])
+        return {name: job.result() for name, job in ac.items()}, settle.result()
 
 
-# Operating point of the core in differential unity feedback at VCM, its CMFB held in phase 1
+# Operating point of the core in differential unity feedback at VCM, its CMFB held in phase 1, the sense
+# capacitors held through 10 MOhm as in ota_fd_ac, so that the switches' leakage at 105 C moves ctrl by under 1 mV
 OPERATING_DECK = """\
 vsupply vdd 0 {vdd}
 ibench vdd ibias {ibias}
@@ -170,10 +162,10 @@ vphase2b phase2b_source 0 {vdd}
 rphase2b phase2b_source p2b 100
 xdut outn outp outp outn vcm vcm vcm vcm ctrl vbn vbnc vbp vbpc vdd 0 ota_fd
 xcmfb outp outn ctrl vcm vref p1 p1b p2 p2b vdd 0 cmfb
-ehold_p hold_p outp vref vcm 1
-rhold_p hold_p ctrl 1g
-ehold_n hold_n outn vref vcm 1
-rhold_n hold_n ctrl 1g
+bhold_p hold_p 0 v = v(outp) - v(vcm) + v(vref)
+rhold_p hold_p ctrl 10meg
+bhold_n hold_n 0 v = v(outn) - v(vcm) + v(vref)
+rhold_n hold_n ctrl 10meg
 .control
 option num_threads=1
 op

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .fit import fit_monomial
+from .fit import fit_monomial, fit_two_terms
 from .sweep import SweepError, read_table, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,7 +27,15 @@ ROLES = {
     "pcascode": ("pmos", 1.0, 0.5),
     "pdiode": ("pmos", 1.2, 0.0),
 }
-CASCODES = ("ncascode", "pcascode")
+# The cascodes again at the ends of the output swing, vcm +- 0.6 V, where the squeezed one sets the gain.
+# The pMOS cascode's drop there follows the supply: vdd less vcm, the swing and 0.45 V for the folding
+# sources (their 0.4 V, and the 50 mV more that the bias leaves them at 105 C). The nMOS cascode sits on
+# the sinks' 0.35 V and the 50 mV more that they take at 105 C.
+SWING_ROLES = {
+    "pcascode_swing": ("pmos", lambda vdd: vdd - 1.5 - 0.6 - 0.45, 0.45),
+    "ncascode_swing": ("nmos", lambda vdd: 1.5 - 0.6 - 0.4, 0.4),
+}
+CASCODES = ("ncascode", "pcascode", "pcascode_swing", "ncascode_swing")
 DIODES = ("ndiode", "pdiode")
 
 WIDTHS = (4.0, 16.0, 64.0, 256.0)
@@ -50,6 +58,10 @@ PARAMETERS = ("ids", "gm", "gmb", "gds", "vdss", "vth", "cgg", "cgsol", "cgdol",
 QUANTITIES = ("gm", "gds", "vdss", "overdrive", "vgs", "cgate", "cdrain", "csource", "noise")
 LENGTH_SLOPE_ROLES = ("pair", "source", "mirror")
 LENGTH_SLOPE_MAX = 1.5
+# The slope is taken over 10 nm beside each length, the scale of the kit's 3 nm draw: a difference over the
+# grid's own steps (0.5 to 0.75 um) averages the threshold's roll-off and reads the pair's slope at 0.5 um
+# about half as steep as it is.
+LENGTH_SLOPE_STEP_UM = 0.01
 
 
 def fingers(width):
@@ -79,8 +91,23 @@ def corners():
     return result
 
 
+def role_bias(role, corner):
+    """Device type, |Vds| and |Vsb| of a role's sweep at a corner."""
+    if role in SWING_ROLES:
+        kind, vds, vsb = SWING_ROLES[role]
+        return kind, round(vds(corner["vdd"]), 6), vsb
+    return ROLES[role]
+
+
 def device_name(width, length):
     return f"xw{int(width)}l{int(round(length * 100))}"
+
+
+def lengths(role):
+    """Swept lengths: the grid, and for the slope roles a length 10 nm beside each grid length up to the slope's range."""
+    if role not in LENGTH_SLOPE_ROLES:
+        return LENGTHS
+    return LENGTHS + tuple(round(l + LENGTH_SLOPE_STEP_UM, 6) for l in LENGTHS if l <= LENGTH_SLOPE_MAX + 1e-9)
 
 
 def widths(role):
@@ -91,18 +118,18 @@ def overdrive_range(role):
     return DIODE_OVERDRIVE_RANGE if role in DIODES else OVERDRIVE_RANGE
 
 
-def vector_names(role):
-    model = f"nsg13_hv_{ROLES[role][0]}"
-    return [f"@n.{device_name(w, l)}.{model}[{p}]" for w in widths(role) for l in LENGTHS for p in PARAMETERS]
+def vector_names(role, corner):
+    model = f"nsg13_hv_{role_bias(role, corner)[0]}"
+    return [f"@n.{device_name(w, l)}.{model}[{p}]" for w in widths(role) for l in lengths(role) for p in PARAMETERS]
 
 
 def sweep_deck(corner, role):
-    kind, vds, vsb = ROLES[role]
+    kind, vds, vsb = role_bias(role, corner)
     sign = 1.0 if kind == "nmos" else -1.0
     devices = "\n".join(
         f"{device_name(w, l)} drain gate source 0 sg13_hv_{kind} w={w}u l={l}u ng={fingers(w)}"
-        for w in widths(role) for l in LENGTHS)
-    vectors = vector_names(role)
+        for w in widths(role) for l in lengths(role))
+    vectors = vector_names(role, corner)
     lines = [
         f"{role} sweep of sg13_hv_{kind} at {corner['process']}, {corner['temp']} C",
         f".lib cornerMOShv.lib mos_{corner['process']}",
@@ -125,12 +152,12 @@ def sweep_deck(corner, role):
     return "\n".join(lines) + "\n"
 
 
-def read_sweep(folder, role):
-    kind, vds, vsb = ROLES[role]
-    gate, columns = read_table(Path(folder) / f"{role}.dat", vector_names(role), GATE_STEPS)
+def read_sweep(folder, role, corner):
+    kind, vds, vsb = role_bias(role, corner)
+    gate, columns = read_table(Path(folder) / f"{role}.dat", vector_names(role, corner), GATE_STEPS)
     samples = []
     for width in widths(role):
-        for length in LENGTHS:
+        for length in lengths(role):
             prefix = f"@n.{device_name(width, length)}.nsg13_hv_{kind}"
             value = {p: np.abs(columns[f"{prefix}[{p}]"]) for p in PARAMETERS}
             samples.append((width, length, np.abs(gate), value))
@@ -143,7 +170,7 @@ def region_points(role, vds, samples):
     inputs = {"W": [], "L": [], "I": []}
     outputs = {name: [] for name in QUANTITIES}
     for width, length, vgs, value in samples:
-        if length > length_max + 1e-9:
+        if length > length_max + 1e-9 or length not in LENGTHS:
             continue
         overdrive = vgs - value["vth"]
         low, high = overdrive_range(role)
@@ -167,14 +194,14 @@ def region_points(role, vds, samples):
 
 
 def length_slope_points(role, vds, samples):
-    """|dVgs/dL| at equal width and current, from neighbouring lengths, in V/um."""
+    """|dVgs/dL| at equal width and current, over 10 nm beside each grid length, in V/um."""
     low, high = overdrive_range(role)
     by_device = {(w, l): (vgs, value) for w, l, vgs, value in samples}
     inputs = {"W": [], "L": [], "I": []}
     slopes = []
     for width in widths(role):
-        lengths = [l for l in LENGTHS if l <= LENGTH_SLOPE_MAX + 1e-9]
-        for short, long in zip(lengths, lengths[1:]):
+        for short in (l for l in LENGTHS if l <= LENGTH_SLOPE_MAX + 1e-9):
+            long = round(short + LENGTH_SLOPE_STEP_UM, 6)
             vgs_short, value_short = by_device[(width, short)]
             vgs_long, value_long = by_device[(width, long)]
             inside = ((vgs_short - value_short["vth"] >= low) & (vgs_short - value_short["vth"] <= high)
@@ -187,13 +214,13 @@ def length_slope_points(role, vds, samples):
                 slope = (gate_long - vgs_short[k]) / (long - short)
                 if slope > 0:
                     inputs["W"].append(width)
-                    inputs["L"].append(math.sqrt(short * long))
+                    inputs["L"].append(short)
                     inputs["I"].append(current * 1e6)
                     slopes.append(slope)
     return {k: np.array(v) for k, v in inputs.items()}, np.array(slopes)
 
 
-def fit_role(role, vds, samples):
+def fit_role(role, vds, vsb, samples):
     inputs, outputs = region_points(role, vds, samples)
     if len(inputs["I"]) < 20:
         raise SweepError(f"{role}: only {len(inputs['I'])} sweep points lie in the fit region")
@@ -205,8 +232,10 @@ def fit_role(role, vds, samples):
         slope_inputs, slopes = length_slope_points(role, vds, samples)
         if len(slopes) < 20:
             raise SweepError(f"{role}: only {len(slopes)} points give a length slope")
-        coefficient, exponents, worst = fit_monomial(slope_inputs, slopes)
-        fits["length_slope"] = {"coefficient": coefficient, "exponents": exponents, "worst_error": worst}
+        # The threshold's roll-off makes the slope fall about as L**-6 from 0.5 to 0.65 um and far slower
+        # beyond, which one monomial can't follow; two terms can.
+        terms, worst = fit_two_terms(slope_inputs, slopes, "L")
+        fits["length_slope"] = {"terms": terms, "worst_error": worst}
     region = {
         "points": int(len(inputs["I"])),
         "width_um": [float(inputs["W"].min()), float(inputs["W"].max())],
@@ -214,7 +243,7 @@ def fit_role(role, vds, samples):
         "current_ua": [float(inputs["I"].min()), float(inputs["I"].max())],
         "overdrive_v": list(overdrive_range(role)),
         "vds_v": vds,
-        "vsb_v": ROLES[role][2],
+        "vsb_v": vsb,
     }
     return {"region": region, "fits": fits}
 
@@ -224,23 +253,23 @@ def characterise(build=BUILD, run=True):
     for name, corner in corners().items():
         folder = Path(build) / name
         result[name] = {}
-        for role in ROLES:
+        for role in (*ROLES, *SWING_ROLES):
             if run:
                 print(f"sweeping {role} at {name}", flush=True)
                 run_deck(sweep_deck(corner, role), folder, role)
-            vds, samples = read_sweep(folder, role)
-            result[name][role] = fit_role(role, vds, samples)
+            vds, samples = read_sweep(folder, role, corner)
+            result[name][role] = fit_role(role, vds, role_bias(role, corner)[2], samples)
     return result
 
 
 def print_errors(result):
     columns = QUANTITIES + ("length_slope",)
-    print(f"{'corner':8s} {'role':9s} {'points':>6s} " + " ".join(f"{q:>9s}" for q in columns))
+    print(f"{'corner':8s} {'role':15s} {'points':>6s} " + " ".join(f"{q:>9s}" for q in columns))
     for name, roles in result.items():
         for role, entry in roles.items():
             errors = " ".join(f"{100 * entry['fits'][q]['worst_error']:8.1f}%" if q in entry["fits"] else f"{'':9s}"
                               for q in columns)
-            print(f"{name:8s} {role:9s} {entry['region']['points']:6d} {errors}")
+            print(f"{name:8s} {role:15s} {entry['region']['points']:6d} {errors}")
 
 
 def main():

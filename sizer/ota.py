@@ -1,167 +1,67 @@
-"""The folded-cascode OTA as a geometric program on the device fits.
+"""The single-ended folded-cascode OTA as a geometric program on the device fits.
 
 The program follows Automated Design of Folded-Cascode Op-Amps with Sensitivity Analysis
-(sections II and III), with the square-law devices replaced by the fits.
+(sections II and III), with the square-law devices replaced by the fits. The core it shares with the
+fully differential program is sizer/core.py; this one adds the mirror's node, the filter's hold loop and
+the fixed output load.
 """
 
 import math
 from dataclasses import dataclass
 
-from .fit import monomial_of
+from .core import (CAP_FACTOR, INTEGRATING_UNITS, LOW_VDS, SAR_UNITS, SOURCE_VDS, TYPICAL, VCM, CoreFigures,
+                   CoreSpecification, FoldedCascode, core_devices, device_current, unit_capacitance)
 from .gp import GeometricProgram
-from .posynomial import Monomial, condense
+from .posynomial import Monomial
 
 # Devices of the core: fit role, current variable, count in the core
-DEVICES = {
-    "tail": ("tail", "tail", 1),
-    "pair": ("pair", "pair", 2),
-    "source": ("source", "source", 2),
-    "pcascode": ("pcascode", "cascode", 2),
-    "ncascode": ("ncascode", "cascode", 2),
-    "mirror": ("mirror", "cascode", 2),
-}
-
-# Capacitor unit: cap_cmim 5.77 um square, 1.5 fF/um2 area and 40 aF/um edge
-UNIT_SIDE_UM = 5.77
-UNIT_AREA_F = 1.5e-15
-UNIT_EDGE_F = 40e-18
-CAP_FACTOR = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
-INTEGRATING_UNITS = 51
-SAR_UNITS = 40
+DEVICES = core_devices("mirror", "cascode")
+MIRROR_VDS = LOW_VDS
 
 # Settle bench as the predictions see it: five parallel tgates a switch, and the 10-unit damping
 # branch on the output while it integrates
 PARALLEL_SWITCHES = 5
 DAMPING_UNITS = 10
 
-# Wire loads of the drawn core, from the extraction of the drawing before the last sizing; the present
-# drawing reads 70, 50, 43 and 45 fF on these nets (doc/layout.rst), which the bench rows carry.
-# The program keeps the older values, because the drawn sizes were solved with them and the newer
-# ones move every core device. They change the sizer's bench figures by under 0.5 %.
-WIRE_FOLD_F = 62e-15
+# Wire load of the mirror node, from the same extraction as the core's other wire loads (sizer/core.py)
 WIRE_MIRROR_F = 47e-15
-WIRE_OUT_F = 42e-15
-WIRE_SUM_F = 37e-15
-
-# Pair mismatch coefficients from the kit's per-device data (times sqrt 2)
-THRESHOLD_PAIR_VUM = {"nmos": 9.9e-3, "pmos": 6.4e-3}
-FACTOR_PAIR_UM = {"nmos": 0.71e-2, "pmos": 0.57e-2}
-EDGE_SIGMA_UM = 3e-3
-
-VCM = 1.5
-TYPICAL = "tt"
-
-# Drain-source voltages that the bias sets on the folding sources and the mirror, as in their fits
-SOURCE_VDS = 0.4
-MIRROR_VDS = 0.35
-
-
-def unit_capacitance(corner_cap):
-    return (UNIT_SIDE_UM ** 2 * UNIT_AREA_F * CAP_FACTOR[corner_cap]
-            + 4 * UNIT_SIDE_UM * UNIT_EDGE_F)
 
 
 @dataclass
-class Specification:
-    gain_db: float = 68.0
-    ugf_hz: float = 48e6
-    phase_margin_deg: float = 63.0
+class Specification(CoreSpecification):
     loop_margin_deg: float = 63.0
-    settle_s: float = 80e-9
-    step_v: float = 1.0
-    band_v: float = 1e-3
-    switch_tau_s: float = 1e-9
-    offset_v: float = 2.4e-3
-    noise_v: float = 60e-9
-    swing_v: float = 0.6
-    headroom_margin_v: float = 0.1
-    length_um: tuple = (0.5, 3.0)
-    tail_length_min_um: float = 1.0
     cascode_share_min: float = 0.25
     replica_width_min_um: float = 2.0
     replica_current_ua: float = 10.0
-    width_um: tuple = (1.0, 2000.0)
-    tail_min_ua: float = 40.0
     load_pf: tuple = (0.05, 20.0)
-    settle_corner: str = "ss_hot"
-    phase_corner: str = "ff_cold"
-    swing_corner: str = "ss_cold"
-    with_noise: bool = False
-    settle_tau_count: float = 6.0
 
 
-def variables():
-    names = {}
-    for device in DEVICES:
-        names[f"W_{device}"] = Monomial.variable(f"W_{device}")
-        names[f"L_{device}"] = Monomial.variable(f"L_{device}")
-    for current in ("tail", "cascode", "source"):
-        names[f"I_{current}"] = Monomial.variable(f"I_{current}")
-    names["C_load"] = Monomial.variable("C_load")
-    return names
-
-
-def device_current(names, device, tracking=None):
-    """Drain current of a device, with the bias's tracking factor at the corner where one is given."""
-    current = DEVICES[device][1]
-    if current == "pair":
-        return 0.5 * (tracking or {}).get("tail", 1.0) * names["I_tail"]
-    return (tracking or {}).get(current, 1.0) * names[f"I_{current}"]
-
-
-class Models:
-    """Monomials of every device quantity at one corner, from the fits."""
-
-    def __init__(self, fits, corner, names, tracking=None):
-        self.corner = corner
-        self.names = names
-        self.table = {}
-        for device, (role, _, _) in DEVICES.items():
-            inputs = {"W": names[f"W_{device}"], "L": names[f"L_{device}"],
-                      "I": device_current(names, device, tracking)}
-            for quantity, fit in fits[corner][role]["fits"].items():
-                self.table[(device, quantity)] = monomial_of(fit, inputs)
-
-    def __call__(self, device, quantity):
-        return self.table[(device, quantity)]
-
-
-class OtaProgram:
-    """Builds the folded-cascode program and evaluates its figures at a point."""
+class OtaProgram(FoldedCascode):
+    """Builds the single-ended program and evaluates its figures at a point."""
 
     def __init__(self, fits, corners, specification=None, expansion=None, tracking=None, excess_lag_deg=None,
                  bench_ratio=None):
-        self.expansion = expansion
+        super().__init__(fits, corners, specification or Specification(), "mirror", "cascode",
+                         ("tail", "cascode", "source"), expansion, tracking)
         self.excess_lag_deg = excess_lag_deg or {}
         self.bench_ratio = {"settle": 1.0, "offset": 1.0, **(bench_ratio or {})}
-        self.fits = fits
-        self.corners = corners
-        self.spec = specification or Specification()
-        self.names = variables()
-        self.tracking = tracking or {}
-        self.models = {name: Models(fits, name, self.names, self.tracking.get(name)) for name in corners}
-
-    def current(self, corner, name):
-        """A core current in uA as the bias delivers it at the corner."""
-        return self.tracking.get(corner, {}).get(name, 1.0) * self.names[f"I_{name}"]
+        self.names["C_load"] = Monomial.variable("C_load")
 
     # node capacitances, in farads
     def capacitances(self, corner):
         m = self.models[corner]
         wire = CAP_FACTOR[self.corners[corner]["cap"]]
-        return {
-            "fold": m("pair", "cdrain") + m("source", "cdrain") + m("pcascode", "csource") + wire * WIRE_FOLD_F,
-            "mirror": m("pcascode", "cdrain") + m("ncascode", "cdrain") + 2 * m("mirror", "cgate") + wire * WIRE_MIRROR_F,
-            "low": m("mirror", "cdrain") + m("ncascode", "csource"),
-            "out": m("pcascode", "cdrain") + m("ncascode", "cdrain") + wire * WIRE_OUT_F,
-            "input": m("pair", "cgate") + wire * WIRE_SUM_F,
-        }
+        return {**self.core_capacitances(corner),
+                "mirror": m("pcascode", "cdrain") + m("ncascode", "cdrain") + 2 * m("mirror", "cgate")
+                + wire * WIRE_MIRROR_F}
 
-    def inverse_gain(self, corner):
-        m = self.models[corner]
-        up = m("pcascode", "gds") * (m("pair", "gds") + m("source", "gds")) / m("pcascode", "gm")
-        down = m("ncascode", "gds") * m("mirror", "gds") / m("ncascode", "gm")
-        return (up + down) / m("pair", "gm")
+    def swing_inverse_gains(self, corner):
+        """Inverse gain with the output at each end of the swing, where one of its cascodes is squeezed."""
+        gm = self.models[corner]("pair", "gm")
+        up, down = self.output_conductances(corner, squeezed_up=True)
+        high = (up + down) / gm
+        up, down = self.output_conductances(corner, squeezed_down=True)
+        return {"high end": high, "low end": (up + down) / gm}
 
     def pole_delays(self, corner):
         """1/p of the folding node, and half of 1/p of the mirror and its cascode node."""
@@ -188,52 +88,8 @@ class OtaProgram:
                 + c["out"] + series)
         return load * inverse_beta, load
 
-    def offset_variance(self, corner):
-        """Input-referred offset variance of the pair, the folding sources and the mirror.
-
-        Threshold and current-factor terms scale with area. The kit's length and width draws do not.
-        Their effect is the fitted slope of Vgs against length, which is steep at short lengths, and
-        the width exponent of Vgs.
-        """
-        m = self.models[corner]
-        n = self.names
-        gm1 = m("pair", "gm")
-        total = 0
-        for device, kind in (("pair", "nmos"), ("source", "pmos"), ("mirror", "nmos")):
-            role = DEVICES[device][0]
-            area = n[f"W_{device}"] * n[f"L_{device}"]
-            current = device_current(n, device, self.tracking.get(corner)) * 1e-6
-            width_exponent = abs(self.fits[corner][role]["fits"]["vgs"]["exponents"]["W"])
-            width_slope = width_exponent * m(device, "vgs") / n[f"W_{device}"]
-            edge = 2 * EDGE_SIGMA_UM ** 2 * (m(device, "length_slope") ** 2 + width_slope ** 2)
-            gain = m(device, "gm") / gm1
-            total = (gain ** 2 * (THRESHOLD_PAIR_VUM[kind] ** 2 / area + edge)
-                     + (current / gm1) ** 2 * FACTOR_PAIR_UM[kind] ** 2 / area + total)
-        return total
-
-    def noise_density(self, corner):
-        m = self.models[corner]
-        gm1 = m("pair", "gm")
-        return (2 * m("pair", "noise") + 2 * (m("source", "gm") / gm1) ** 2 * m("source", "noise")
-                + 2 * (m("mirror", "gm") / gm1) ** 2 * m("mirror", "noise"))
-
-    def power(self):
-        return 2 * self.current(TYPICAL, "source") * 1e-6 * self.corners[TYPICAL]["vdd"]
-
     def area(self):
-        total = 0
-        for device, (_, _, count) in DEVICES.items():
-            total = count * self.names[f"W_{device}"] * self.names[f"L_{device}"] + total
-        return total
-
-    def lower_bound(self, expression, first):
-        """A monomial at or below a load posynomial, condensed at the expansion point.
-
-        The first round has no expansion point, and its main term alone stands in.
-        """
-        if self.expansion is not None:
-            return condense(expression, self.expansion)
-        return first
+        return self.device_area()
 
     def build(self, power_cap=None):
         s = self.spec
@@ -250,8 +106,7 @@ class OtaProgram:
             c = self.capacitances(corner)
             cap = data["cap"]
             vdd = data["vdd"]
-            program.add(f"gain at {corner}", 10 ** (s.gain_db / 20) * self.inverse_gain(corner),
-                        bound_on_left=True, group="gain")
+            self.add_core_rows(program, corner)
             program.add(f"ugf at {corner}", 2 * math.pi * s.ugf_hz * self.bench_load(corner) / m("pair", "gm"),
                         bound_on_left=True, group="ugf")
             lag = math.radians(90 - s.phase_margin_deg - self.excess_lag_deg.get(corner, 0.0))
@@ -266,65 +121,26 @@ class OtaProgram:
                         m("pair", "gm") * self.pole_delays(corner)
                         / self.lower_bound(hold, CAP_FACTOR[cap] * 1e-12 * n["C_load"]) / lag,
                         bound_on_left=True, group="loop")
-            high = vdd - VCM - s.swing_v
-            program.add(f"swing high at {corner}", m("pcascode", "vdss") + margin, high - SOURCE_VDS,
-                        group="swing")
-            program.add(f"swing low at {corner}", m("ncascode", "vdss") + margin, VCM - s.swing_v - MIRROR_VDS,
-                        group="swing")
-            program.add(f"source saturated at {corner}", m("source", "vdss") + margin, SOURCE_VDS, group="headroom")
-            program.add(f"mirror saturated at {corner}", m("mirror", "vdss") + margin, MIRROR_VDS, group="headroom")
-            program.add(f"tail headroom at {corner}", m("pair", "vgs") + m("tail", "vdss") + margin, VCM,
-                        group="headroom")
-            program.add(f"mirror cascode headroom at {corner}", m("ncascode", "vdss") + margin + MIRROR_VDS,
-                        m("mirror", "vgs"), group="headroom")
             program.add(f"mirror-side cascode headroom at {corner}",
                         m("pcascode", "vdss") + margin + SOURCE_VDS + m("mirror", "vgs"), vdd, group="headroom")
-            for device in DEVICES:
-                program.add(f"{device} overdrive at most 0.45 V at {corner}", m(device, "overdrive"), 0.45,
-                            group="region")
-                program.add(f"{device} overdrive at least 0.05 V at {corner}", 0.05 / m(device, "overdrive"),
-                            bound_on_left=True, group="region")
 
         corner = s.settle_corner
         weighted, load = self.settle_terms(corner)
-        m = self.models[corner]
-        count = s.settle_tau_count
-        for name, current in (("tail", self.current(corner, "tail")), ("source", self.current(corner, "source"))):
-            slew = s.step_v * load / (current * 1e-6)
-            program.add(f"settling at {corner}, slewing on the {name} current",
-                        (slew + (count - 1) * weighted / m("pair", "gm") + count * 2 * s.switch_tau_s)
-                        * self.bench_ratio["settle"] / s.settle_s,
-                        group="settling")
+        for name in ("tail", "source"):
+            self.settling_row(program, corner, name, self.current(corner, name), weighted, load,
+                              self.bench_ratio["settle"])
+        self.add_offset_noise_rows(program, self.bench_ratio["offset"])
+        self.add_structure_rows(program)
 
-        program.add(f"offset sigma at {TYPICAL}", self.offset_variance(TYPICAL),
-                    (s.offset_v / self.bench_ratio["offset"]) ** 2, group="offset")
-        if s.with_noise:
-            program.add(f"noise at {TYPICAL}", self.noise_density(TYPICAL), s.noise_v ** 2, group="noise")
-
-        program.add("folding current", (0.5 * n["I_tail"] + n["I_cascode"]) / n["I_source"], group="structure")
-        program.add("tail current at least", s.tail_min_ua / n["I_tail"], bound_on_left=True, group="structure")
         program.add("cascode current share", s.cascode_share_min * n["I_tail"] / n["I_cascode"], group="structure")
-        program.add("tail length at least 1 um", s.tail_length_min_um / n["L_tail"], bound_on_left=True, group="structure")
         for device in ("tail", "source", "pcascode", "ncascode"):
-            density = device_current(n, device) / n[f"W_{device}"]
+            density = device_current(n, self.devices, device) / n[f"W_{device}"]
             program.add(f"{device} bias copy at least {s.replica_width_min_um:g} um wide",
                         density * s.replica_width_min_um / s.replica_current_ua, group="structure")
-        program.add("tail current at most", n["I_tail"], 5000.0, group="bounds")
         program.add("cascode current at least 5 uA", 5.0 / n["I_cascode"], bound_on_left=True, group="bounds")
         program.add("load at least", s.load_pf[0] / n["C_load"], bound_on_left=True, group="bounds")
         program.add("load at most", n["C_load"], s.load_pf[1], group="bounds")
-        for device in DEVICES:
-            program.add(f"{device} length at least", s.length_um[0] / n[f"L_{device}"], bound_on_left=True,
-                        group="bounds")
-            program.add(f"{device} length at most", n[f"L_{device}"], s.length_um[1], group="bounds")
-            program.add(f"{device} width at least", s.width_um[0] / n[f"W_{device}"], bound_on_left=True,
-                        group="bounds")
-            program.add(f"{device} width at most", n[f"W_{device}"], s.width_um[1], group="bounds")
         return program
-
-
-def slewing_current(program, point, corner):
-    return min(program.current(corner, "tail").value(point), program.current(corner, "source").value(point)) * 1e-6
 
 
 @dataclass
@@ -336,7 +152,7 @@ class Operating:
     settle_ratio: float = 1.0
 
 
-class Figures:
+class Figures(CoreFigures):
     """Predicted figures of one design point, from the same fits as the program.
 
     Given the operating points of the sized design, the unity-gain frequency and the settling are
@@ -344,18 +160,19 @@ class Figures:
     """
 
     def __init__(self, program, point, operating=None):
-        self.program = program
-        self.point = point
+        super().__init__(program, point)
         self.operating = operating
 
-    def value(self, expression):
-        return expression.value(self.point)
-
     def gain_db(self, corner):
-        return -20 * math.log10(self.value(self.program.inverse_gain(corner)))
+        return self.model_gain_db(corner)
 
-    def gm(self, corner):
-        return self.value(self.program.models[corner]("pair", "gm"))
+    def swing_gain_db(self, corner):
+        return self.model_swing_gain_db(corner)
+
+    def slewing_current_a(self, corner):
+        """Slewing on the tail or the folding sources' current, whichever is less."""
+        return min(self.value(self.program.current(corner, "tail")),
+                   self.value(self.program.current(corner, "source"))) * 1e-6
 
     def model_ugf_hz(self, corner):
         """The program's unity-gain frequency: the fitted pair transconductance over the bench load."""
@@ -435,7 +252,7 @@ class Figures:
         gm = self.operating.transconductance[corner]
         switch_tau = self.operating.switch_ohm[corner] / PARALLEL_SWITCHES * INTEGRATING_UNITS * unit
         tau = load * inverse_beta / gm + 2 * switch_tau
-        current = slewing_current(self.program, self.point, corner)
+        current = self.slewing_current_a(corner)
         linear = current * inverse_beta / gm
         if linear >= spec.step_v:
             return tau * math.log(spec.step_v / spec.band_v)
@@ -443,31 +260,11 @@ class Figures:
 
     def model_settling_s(self, corner):
         """Slewing, then the linear time constants of the settle loop."""
-        spec = self.program.spec
-        weighted, load = self.program.settle_terms(corner)
-        load = self.value(load)
-        inverse_beta = self.value(weighted) / load
-        tau = load * inverse_beta / self.gm(corner) + 2 * spec.switch_tau_s
-        current = slewing_current(self.program, self.point, corner)
-        linear = current * inverse_beta / self.gm(corner)
-        if linear >= spec.step_v:
-            return tau * math.log(spec.step_v / spec.band_v)
-        return (spec.step_v - linear) * load / current + tau * math.log(linear / spec.band_v)
-
-    def linear_range_v(self, corner):
-        weighted, load = self.program.settle_terms(corner)
-        inverse_beta = self.value(weighted) / self.value(load)
-        return slewing_current(self.program, self.point, corner) * inverse_beta / self.gm(corner)
+        return self.slewing_settling_s(corner, self.slewing_current_a(corner), self.program.spec.switch_tau_s)
 
     def offset_sigma_v(self, corner=TYPICAL):
-        """Offset sigma, scaled by what the offset bench's fixed seeds showed over the model."""
+        """Offset sigma, scaled by what the pooled offset runs showed over the model."""
         return self.program.bench_ratio["offset"] * self.model_offset_sigma_v(corner)
-
-    def model_offset_sigma_v(self, corner=TYPICAL):
-        return math.sqrt(self.value(self.program.offset_variance(corner)))
-
-    def noise_v(self, corner=TYPICAL):
-        return math.sqrt(self.value(self.program.noise_density(corner)))
 
     def swing_v(self, corner):
         m = self.program.models[corner]
@@ -476,9 +273,3 @@ class Figures:
         high = vdd - SOURCE_VDS - self.value(m("pcascode", "vdss")) - margin
         low = MIRROR_VDS + self.value(m("ncascode", "vdss")) + margin
         return min(high - VCM, VCM - low)
-
-    def power_w(self):
-        return self.value(self.program.power())
-
-    def input_capacitance_f(self, corner=TYPICAL):
-        return self.value(self.program.capacitances(corner)["input"])

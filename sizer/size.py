@@ -5,15 +5,19 @@ import json
 import math
 import sys
 import time
+import tomllib
 from dataclasses import replace
 from pathlib import Path
 
+from . import sizing
 from .bias import BRANCH_UA, bias_devices
 from .characterise import BUILD, corners, fingers
+from .core import WIRE_FOLD_F, WIRE_OUT_F, WIRE_SUM_F
 from .gp import InfeasibleError
-from .ota import (DEVICES, MIRROR_VDS, SOURCE_VDS, TYPICAL, WIRE_FOLD_F, WIRE_MIRROR_F, WIRE_OUT_F, WIRE_SUM_F, Figures, OtaProgram,
-                  Operating, Specification, unit_capacitance)
-from .bench import OFFSET_SAMPLES, candidate_cells, offset_sigma, phase_margins, settling, switch_resistance
+from .ota import (DEVICES, MIRROR_VDS, SOURCE_VDS, TYPICAL, WIRE_MIRROR_F, Figures, OtaProgram, Operating,
+                  Specification, unit_capacitance)
+from .bench import candidate_cells, phase_margins, settling, switch_resistance
+from .sizing import held_noise, on_grid, print_sensitivities, sensitivity_rows
 from .sweep import SweepError
 from .trim import pair_transconductance, tracking_factors, trim_diodes
 
@@ -28,10 +32,8 @@ ORIGIN = {
 }
 
 
-NOISE_RESOLUTION = 0.005
-NOISE_STEP_NV = 1.0
-NOISE_HYSTERESIS_NV = 2.0
 TRACKING_ROUNDS = 10
+SENSITIVITY_GROUPS = ("gain", "swing", "settling", "offset", "noise", "phase", "loop")
 
 # Passive crossings of the specification's ranges, predicted beside the crossing runs but not held by the program
 PASSIVE_CROSSINGS = {"ss_hot_bcs": ("ss_hot", "bcs"), "ff_cold_wcs": ("ff_cold", "wcs")}
@@ -53,87 +55,29 @@ def noise_price(bound_nv, program, solution, noise_program, noise_solution):
     }
 
 
+def solver(fits, table, tracking, excess, ratio):
+    """solve(specification): the least-power program and its solution with this calibration."""
+    def solve(specification):
+        program, solution, _ = solve_power(fits, table, specification, tracking, excess, ratio)
+        return program, solution
+    return solve
+
+
 def noise_solution(fits, table, specification, bound_nv, tracking, excess, ratio):
     """The least-power program with the noise row held at a bound, or the phase-one problem's error."""
-    noisy = replace(specification, with_noise=True, noise_v=bound_nv * 1e-9)
-    try:
-        program, solution, _ = solve_power(fits, table, noisy, tracking, excess, ratio)
-    except InfeasibleError as error:
-        return None, None, error
-    return program, solution, None
+    return sizing.noise_solution(solver(fits, table, tracking, excess, ratio), specification, bound_nv)
 
 
 def lowest_noise(fits, table, specification, tracking, excess, ratio):
-    """Lowest noise bound that the program holds with every other row, by bisection in log scale.
-
-    The phase-one problem decides each step. The bisection starts between the specification's bound and
-    the noise of the least-power design without the noise row, which is feasible by construction.
-    Returns the lowest feasible bound, the specification's own bound's error (None if it is held) and each step.
-    """
-    program, solution, _ = solve_power(fits, table, specification, tracking, excess, ratio)
-    high = 1.001 * Figures(program, solution.point).noise_v() * 1e9
-    low = round(specification.noise_v * 1e9, 6)
-    steps = []
-    _, _, missed = noise_solution(fits, table, specification, low, tracking, excess, ratio)
-    steps.append({"bound_nv": low, "feasible": missed is None,
-                  "miss_factor": 1.0 if missed is None else math.exp(missed.excess)})
-    print(f"noise search: {low:.2f} nV/rtHz " + ("holds" if missed is None else f"misses by {math.exp(missed.excess):.3f}"),
-          flush=True)
-    if missed is None:
-        return low, None, steps
-    while high / low > 1 + NOISE_RESOLUTION:
-        middle = math.sqrt(low * high)
-        _, _, error = noise_solution(fits, table, specification, middle, tracking, excess, ratio)
-        steps.append({"bound_nv": middle, "feasible": error is None,
-                      "miss_factor": 1.0 if error is None else math.exp(error.excess)})
-        print(f"noise search: {middle:.2f} nV/rtHz " + ("holds" if error is None else
-                                                         f"misses by {math.exp(error.excess):.3f}"), flush=True)
-        if error is None:
-            high = middle
-        else:
-            low = middle
-    return high, missed, steps
-
-
-def held_noise(lowest_nv, previous_nv=None):
-    """The bound to hold: a whole step at or above the lowest feasible one.
-
-    A bound held in an earlier round is kept while it stays feasible and within the hysteresis, so that
-    a step of calibration does not toggle the design between two bounds.
-    """
-    if previous_nv is not None and lowest_nv <= previous_nv < lowest_nv + NOISE_HYSTERESIS_NV:
-        return previous_nv
-    return NOISE_STEP_NV * math.ceil(lowest_nv / NOISE_STEP_NV - 1e-9)
-
-
-def on_grid(value_um):
-    return round(value_um / GRID_UM) * GRID_UM
+    """Lowest noise bound that the program holds with every other row (sizer/sizing.py)."""
+    return sizing.lowest_noise(solver(fits, table, tracking, excess, ratio),
+                               lambda program, point: Figures(program, point).noise_v(), specification)
 
 
 def solve_power(fits, table, specification, tracking=None, excess=None, ratio=None):
-    """Minimum power, by a sequence of programs.
-
-    Each round condenses the load posynomials under a crossover frequency at the last optimum, and
-    updates the settle loop's count of linear time constants from its linear range.
-    """
-    count = specification.settle_tau_count
-    expansion = None
-    for rounds in range(1, 13):
-        specification = replace(specification, settle_tau_count=count)
-        # The first round has no expansion point, so its loads are crude; a looser settling bound keeps it feasible.
-        first = replace(specification, settle_s=1.5 * specification.settle_s)
-        program = OtaProgram(fits, table, first if expansion is None else specification, expansion, tracking, excess,
-                             ratio)
-        solution = program.build().solve()
-        linear = Figures(program, solution.point).linear_range_v(specification.settle_corner)
-        bounded = min(max(linear, 10 * specification.band_v), specification.step_v)
-        updated = math.log(bounded / specification.band_v)
-        moved = expansion is None or max(abs(math.log(solution.point[k] / expansion[k])) for k in expansion)
-        if expansion is not None and abs(updated - count) < 0.01 and moved < 1e-3:
-            break
-        count = updated
-        expansion = solution.point
-    return program, solution, rounds
+    """Minimum power by the sequence of programs of sizer/sizing.py, with this calibration."""
+    return sizing.solve_power(lambda spec, expansion: OtaProgram(fits, table, spec, expansion, tracking, excess, ratio),
+                              Figures, specification)
 
 
 def solve_area(program, power):
@@ -142,15 +86,7 @@ def solve_area(program, power):
 
 
 def round_design(point):
-    rounded = dict(point)
-    layout = {}
-    for device in DEVICES:
-        count = fingers(point[f"W_{device}"])
-        finger = on_grid(point[f"W_{device}"] / count)
-        length = on_grid(point[f"L_{device}"])
-        rounded[f"W_{device}"] = finger * count
-        rounded[f"L_{device}"] = length
-        layout[device] = (finger * count, length, count)
+    rounded, layout = sizing.round_devices(point, DEVICES)
     unit_pf = unit_capacitance("typ") * 1e12
     units = max(1, round(point["C_load"] / unit_pf))
     rounded["C_load"] = units * unit_pf
@@ -172,18 +108,41 @@ def draw_bias(rounded, layout, fits, program, table, folder):
     return bias_layout, mirror_vds, source_vds
 
 
+def committed_point(path=OUTPUT):
+    """The committed design as a point of the program, with the bias tracking it was measured with."""
+    sizes = tomllib.loads(Path(path).read_text())
+    point = {f"{axis}_{device}": sizes["ota"][device][key] for device in DEVICES
+             for axis, key in (("W", "w_um"), ("L", "l_um"))}
+    point.update({"I_tail": sizes["currents"]["tail_ua"], "I_cascode": sizes["currents"]["cascode_ua"],
+                  "I_source": sizes["currents"]["source_ua"], "C_load": sizes["load"]["capacitance_pf"]})
+    tracking = {corner: {k: sizes["tracking"][corner][k] for k in ("tail", "source", "cascode")}
+                for corner in sizes["tracking"]}
+    return point, tracking
+
+
+def offset_ratio(fits, table, specification):
+    """The pooled offset sigma over the model's, both on the committed design that the pool ran."""
+    pooled = sizing.pooled_offset("single_ended", sizing.cell_sizes(ROOT / "cells" / "ota.spice"))
+    point, tracking = committed_point()
+    model = Figures(OtaProgram(fits, table, specification, None, tracking), point).model_offset_sigma_v()
+    print(f"offset: pooled sigma {pooled * 1e3:.3f} mV on the committed design, the model's {model * 1e3:.3f} mV, "
+          f"ratio {pooled / model:.3f}", flush=True)
+    return pooled / model
+
+
 def track_bench(fits, table, specification, folder):
     """What the project's benches show beyond the program's models, measured on the design they produce.
 
     Each round finds the lowest noise bound that the program holds with the last measurements and holds a
     whole step above it, solves the program, rounds the core and draws its bias, then takes
     the core's currents from operating points at every corner (how the bias tracks), ota_ac's phase margin at
-    every corner (the excess lag over the three-pole model), settle's figure at the settle corner and
-    ota_offset's sigma over its 40 fixed seeds (each as a ratio to the model). The settle bench carries the
-    candidate's own count of fixed load units. It stops once no current moves by 1 %, no lag by 0.2 degrees,
-    no ratio by 1 % and the noise bound holds.
+    every corner (the excess lag over the three-pole model) and settle's figure at the settle corner (as a
+    ratio to the model). The settle bench carries the candidate's own count of fixed load units. The offset's
+    ratio comes from the pooled runs of make offset-pool, never from the offset row's own seeds. It stops
+    once no current moves by 1 %, no lag by 0.2 degrees, no ratio by 1 % and the noise bound holds.
     """
-    tracking, excess, ratio = {}, {}, {}
+    tracking, excess = {}, {}
+    ratio = {"offset": offset_ratio(fits, table, specification)}
     spec = specification
     noise = {}
     for rounds in range(1, TRACKING_ROUNDS + 1):
@@ -204,32 +163,29 @@ def track_bench(fits, table, specification, folder):
         measured = tracking_factors(layout, bias_layout, table, folder, design)
         model = Figures(OtaProgram(fits, table, spec, None, measured), rounded)
 
-        print(f"bench round {rounds}: running ota_ac at every corner, settle at {spec.settle_corner} "
-              f"with {units} units of fixed load and ota_offset over {OFFSET_SAMPLES} seeds", flush=True)
+        print(f"bench round {rounds}: running ota_ac at every corner and settle at {spec.settle_corner} "
+              f"with {units} units of fixed load", flush=True)
         wires = {"fold1": WIRE_FOLD_F, "fold2": WIRE_FOLD_F, "mirror": WIRE_MIRROR_F, "out": WIRE_OUT_F,
                  "inn": WIRE_SUM_F}
         cells = candidate_cells(layout, bias_layout, wires)
         margins = phase_margins(cells, table, folder / "bench")
         settled = settling(cells, table[spec.settle_corner], folder / "bench", units) * 1e-9
-        sigma = offset_sigma(cells, table[TYPICAL], folder / "bench") * 1e-3
         lags = {c: model.model_phase_margin_deg(c) - margins[c] for c in table}
-        ratios = {"settle": settled / model.model_settling_s(spec.settle_corner),
-                  "offset": sigma / model.model_offset_sigma_v()}
+        settle_ratio = settled / model.model_settling_s(spec.settle_corner)
 
         moved = max(abs(math.log(measured[c][k] / tracking.get(c, {}).get(k, 1.0)))
                     for c in measured for k in measured[c])
         turned = max(abs(lags[c] - excess.get(c, 0.0)) for c in table)
-        shifted = max(abs(math.log(ratios[k] / ratio.get(k, 1.0))) for k in ratios)
+        shifted = abs(math.log(settle_ratio / ratio.get("settle", 1.0)))
         # The lags and ratios move half way each round: the design answers them, and a full step overshoots.
         tracking = measured
         excess = {c: lags[c] if rounds == 1 else 0.5 * (excess[c] + lags[c]) for c in table}
-        ratio = {k: ratios[k] if rounds == 1 else math.sqrt(ratio[k] * ratios[k]) for k in ratios}
+        ratio["settle"] = settle_ratio if rounds == 1 else math.sqrt(ratio["settle"] * settle_ratio)
         print(f"bench round {rounds}: bias currents over design (tail/source/cascode) " + ", ".join(
             f"{c} " + "/".join(f"{tracking[c][k]:.3f}" for k in ("tail", "source", "cascode")) for c in tracking))
         print(f"bench round {rounds}: phase margin " + ", ".join(f"{c} {margins[c]:.2f}" for c in table)
               + " deg; excess lag " + ", ".join(f"{c} {lags[c]:.2f}" for c in table) + " deg")
-        print(f"bench round {rounds}: settling {settled * 1e9:.1f} ns ({ratios['settle']:.3f} of the model), "
-              f"offset sigma {sigma * 1e3:.3f} mV ({ratios['offset']:.3f} of the model)")
+        print(f"bench round {rounds}: settling {settled * 1e9:.1f} ns ({settle_ratio:.3f} of the model)")
         print(f"bench round {rounds}: largest moves {100 * moved:.1f} %, {turned:.2f} deg, {100 * shifted:.1f} %",
               flush=True)
         if moved < 0.01 and turned < 0.2 and shifted < 0.01 and not changed:
@@ -276,6 +232,7 @@ def operating_points(layout, bias_layout, places, corner, folder, units=None):
 def figures_table(figures, table):
     spec = figures.program.spec
     gains = {c: figures.gain_db(c) for c in table}
+    swing_gains = {c: figures.swing_gain_db(c) for c in table}
     ugfs = {c: figures.ugf_hz(c) for c in table}
     margins = {c: figures.phase_margin_deg(c) for c in table}
     holds = {c: figures.hold_margin_deg(c) for c in table}
@@ -283,6 +240,8 @@ def figures_table(figures, table):
     worst = lambda values: min(values, key=values.get)
     return [
         ("gain_db", gains[worst(gains)], worst(gains), "lowest over the corners"),
+        ("swing_gain_db", swing_gains[worst(swing_gains)], worst(swing_gains),
+         "at the ends of the vcm +- 0.6 V swing, lowest over the corners"),
         ("ugf_mhz", ugfs[worst(ugfs)] / 1e6, worst(ugfs), "into the 2 pF bench load, lowest"),
         ("ugf_typical_mhz", ugfs[TYPICAL] / 1e6, TYPICAL, "into the 2 pF bench load"),
         ("phase_margin_deg", margins[worst(margins)], worst(margins), "unity feedback into the 2 pF bench load, lowest"),
@@ -294,43 +253,6 @@ def figures_table(figures, table):
         ("swing_v", swings[worst(swings)], worst(swings), "about VCM with every device saturated"),
         ("power_mw", figures.power_w() * 1e3, TYPICAL, "one core, without the bias"),
     ]
-
-
-def toml_value(value):
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, int):
-        return str(value)
-    if isinstance(value, float):
-        return f"{value:.6g}"
-    return '"' + str(value).replace('"', "'") + '"'
-
-
-def write_toml(path, sections):
-    lines = [f"# Generated by {COMMAND}. Do not edit by hand.",
-             "# Sizes, currents, predicted figures and sensitivities of the folded-cascode OTA and its bias.", ""]
-    for header, rows in sections:
-        if isinstance(rows, list):
-            for row in rows:
-                lines.append(f"[[{header}]]")
-                lines += [f"{key} = {toml_value(value)}" for key, value in row.items()]
-                lines.append("")
-        else:
-            lines.append(f"[{header}]")
-            lines += [f"{key} = {toml_value(value)}" for key, value in rows.items()]
-            lines.append("")
-    temporary = path.with_suffix(".toml.partial")
-    temporary.write_text("\n".join(lines))
-    temporary.replace(path)
-
-
-def print_sensitivities(solution):
-    print(f"{'constraint':58s} {'binds':>5s} {'dual':>8s} {'dlogP/dlogB':>11s}")
-    for constraint in solution.constraints:
-        dual = solution.duals[constraint.name]
-        if dual > 1e-3 or constraint.group in ("gain", "settling", "offset", "noise", "phase", "loop"):
-            binds = "yes" if dual > 1e-3 else "no"
-            print(f"{constraint.name:58s} {binds:>5s} {dual:8.4f} {solution.sensitivity(constraint.name):11.4f}")
 
 
 def main():
@@ -365,7 +287,7 @@ def main():
     print(f"benchmark: OTA program solved in {solve_seconds:.2f} s of CPU for its sequence of {rounds} programs, "
           f"{solve_seconds / rounds:.2f} s a program ({len(power_solution.constraints)} constraints); "
           f"the method's origin took 1 to 2 s a design")
-    print_sensitivities(power_solution)
+    print_sensitivities(power_solution, SENSITIVITY_GROUPS)
 
     bound_nv = noise["bound_nv"]
     print(f"solving the OTA program with the noise row held at {bound_nv:g} nV/rtHz", flush=True)
@@ -374,15 +296,11 @@ def main():
         print(f"error: the held noise bound no longer holds: {error}", file=sys.stderr)
         sys.exit(2)
     price = noise_price(bound_nv, program, power_solution, chosen_program, chosen_power)
-    print_sensitivities(chosen_power)
+    print_sensitivities(chosen_power, SENSITIVITY_GROUPS)
     print(f"noise at most {bound_nv:g} nV/rtHz (lowest feasible {noise['lowest_nv']:.2f}): dual {price['dual']:.4f}, "
           f"power {price['power_change_pct']:+.1f} %, pair {price['pair_area_um2']:.0f} um2 a device, "
           f"summing node {price['summing_node_pf']:.3f} pF")
-    missed = noise["missed"]
-    noise_row = {"held": True, "lowest_feasible_nv": noise["lowest_nv"], **price,
-                 "specification_nv": base.noise_v * 1e9, "specification_held": missed is None,
-                 "specification_miss_factor": 1.0 if missed is None else math.exp(missed.excess),
-                 "specification_reason": "held" if missed is None else str(missed)}
+    noise_row = {"held": True, **price, **sizing.noise_record(base, noise)}
     print(f"the specification's {base.noise_v * 1e9:g} nV/rtHz: {noise_row['specification_reason']}")
 
     print("solving for least area at that power", flush=True)
@@ -437,7 +355,7 @@ def main():
         section = "corner" if place in table else "crossing"
         sections.append((f"{section}.{place}", {
             "conditions": f"{data['process']}, {data['vdd']:.1f} V, {data['temp']:g} C, cap {data['cap']}",
-            "gain_db": figures.gain_db(place), "ugf_mhz": figures.ugf_hz(place) / 1e6,
+            "gain_db": figures.gain_db(place), "swing_gain_db": figures.swing_gain_db(place), "ugf_mhz": figures.ugf_hz(place) / 1e6,
             "program_ugf_mhz": figures.model_ugf_hz(place) / 1e6,
             "phase_margin_deg": figures.phase_margin_deg(place),
             "model_phase_margin_deg": figures.model_phase_margin_deg(place),
@@ -451,16 +369,13 @@ def main():
     sections.append(("settle_calibration", {
         "corner": base.settle_corner, "bench_ns": settled * 1e9,
         "program_ratio": chosen_program.bench_ratio["settle"], "prediction_ratio": operating.settle_ratio}))
+    sections.append(("offset_calibration", {"pool": "make offset-pool", "ratio": ratio["offset"]}))
     sections.append(("noise_row", noise_row))
     sections.append(("noise_search", noise["steps"]))
-    rows = []
-    for constraint in chosen_power.constraints:
-        dual = chosen_power.duals[constraint.name]
-        rows.append({"name": constraint.name, "group": constraint.group, "binds": bool(dual > 1e-3),
-                     "dual": dual, "sensitivity": chosen_power.sensitivity(constraint.name)})
-    sections.append(("sensitivity", rows))
+    sections.append(("sensitivity", sensitivity_rows(chosen_power)))
     output.parent.mkdir(parents=True, exist_ok=True)
-    write_toml(output, sections)
+    sizing.write_toml(output, COMMAND, "Sizes, currents, predicted figures and sensitivities of the folded-cascode OTA "
+                      "and its bias.", sections)
     print(f"sizes written to {output}")
 
 

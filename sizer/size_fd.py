@@ -6,16 +6,18 @@ import math
 import re
 import sys
 import time
+import tomllib
 from dataclasses import replace
 from pathlib import Path
 
-from .bench_fd import OFFSET_SAMPLES, candidate_cells, operating_point, operating_points, run_benches, sample_sigma
+from . import sizing
+from .bench_fd import candidate_cells, operating_point, operating_points, run_benches
 from .bias import BRANCH_UA, DIODE_LENGTHS_UM, diode_width, evaluate, replica
 from .characterise import BUILD, corners, fingers
+from .core import TYPICAL
 from .gp import InfeasibleError
-from .ota import TYPICAL
 from .ota_fd import DEVICES, SINK_VDS, SOURCE_VDS, Calibration, FdFigures, FdProgram, FdSpecification
-from .size import on_grid, toml_value
+from .sizing import held_noise, on_grid, print_sensitivities, sensitivity_rows
 from .sweep import SweepError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -52,41 +54,22 @@ def bench_units(path=ROOT / "benches" / "settle_fd.sp"):
 
 
 def solve_power(fits, table, specification, calibration):
-    """Least power by a sequence of programs, as the single-ended sizer does it.
+    """Least power by the sequence of programs of sizer/sizing.py, with this calibration."""
+    return sizing.solve_power(lambda spec, expansion: FdProgram(fits, table, spec, expansion, calibration), FdFigures,
+                              specification)
 
-    Each round condenses the load posynomials at the last optimum and sets the settle loop's count of
-    linear time constants from its linear range. The first round has no expansion point, so its loads
-    are crude, and a looser settling bound keeps it feasible.
-    """
-    count = specification.settle_tau_count
-    expansion = None
-    for rounds in range(1, 13):
-        specification = replace(specification, settle_tau_count=count)
-        first = replace(specification, settle_s=1.5 * specification.settle_s)
-        program = FdProgram(fits, table, first if expansion is None else specification, expansion, calibration)
-        solution = program.build().solve()
-        linear = FdFigures(program, solution.point).linear_range_v(specification.settle_corner)
-        bounded = min(max(linear, 10 * specification.band_v), specification.step_v)
-        updated = math.log(bounded / specification.band_v)
-        moved = expansion is None or max(abs(math.log(solution.point[k] / expansion[k])) for k in expansion)
-        if expansion is not None and abs(updated - count) < 0.01 and moved < 1e-3:
-            break
-        count = updated
-        expansion = solution.point
-    return program, solution, rounds
+
+def solver(fits, table, calibration):
+    """solve(specification): the least-power program and its solution with this calibration."""
+    def solve(specification):
+        program, solution, _ = solve_power(fits, table, specification, calibration)
+        return program, solution
+    return solve
 
 
 def round_design(point):
     """Core devices on the drawing grid with even finger counts, and whole capacitor units."""
-    rounded = dict(point)
-    core = {}
-    for device in DEVICES:
-        count = fingers(point[f"W_{device}"])
-        finger = on_grid(point[f"W_{device}"] / count)
-        length = on_grid(point[f"L_{device}"])
-        rounded[f"W_{device}"] = finger * count
-        rounded[f"L_{device}"] = length
-        core[device] = (finger * count, length, count)
+    rounded, core = sizing.round_devices(point, DEVICES)
     cmfb = {}
     for name in ("sense", "refresh"):
         # Whole units at or above the program's, so the injection and the CM loop keep their bounds
@@ -164,47 +147,83 @@ def trim_diodes(core, bias, cmfb, corner, folder):
     return bias, values
 
 
-def design(fits, table, specification, calibration, folder):
-    """Solve for least power, then least area at that power, and draw the core, the CMFB and bias_fd."""
-    program, solution, steps = solve_power(fits, table, specification, calibration)
+def design(fits, table, specification, calibration, folder, held=None):
+    """Hold the lowest noise that the program finds feasible with this calibration, a whole step above it (or
+    the bound held before, within the hysteresis), solve for least power, then least area at that power,
+    and draw the core, the CMFB and bias_fd."""
+    lowest, missed, steps = sizing.lowest_noise(solver(fits, table, calibration),
+                                                lambda program, point: FdFigures(program, point).noise_v(),
+                                                specification)
+    bound = held_noise(lowest, held)
+    noise = {"bound_nv": bound, "lowest_nv": lowest, "missed": missed, "steps": steps}
+    print(f"lowest feasible noise {lowest:.2f} nV/rtHz, holding {bound:g} nV/rtHz", flush=True)
+    specification = replace(specification, with_noise=True, noise_v=bound * 1e-9)
+    program, solution, rounds = solve_power(fits, table, specification, calibration)
     area = program.build(power_cap=1.01 * solution.objective).solve()
     rounded, core, cmfb = round_design(area.point)
     bias = bias_sizes(rounded, fits, specification.headroom_margin_v)
     bias, trimmed = trim_diodes(core, bias, cmfb, table[TYPICAL], Path(folder) / "trim")
-    return {"program": program, "solution": solution, "steps": steps, "rounded": rounded, "core": core,
-            "cmfb": cmfb, "bias": bias, "trimmed": trimmed}
+    return {"program": program, "solution": solution, "steps": rounds, "rounded": rounded, "core": core,
+            "cmfb": cmfb, "bias": bias, "trimmed": trimmed, "noise": noise}
 
 
-def calibrate(fits, table, specification, candidate, folder):
-    """Bench figures of a drawn candidate, and the calibration that they give against the bare model."""
+def committed_point(path=OUTPUT):
+    """The committed design as a point of the program, with the bias tracking it was measured with."""
+    sizes = tomllib.loads(Path(path).read_text())
+    point = {f"{axis}_{device}": sizes["ota_fd"][device][key] for device in DEVICES
+             for axis, key in (("W", "w_um"), ("L", "l_um"))}
+    point.update({f"I_{name}": sizes["currents"][f"{name}_ua"] for name in ("tail", "source", "sink")})
+    point.update({"N_sense": float(sizes["cmfb"]["sense_units"]), "N_refresh": float(sizes["cmfb"]["refresh_units"])})
+    tracking = {corner: {k: sizes["calibration"][corner][f"{k}_factor"] for k in ("tail", "source", "sink")}
+                for corner in corners()}
+    return point, tracking
+
+
+def offset_ratio(fits, table, specification):
+    """The pooled offset sigma over the model's, both on the committed design that the pool ran."""
+    pooled = sizing.pooled_offset("fully_differential", sizing.cell_sizes(ROOT / "cells" / "ota_fd.spice"))
+    point, tracking = committed_point()
+    model = FdFigures(FdProgram(fits, table, specification, None, Calibration(tracking=tracking)),
+                      point).model_offset_sigma_v()
+    print(f"offset: pooled sigma {pooled * 1e3:.3f} mV on the committed design, the model's {model * 1e3:.3f} mV, "
+          f"ratio {pooled / model:.3f}", flush=True)
+    return pooled / model
+
+
+def calibrate(fits, table, specification, candidate, offset, folder):
+    """Bench figures of a drawn candidate, and the calibration that they give against the bare model.
+
+    The offset's ratio is the pooled one, which no bench of the candidate moves.
+    """
     cells = candidate_cells(candidate["core"], candidate["bias"], candidate["cmfb"])
     operating = operating_points(cells, table, Path(folder) / "operating")
     rounded = candidate["rounded"]
     tracking = {name: {current: values[f"{current}_ua"] / rounded[f"I_{current}"]
                        for current in ("tail", "source", "sink")} for name, values in operating.items()}
     model = FdFigures(FdProgram(fits, table, specification, None, Calibration(tracking=tracking)), rounded)
-    ac, settle, offsets = run_benches(cells, table, specification.settle_corner, TYPICAL, folder)
-    sigma = sample_sigma(offsets) * 1e-3
+    ac, settle = run_benches(cells, table, specification.settle_corner, folder)
     measured = Calibration(
         tracking=tracking,
         gain_offset_db={c: model.model_gain_db(c) - ac[c]["gain_db"] for c in table},
+        swing_offset_db={c: model.model_swing_gain_db(c) - ac[c]["swing_gain_db"] for c in table},
         excess_lag_deg={c: model.model_phase_margin_deg(c) - ac[c]["pm_deg"] for c in table},
         ugf_ratio={c: model.model_ugf_hz(c) / (1e6 * ac[c]["ugf_mhz"]) for c in table},
         settle=1e-9 * settle["settle_ns"] / model.model_settling_s(specification.settle_corner),
         common=1e-9 * settle["cm_recovery_ns"] / model.model_common_recovery_s(specification.settle_corner),
-        offset=sigma / model.model_offset_sigma_v())
-    bench = {"ac": ac, "settle": settle, "offset_sigma_mv": sigma * 1e3, "offsets_mv": offsets,
-             "operating": operating}
+        offset=offset)
+    bench = {"ac": ac, "settle": settle, "operating": operating}
     return measured, bench
 
 
 def moves(measured, used):
     """Largest change of each kind from the calibration that the design was solved with."""
     ratio = lambda new, old: abs(math.log(new / old))
+    gains = list(measured.gain_offset_db.items()) + [(f"{c} swing", v) for c, v in measured.swing_offset_db.items()]
+    before = {**used.gain_offset_db, **{f"{c} swing": v for c, v in used.swing_offset_db.items()}}
     return {
         "current": max(ratio(measured.tracking[c][k], used.tracking.get(c, {}).get(k, 1.0))
                        for c in measured.tracking for k in measured.tracking[c]),
-        "gain": max(abs(measured.gain_offset_db[c] - used.gain_offset_db.get(c, 0.0)) for c in measured.gain_offset_db),
+        "gain": max(abs(value - before.get(name, 0.0)) for name, value in gains),
         "lag": max(abs(measured.excess_lag_deg[c] - used.excess_lag_deg.get(c, 0.0)) for c in measured.excess_lag_deg),
         "ratio": max([ratio(measured.ugf_ratio[c], used.ugf_ratio.get(c, 1.0)) for c in measured.ugf_ratio]
                      + [ratio(measured.settle, used.settle), ratio(measured.offset, used.offset),
@@ -226,9 +245,10 @@ def damped(measured, used, rounds):
     return Calibration(
         tracking=measured.tracking,
         gain_offset_db={c: half(v, used.gain_offset_db[c]) for c, v in measured.gain_offset_db.items()},
+        swing_offset_db={c: half(v, used.swing_offset_db[c]) for c, v in measured.swing_offset_db.items()},
         excess_lag_deg={c: half(v, used.excess_lag_deg[c]) for c, v in measured.excess_lag_deg.items()},
         ugf_ratio={c: geometric(v, used.ugf_ratio[c]) for c, v in measured.ugf_ratio.items()},
-        settle=geometric(measured.settle, used.settle), offset=geometric(measured.offset, used.offset),
+        settle=geometric(measured.settle, used.settle), offset=measured.offset,
         common=geometric(measured.common, used.common))
 
 
@@ -241,32 +261,37 @@ def report_round(rounds, candidate, measured, bench, moved, table):
         ac = bench["ac"][c]
         print(f"round {rounds}: {c:8s} currents over design " + "/".join(
             f"{measured.tracking[c][k]:.3f}" for k in ("tail", "source", "sink"))
-            + f", gain {ac['gain_db']:.2f} dB ({measured.gain_offset_db[c]:+.2f} model), ugf {ac['ugf_mhz']:.1f} MHz "
+            + f", gain {ac['gain_db']:.2f} dB ({measured.gain_offset_db[c]:+.2f} model), at the swing's ends "
+            f"{ac['swing_gain_db']:.2f} dB ({measured.swing_offset_db[c]:+.2f} model), ugf {ac['ugf_mhz']:.1f} MHz "
             f"(model/bench {measured.ugf_ratio[c]:.3f}), PM {ac['pm_deg']:.2f} deg (excess lag "
             f"{measured.excess_lag_deg[c]:+.2f}), output common mode {ac['output_cm_mv']:+.2f} mV")
     settle = bench["settle"]
     print(f"round {rounds}: settling {settle['settle_ns']:.2f} ns (bench/model {measured.settle:.3f}), "
-          f"common-mode recovery {settle['cm_recovery_ns']:.2f} ns (bench/model {measured.common:.3f}), output common mode {settle['output_cm_mv']:+.2f} mV; "
-          f"offset sigma {bench['offset_sigma_mv']:.3f} mV over {OFFSET_SAMPLES} seeds (bench/model {measured.offset:.3f})")
+          f"common-mode recovery {settle['cm_recovery_ns']:.2f} ns (bench/model {measured.common:.3f}), "
+          f"output common mode {settle['output_cm_mv']:+.2f} mV")
     print(f"round {rounds}: largest moves {100 * moved['current']:.2f} % current, {moved['gain']:.2f} dB, "
           f"{moved['lag']:.2f} deg, {100 * moved['ratio']:.2f} % ratio", flush=True)
 
 
 def track_bench(fits, table, specification, folder):
-    """Solve, draw and bench until the bench figures stop moving the calibration.
+    """Solve, draw and bench until the bench figures stop moving the calibration and the noise bound holds.
 
     The design of the last round was solved with a calibration that its own benches confirm within the
     tolerances, so it is the result, with its bench figures.
     """
-    used = Calibration()
+    offset = offset_ratio(fits, table, specification)
+    used = Calibration(offset=offset)
+    held = None
     for rounds in range(1, ROUNDS + 1):
-        candidate = design(fits, table, specification, used, folder)
-        print(f"round {rounds}: running ota_fd_ac at {', '.join(table)}, settle_fd at {specification.settle_corner} "
-              f"and ota_fd_offset over {OFFSET_SAMPLES} seeds at {TYPICAL}", flush=True)
-        measured, bench = calibrate(fits, table, specification, candidate, Path(folder) / "bench")
+        candidate = design(fits, table, specification, used, folder, held)
+        changed = candidate["noise"]["bound_nv"] != held
+        held = candidate["noise"]["bound_nv"]
+        print(f"round {rounds}: running ota_fd_ac at {', '.join(table)} and settle_fd at "
+              f"{specification.settle_corner}", flush=True)
+        measured, bench = calibrate(fits, table, specification, candidate, offset, Path(folder) / "bench")
         moved = moves(measured, used)
         report_round(rounds, candidate, measured, bench, moved, table)
-        if converged(moved):
+        if converged(moved) and not changed:
             return candidate, used, measured, bench, rounds
         used = damped(measured, used, rounds)
     raise SweepError(f"the bench calibration still moved after {ROUNDS} rounds")
@@ -279,6 +304,8 @@ def figures_by_corner(figures, measured, bench, table):
         rows[c] = {
             "conditions": f"{data['process']}, {data['vdd']:.1f} V, {data['temp']:g} C, cap {data['cap']}",
             "gain_db": figures.gain_db(c), "model_gain_db": figures.model_gain_db(c), "bench_gain_db": ac["gain_db"],
+            "swing_gain_db": figures.swing_gain_db(c), "model_swing_gain_db": figures.model_swing_gain_db(c),
+            "bench_swing_gain_db": ac["swing_gain_db"],
             "ugf_mhz": figures.ugf_hz(c) / 1e6, "model_ugf_mhz": figures.model_ugf_hz(c) / 1e6,
             "bench_ugf_mhz": ac["ugf_mhz"],
             "phase_margin_deg": figures.phase_margin_deg(c), "model_phase_margin_deg": figures.model_phase_margin_deg(c),
@@ -298,6 +325,7 @@ def figures_by_corner(figures, measured, bench, table):
 def summary(figures, bench, table, specification):
     worst = lambda values: min(values, key=values.get)
     gains = {c: figures.gain_db(c) for c in table}
+    swings = {c: figures.swing_gain_db(c) for c in table}
     ugfs = {c: figures.ugf_hz(c) for c in table}
     margins = {c: figures.phase_margin_deg(c) for c in table}
     common = {c: figures.common_margin_deg(c) for c in table}
@@ -309,14 +337,17 @@ def summary(figures, bench, table, specification):
     settle = bench["settle"]
     return [
         ("gain_db", gains[worst(gains)], worst(gains), bench["ac"][worst(gains)]["gain_db"], "lowest over the corners"),
+        ("swing_gain_db", swings[worst(swings)], worst(swings), bench["ac"][worst(swings)]["swing_gain_db"],
+         "differential, each output at vcm +- 0.6 V, lowest over the corners"),
         ("ugf_mhz", ugfs[worst(ugfs)] / 1e6, worst(ugfs), bench["ac"][worst(ugfs)]["ugf_mhz"],
          "into 2 pF and the sense capacitors on each side, lowest"),
         ("phase_margin_deg", margins[worst(margins)], worst(margins), bench["ac"][worst(margins)]["pm_deg"],
          "differential unity feedback, lowest"),
         ("settling_ns", figures.settling_s(corner) * 1e9, corner, settle["settle_ns"],
          "0.1 % of a 2 V differential step in settle_fd"),
-        ("offset_sigma_mv", figures.offset_sigma_v() * 1e3, TYPICAL, bench["offset_sigma_mv"],
-         f"pair, folding sources and sinks, {OFFSET_SAMPLES} fixed seeds on the bench"),
+        ("offset_sigma_mv", figures.offset_sigma_v() * 1e3, TYPICAL, float("nan"),
+         "pair, folding sources and sinks, calibrated on the pooled runs of make offset-pool"),
+        ("noise_nv", figures.noise_v() * 1e9, TYPICAL, float("nan"), "differential, input referred at 1 kHz"),
         ("common_margin_deg", common[worst(common)], worst(common), float("nan"),
          "common-mode loop through the sinks, model only"),
         ("replica_error_mv", float("nan"), error, errors[error],
@@ -329,32 +360,6 @@ def summary(figures, bench, table, specification):
         ("injection_mv", figures.injection_v() * 1e3, TYPICAL, float("nan"), "switch charge over the refresh capacitor"),
         ("power_mw", figures.power_w() * 1e3, TYPICAL, float("nan"), "one core, without bias_fd"),
     ]
-
-
-def write_toml(path, sections):
-    lines = [f"# Generated by {COMMAND}. Do not edit by hand.",
-             "# Sizes, currents, predicted and bench figures and sensitivities of the fully differential OTA, "
-             "its CMFB and bias_fd.", ""]
-    for header, rows in sections:
-        for row in rows if isinstance(rows, list) else [rows]:
-            lines.append(f"[[{header}]]" if isinstance(rows, list) else f"[{header}]")
-            lines += [f"{key} = {toml_value(value)}" for key, value in row.items() if not _missing(value)]
-            lines.append("")
-    temporary = path.with_suffix(".toml.partial")
-    temporary.write_text("\n".join(lines))
-    temporary.replace(path)
-
-
-def _missing(value):
-    return isinstance(value, float) and not math.isfinite(value)
-
-
-def print_sensitivities(solution):
-    print(f"{'constraint':62s} {'dual':>8s} {'dlogP/dlogB':>11s}")
-    for constraint in solution.constraints:
-        dual = solution.duals[constraint.name]
-        if dual > 1e-3:
-            print(f"{constraint.name:62s} {dual:8.4f} {solution.sensitivity(constraint.name):11.4f}")
 
 
 def main():
@@ -385,7 +390,7 @@ def main():
     print(f"calibration converged after {rounds} rounds in {time.time() - start:.0f} s", flush=True)
 
     program, solution, rounded = candidate["program"], candidate["solution"], candidate["rounded"]
-    print_sensitivities(solution)
+    print_sensitivities(solution, ("gain", "swing", "settling", "offset", "noise", "phase", "common"))
     figures = FdFigures(FdProgram(fits, table, program.spec, None, used), rounded)
     predicted = summary(figures, bench, table, specification)
     print(f"{'figure':20s} {'predicted':>10s} {'bench':>10s}  corner")
@@ -414,21 +419,20 @@ def main():
         "rounds": rounds, "settle_ratio": used.settle, "offset_ratio": used.offset, "common_ratio": used.common,
         "settle_ratio_measured": measured.settle, "offset_ratio_measured": measured.offset,
         "common_ratio_measured": measured.common,
-        "settle_bench_ns": bench["settle"]["settle_ns"], "settle_output_cm_mv": bench["settle"]["output_cm_mv"],
-        "offset_sigma_bench_mv": bench["offset_sigma_mv"]}))
+        "offset_pool": "make offset-pool",
+        "settle_bench_ns": bench["settle"]["settle_ns"], "settle_output_cm_mv": bench["settle"]["output_cm_mv"]}))
     for corner in table:
         sections.append((f"calibration.{corner}", {
             **{f"{k}_factor": v for k, v in used.tracking[corner].items()},
-            "gain_offset_db": used.gain_offset_db[corner], "excess_lag_deg": used.excess_lag_deg[corner],
+            "gain_offset_db": used.gain_offset_db[corner], "swing_offset_db": used.swing_offset_db[corner],
+            "excess_lag_deg": used.excess_lag_deg[corner],
             "ugf_ratio": used.ugf_ratio[corner]}))
-    rows = []
-    for constraint in solution.constraints:
-        dual = solution.duals[constraint.name]
-        rows.append({"name": constraint.name, "group": constraint.group, "binds": bool(dual > 1e-3),
-                     "dual": dual, "sensitivity": solution.sensitivity(constraint.name)})
-    sections.append(("sensitivity", rows))
+    sections.append(("noise_row", sizing.noise_record(specification, candidate["noise"])))
+    sections.append(("noise_search", candidate["noise"]["steps"]))
+    sections.append(("sensitivity", sensitivity_rows(solution)))
     output.parent.mkdir(parents=True, exist_ok=True)
-    write_toml(output, sections)
+    sizing.write_toml(output, COMMAND, "Sizes, currents, predicted and bench figures and sensitivities of the fully "
+                      "differential OTA, its CMFB and bias_fd.", sections)
     print(f"sizes written to {output}")
 
 

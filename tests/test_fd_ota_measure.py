@@ -2,6 +2,7 @@
 
 import math
 import pathlib
+import shutil
 
 import numpy as np
 import pytest
@@ -11,6 +12,12 @@ from measure_run import run_script
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 AC_SCRIPT = ROOT / "benches" / "ota_fd_ac_measure.py"
 HELD_SCRIPT = ROOT / "benches" / "ota_fd_measure.py"
+CASES = ROOT / "tests" / "cases"
+
+# Swing records of tests/cases: loop gains of 68 and 64 dB (phase 1, outp high and low) and 66 and 70 dB
+# (phase 2); the refused case holds phase 2's high end 35.5 mV below vcm
+SWING_GOOD = CASES / "ota_fd_ac_swing_good"
+SWING_REFUSED = CASES / "ota_fd_ac_swing_refused"
 
 # two-pole loop, 60 dB, poles at 1 kHz and 10 MHz, the bench's sweep of 40 points a decade
 GAIN = 1e3
@@ -31,12 +38,15 @@ def exact(second_pole_hz, gain=GAIN):
     return crossing / 1e6, margin
 
 
-def write_phase(folder, phase, loop, common_mode=VCM + 0.004):
+def write_phase(folder, phase, loop, common_mode=VCM + 0.004, swing=SWING_GOOD):
     with open(folder / f"ota_fd_ac_phase{phase}.txt", "w") as handle:
         handle.write(" frequency       loop_real       loop_imaginary\n")
         for frequency, value in zip(FREQUENCY, loop):
             handle.write(f" {frequency:.8e}  {value.real:.8e}  {value.imag:.8e}\n")
     write_operating(folder / f"ota_fd_ac_phase{phase}.op", common_mode)
+    for end in ("high", "low"):
+        name = f"ota_fd_ac_phase{phase}_outp_{end}.out"
+        shutil.copy(swing / name, folder / name)
 
 
 def write_operating(path, common_mode):
@@ -96,6 +106,55 @@ def test_fd_ac_missing_and_garbled_fail(tmp_path):
     assert code != 0 and figures == {}
     write_phase(tmp_path, 2, two_pole(1e6))
     (tmp_path / "ota_fd_ac_phase2.op").write_text("common_mode_v = nan-garbage\nvcm_v = 1.5\n")
+    code, figures, log = run_script(AC_SCRIPT, tmp_path)
+    assert code != 0 and figures == {}
+
+
+def test_fd_ac_swing_good_case(tmp_path):
+    print("ota_fd_ac test: the good swing case gives the lowest of its four ends, 64 dB, beside the loop figures")
+    for phase in (1, 2):
+        write_phase(tmp_path, phase, two_pole(1e6))
+    code, figures, log = run_script(AC_SCRIPT, tmp_path)
+    assert code == 0, log
+    assert figures["swing_gain_db"] == pytest.approx(64.0, abs=1e-6)
+    assert figures["gain_db"] == pytest.approx(60.0, abs=0.01)
+    assert set(figures) == {"output_cm_mv", "gain_db", "ugf_mhz", "pm_deg", "swing_gain_db"}
+
+
+def test_fd_ac_swing_refused_case(tmp_path):
+    print("ota_fd_ac test: an end of the swing held 35.5 mV below vcm refuses the swing figure alone")
+    for phase in (1, 2):
+        write_phase(tmp_path, phase, two_pole(1e6), swing=SWING_REFUSED)
+    code, figures, log = run_script(AC_SCRIPT, tmp_path)
+    assert code == 0, log
+    assert "swing_gain_db" not in figures
+    assert set(figures) == {"output_cm_mv", "gain_db", "ugf_mhz", "pm_deg"}
+    assert "phase 2 outp high" in log and "no swing figure" in log
+
+
+@pytest.mark.parametrize("name,value", [("loop_real", -2000.0), ("outn_v", 0.9)])
+def test_fd_ac_swing_unsound_end_refused(tmp_path, name, value):
+    print(f"ota_fd_ac test: {name} = {value} at phase 1's low end refuses the swing figure alone")
+    for phase in (1, 2):
+        write_phase(tmp_path, phase, two_pole(1e6))
+    path = tmp_path / "ota_fd_ac_phase1_outp_low.out"
+    lines = [f"{name} = {value:.10e}" if line.startswith(name + " ") else line
+             for line in path.read_text().splitlines()]
+    path.write_text("\n".join(lines) + "\n")
+    code, figures, log = run_script(AC_SCRIPT, tmp_path)
+    assert code == 0, log
+    assert "swing_gain_db" not in figures and "gain_db" in figures
+
+
+def test_fd_ac_swing_missing_and_garbled_fail(tmp_path):
+    print("ota_fd_ac test: a missing or garbled swing record fails with no figure")
+    for phase in (1, 2):
+        write_phase(tmp_path, phase, two_pole(1e6))
+    (tmp_path / "ota_fd_ac_phase2_outp_high.out").unlink()
+    code, figures, log = run_script(AC_SCRIPT, tmp_path)
+    assert code != 0 and figures == {}
+    write_phase(tmp_path, 2, two_pole(1e6))
+    (tmp_path / "ota_fd_ac_phase1_outp_high.out").write_text("common_mode_v = 1.5\nvcm_v = 1.5\n")
     code, figures, log = run_script(AC_SCRIPT, tmp_path)
     assert code != 0 and figures == {}
 

@@ -2,6 +2,7 @@
 
 from pathlib import Path
 
+from scipy.optimize import brentq
 from measure_run import run_script
 from test_loop_measure import FREQUENCY, SECOND_POLE_HZ, exact_margin, two_pole, write_loop
 
@@ -34,6 +35,10 @@ def run(folder):
     return code, figures
 
 
+def exact_crossing_mhz(second_pole_hz):
+    return brentq(lambda f: abs(two_pole(f, second_pole_hz)) - 1, 1e3, 1e10) / 1e6
+
+
 def test_known_margins(tmp_path):
     print("Differential loops with the second pole at 10 MHz, one common-mode loop at 4 MHz")
     write_all(tmp_path, {"common_ota2_phase2_sar_off": 4e6})
@@ -41,6 +46,15 @@ def test_known_margins(tmp_path):
     assert code == 0
     assert abs(figures["pm_deg"] - exact_margin(SECOND_POLE_HZ)) < 0.2
     assert abs(figures["cm_pm_deg"] - exact_margin(4e6)) < 0.2
+    assert abs(figures["cm_crossover_mhz"] / exact_crossing_mhz(4e6) - 1) < 0.01
+
+
+def test_lowest_common_crossover_not_from_differential(tmp_path):
+    print("A differential loop at 2 MHz and a common-mode loop at 5 MHz: the crossover is the common-mode one")
+    write_all(tmp_path, {"differential_ota1_phase2_sar_on": 2e6, "common_ota2_phase1_sar_on": 5e6})
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert abs(figures["cm_crossover_mhz"] / exact_crossing_mhz(5e6) - 1) < 0.01
 
 
 def test_worst_in_both_orders(tmp_path):

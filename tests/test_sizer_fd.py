@@ -8,7 +8,7 @@ from sizer.ota_fd import Calibration, FdFigures, FdProgram
 from sizer.size_fd import converged, damped, moves, round_design
 
 QUANTITIES = ("gm", "gds", "vdss", "overdrive", "vgs", "cgate", "cdrain", "csource", "noise")
-ROLES = ("tail", "pair", "ncascode", "mirror", "source", "pcascode")
+ROLES = ("tail", "pair", "ncascode", "mirror", "source", "pcascode", "pcascode_swing", "ncascode_swing")
 CORNERS = {"tt": {"process": "tt", "vdd": 3.3, "temp": 27.0, "cap": "typ"},
            "ss_hot": {"process": "ss", "vdd": 3.0, "temp": 105.0, "cap": "wcs"}}
 POINT = {"W_tail": 80.0, "L_tail": 1.0, "W_pair": 200.0, "L_pair": 0.5, "W_source": 150.0, "L_source": 0.8,
@@ -27,7 +27,15 @@ def fits():
              "vgs": monomial(0.7, -0.1, 0.1, 0.1), "cgate": monomial(5e-15, 1.0, 1.0, 0.0),
              "cdrain": monomial(1e-15, 1.0, 0.0, 0.0), "csource": monomial(1e-15, 1.0, 0.0, 0.0),
              "noise": monomial(1e-16, -1.0, -1.0, 0.0)}
-    return {corner: {role: {"fits": dict(table)} for role in ROLES} for corner in CORNERS}
+    result = {corner: {role: {"fits": dict(table)} for role in ROLES} for corner in CORNERS}
+    for corner in CORNERS:
+        # A squeezed cascode's output conductance four times its own; the length draws' slope as the kit's roll-off
+        result[corner]["pcascode_swing"]["fits"]["gds"] = monomial(4e-7, 0.0, -1.0, 1.0)
+        result[corner]["ncascode_swing"]["fits"]["gds"] = monomial(4e-7, 0.0, -1.0, 1.0)
+        for role in ("pair", "source", "mirror"):
+            result[corner][role]["fits"]["length_slope"] = {"terms": [monomial(6e-3, 0.0, -5.0, 0.0),
+                                                                      monomial(0.05, 0.0, -1.0, 0.0)]}
+    return result
 
 
 def program(calibration=None):
@@ -46,6 +54,25 @@ def test_gain_offset_raises_the_gain_that_the_program_holds():
     ratio = constraint_value(offset, "gain at ss_hot") / constraint_value(plain, "gain at ss_hot")
     assert ratio == pytest.approx(10 ** (6 / 20))
     assert constraint_value(offset, "gain at tt") == pytest.approx(constraint_value(plain, "gain at tt"))
+
+
+def test_swing_offset_raises_the_gain_held_at_the_swing_ends():
+    print("checking that the swing's ends take their own 6 dB offset, and that the squeezed cascodes lower that gain")
+    plain = program().build()
+    offset = program(Calibration(swing_offset_db={"ss_hot": 6.0})).build()
+    name = "gain at the swing's ends at ss_hot"
+    assert constraint_value(offset, name) / constraint_value(plain, name) == pytest.approx(10 ** (6 / 20))
+    figures = FdFigures(program(), POINT)
+    assert figures.model_swing_gain_db("tt") < figures.model_gain_db("tt") - 1.0
+
+
+def test_length_draws_count_in_the_offset():
+    print("checking that a longer pair shrinks the offset by the roll-off's L**-5 term of the length draw")
+    figures = FdFigures(program(), POINT)
+    longer = FdFigures(program(), {**POINT, "L_pair": 0.65, "W_pair": POINT["W_pair"] * 0.5 / 0.65})
+    assert longer.model_offset_sigma_v() < figures.model_offset_sigma_v()
+    slope = 6e-3 * 0.5 ** -5 + 0.05 / 0.5
+    assert figures.model_offset_sigma_v() > math.sqrt(2) * 3e-3 * slope
 
 
 def test_settle_offset_and_common_ratios_scale_their_rows():

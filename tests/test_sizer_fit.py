@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from sizer.fit import fit_monomial, monomial_of
+from sizer.fit import fit_monomial, fit_two_terms, monomial_of
 from sizer.posynomial import Monomial, condense
 
 
@@ -56,3 +56,16 @@ def test_condensed_monomial_touches_and_stays_below():
     assert lower.value(point) == pytest.approx(posynomial.value(point))
     for other in ({"x": 2.0, "y": 1.0}, {"x": 0.1, "y": 10.0}, {"x": 5.0, "y": 0.2}):
         assert lower.value(other) <= posynomial.value(other) * (1 + 1e-12)
+
+
+def test_two_terms_follow_a_steep_and_a_gentle_fall():
+    print("fitting 2e-3 L**-6 + 0.05 L**-1 W**-0.2 over the slope grid, which one monomial misses by far")
+    grid = [(w, l, i) for w in (4.0, 16.0, 64.0) for l in (0.5, 0.75, 1.0, 1.5) for i in (5.0, 20.0, 80.0)]
+    inputs = {"W": [w for w, _, _ in grid], "L": [l for _, l, _ in grid], "I": [i for _, _, i in grid]}
+    output = [2e-3 * l ** -6 + 0.05 * l ** -1 * w ** -0.2 for w, l, _ in grid]
+    _, _, single = fit_monomial(inputs, output)
+    terms, worst = fit_two_terms(inputs, output, "L")
+    assert single > 0.2 and worst < 0.01
+    point = {"W": Monomial(16.0), "L": Monomial(0.5), "I": Monomial(20.0)}
+    value = monomial_of({"terms": terms}, point).value({})
+    assert value == pytest.approx(2e-3 * 0.5 ** -6 + 0.05 / 0.5 * 16.0 ** -0.2, rel=0.01)

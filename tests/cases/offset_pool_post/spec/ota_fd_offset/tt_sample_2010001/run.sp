@@ -1,0 +1,3 @@
+* run at tt, 3.3 V, 27 C
+.option seed=2010001 reltol=1e-4 method=gear
+.include cells.spice

@@ -11,3 +11,7 @@ An operating point of the sized core at ff, 3.0 V, 105 C showed ctrl only 1.0 mV
 ## Fix
 
 None in the cells. The sizer records ctrl − vref at every corner (replica_error_mv in sizer/ota_fd_sizes.toml, at most 1.8 mV) beside the bench's held figure. The held figure stays inside the benches' ±30 mV band with 7.6 mV to spare at the crossing; a hold resistance of tens of MOhm would remove the drop and still leave the hold's pole far below the loop's crossing.
+
+## Later
+
+At ff, 3.6 V, 105 C the same drop reached 40.5 mV and took the held figure out of its band. The holds are now 10 MOhm from grounded sources (design failure note "Sense capacitors held through 1 GOhm leave the loop bench's common mode off", section "Later"), which leaves the drop under 0.5 mV at every corner and crossing.

@@ -25,3 +25,7 @@ The bench finds each operating point by Newton. A `.nodeset` puts every net of t
 The worst margins moved by 0.2 degrees or less. The second OTA's common-mode loop in phase 1 with the SAR connected, whose crossover is the lowest (28 MHz at tt), moved by 0.7 to 1.2 degrees at every corner, cold ones included, which points to the 1 MOhm holds' pole rather than to the offset below.
 
 At 105 C the holds carry the switches' leakage into ctrl, read from the operating point as the holds' current: at ss_hot 8 pA in phase 1 and 25 pA in phase 2, which across two 1 GOhm holds in parallel put the outputs' common mode 5 and 13 mV low; at ff, 3.0 V, 105 C 23 and 43 pA put it 13 and 22 mV low, 8 mV inside the bench's ±30 mV refusal band. In the running filter the refresh capacitors reset ctrl every period, so this offset belongs to the bench alone.
+
+## Later: 10 MOhm from grounded sources
+
+At ff, 3.6 V, 105 C with cap bcs the leakage into ctrl reached 57 pA in phase 1 and 80 pA in phase 2, and through the two 1 GOhm holds it put the held output common mode of ota_fd_ac 40.5 mV low, so ota_fd_ac and loop_fd refused every figure at that crossing. Every FD bench that holds ctrl (ota_fd_ac, loop_fd and the FD sizer's operating-point deck) now holds each sense capacitor through 10 MOhm from a source referred to ground, `bhold_p hold_p 0 v = v(outp) - v(vcm) + v(vref)`, so that the hold's current stays off the outputs. The leakage then moves the held common mode by under 0.5 mV, and the holds' pole (13 to 20 kHz with 1.6 to 2.4 pF on ctrl) lies three decades under the lowest common-mode crossover, 23.8 MHz at ss_hot, which loop_fd now prints as cm_crossover_mhz. The loop margins moved by 0.12 degrees or less at every corner. The crossing row fd_ota_output_cm_fast_hot holds the held common mode at ff, 3.6 V, 105 C within its ±30 mV band.
