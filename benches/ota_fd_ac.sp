@@ -133,9 +133,9 @@ set wr_singlescale
 set wr_vecnames
 save outp outn feedback_p feedback_n vprobe_p#branch vprobe_n#branch vcm vref ctrl
 
-* Turn off ngspice's fallback to a pseudo-transient, so that an operating point that Newton does not
-* find fails instead of standing in for it.
-optran 1 1 1 0 1u 0
+* ngspice's fallback to a pseudo-transient stays on. Newton finds every operating point of the sound
+* core, but not that of a CMFB whose loop is broken, whose outputs sit hundreds of mV off; the
+* measurement refuses any figure whose held common mode lies outside its band.
 
 foreach phase 1 2
   if $phase = 1

@@ -196,8 +196,8 @@ The DC gain is set by the input and feedback branches alone. Their
 mismatch, and not the OTAs, sets the DC gain's spread. filter_dc prints
 the output offset without mismatch as offset_mv: the mean of its two
 settled outputs less the mean of its two inputs. The characteristics table
-gives its minimum and maximum over the corners: -1.12 mV at tt, and from
--2.11 mV at ff_cold to -0.48 mV at ss_hot (filter_dc, OTA core extracted,
+gives its minimum and maximum over the corners: -1.09 mV at tt, and from
+-2.12 mV at ff_cold to -0.48 mV at ss_hot (filter_dc, OTA core extracted,
 the sign-off run above). The offset cancels in any two-level measurement.
 
 The OTA's input-referred noise at 1 kHz is 107.8 to 141.0 nV/rtHz,
@@ -337,8 +337,9 @@ power. Each constraint's logarithmic sensitivity is its dual variable.
    * - Calibration
      - none
      - the sizer runs the OTA benches on its own result and holds the next
-       program to them (bias tracking, excess phase lag, settling and
-       offset ratios)
+       program to them (bias tracking, excess phase lag, settling ratio),
+       and scales its offset model by a sigma pooled over seeds other than
+       the offset row's (make offset-pool)
      - the bias network's currents track by 0.83 to 1.41 over the corners
        (operating points of the schematic in make size)
 
@@ -354,7 +355,7 @@ that tightening the bound by 1 % raises the power by about s %.
    * - Constraint
      - Sensitivity
    * - settling at ss_hot, slewing on the source current
-     - 1.76
+     - 1.74
    * - hold-phase loop margin at ff_hot
      - 0.50
    * - pcascode length at its least
@@ -362,31 +363,32 @@ that tightening the bound by 1 % raises the power by about s %.
    * - folding current (structure)
      - 0.38
    * - phase margin at ff_hot
-     - 0.32
+     - 0.30
    * - source saturated at ss_hot
-     - 0.24
-   * - noise at tt, held at 126 nV/rtHz
+     - 0.23
+   * - noise at tt, held at 127 nV/rtHz
      - 0.17
    * - gain at ss_cold
-     - 0.086
+     - 0.085
    * - pair overdrive at least 0.05 V at ff_hot
-     - 0.083
+     - 0.085
    * - gain at ss_hot
-     - 0.051
+     - 0.049
 
 The program holds the OTA's input noise at 1 kHz at the lowest bound that
 it finds feasible with every other row kept. Each bench round of make size
 bisects the noise bound, with the phase-one problem deciding each step, and
-holds the lowest feasible bound (125.7 nV/rtHz) rounded up to 126 nV/rtHz.
-That row's dual is 0.17, and it costs 6.3 % more power than the same
-program without it (a model figure, sizer/ota_sizes.toml, [noise_row]).
-The pair grows from 105 to 192 um² a device and the summing node from
-0.34 to 0.58 pF. The noise stretch (60 nV/rtHz) stays out of reach: the
+holds a whole step above the lowest feasible bound, keeping the bound of an
+earlier round while it stays within 2 nV/rtHz of it: the last round's lowest
+feasible bound is 125.3 nV/rtHz, and it holds 127 nV/rtHz. That row's dual
+is 0.16, and it costs 5.5 % more power than the same program without it (a
+model figure, sizer/ota_sizes.toml, [noise_row]). The pair grows from 112 to
+183 um² a device and the summing node from 0.36 to 0.55 pF. The noise stretch (60 nV/rtHz) stays out of reach: the
 phase-one problem misses it by a factor of 1.31 and names the phase margin
 at ff_hot, the noise row itself, the settling at ss_hot and the shortest
 pMOS cascode as the rows that block it, because input devices large enough
 for it load the folding nodes and the summing node. The design reads 107.8
-to 141.0 nV/rtHz (123.2 at tt, worst at ss_hot) against the sizer's 126.1
+to 141.0 nV/rtHz (123.2 at tt, worst at ss_hot) against the sizer's 126.7
 nV/rtHz at tt (.noise estimate, extracted core, ota_noise in the sign-off
 run above).
 
@@ -402,16 +404,16 @@ Mismatch
 --------
 
 The OTA's input offset sigma over 40 fixed-seed mismatch samples at tt is
-1.78 mV on the extracted core (the limit is 3 mV, ota_offset in the
-sign-off run above). `signoff sim signoff/biquad.toml ota_offset` on the
-same sizes reads 1.69 to 1.90 mV over the four corners on the extracted
-core (worst at ss_cold), and 1.78 mV at tt with `--schematic`. On the
-earlier sizes the extracted core read 1.72 mV and the schematic 2.41 mV
-(design failure note "Offset sigma differs between the schematic and the
-extracted core"), because the extracted netlist holds one instance a finger
-and averages the kit's length and width draws. The present input pair has
-1.4 times the area (194 against 136 um² a device), and the two now agree
-within 0.01 mV. The filter's DC gain over 10
+1.28 mV on the reduced extraction of the drawn core (the limit is 3 mV,
+ota_offset in the sign-off run above). A set of 40 samples scatters by
+about 11 % from one set of seeds to another, so the sizer scales its offset
+model by a sigma pooled over 120 samples from other seeds on the schematic,
+1.51 mV (make offset-pool, doc/verification.rst, Pooled offset), and its
+model alone predicts 1.55 mV. The extracted netlist holds one instance a
+finger and so averages the kit's length and width draws, which the schematic
+draws once a device; on the core before its last resizing, 1920 samples from
+other seeds read 1.40 mV on the reduced extraction and 1.38 mV on Magic's
+netlist (doc/verification.rst, Reduced extraction). The filter's DC gain over 10
 fixed-seed samples at tt has a sigma of 0.0095 dB and extremes of -0.0196
 and +0.0101 dB (make mismatch, whole filter with the OTA core extracted,
 run on the earlier sizes before the array's plate wiring was redrawn, and

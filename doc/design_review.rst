@@ -322,6 +322,96 @@ block, OTA cores included), unless it names another run.
        cells/biquad_fd.spice and cells/cmfb.spice; signoff/biquad.toml's
        [[rebuilt]] holds the single-ended sizes.
 
+Checks of the fully differential first cut
+------------------------------------------
+
+Checks of the fully differential first cut, run outside the project's own
+benches, raised five more findings before its core is drawn. Rows 24 to 28
+give the first cut's figures where they were raised; the right-hand column's
+figures come from `make test` by .ci/run on a clean clone of the resized
+cores (both sign-offs' spec rows met; see the closing rows of each product's
+README results for the run), on the schematic for the fully differential core
+and on the reduced extraction for the single-ended one, unless a row names
+another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - The FD offset margin rested on the project's 40 seeds: they read
+       1.62 mV and the FD program, calibrated on them, predicted 1.60 mV,
+       where six other sets of 40 pool to 2.47 mV over 240 samples and one
+       set reached 3.24 mV, over the 3 mV limit. The kit's 3 nm length draw
+       of the one-instance pair at 0.5 um gave 78 % of the variance, and the
+       program had no term for it.
+     - serious
+     - Both programs carry each matched device's length and width draws in
+       the shared core model, with the length slope taken over 10 nm and fitted
+       as two monomials, and scale it by a pooled sigma from seeds other than
+       the row's (`make offset-pool`). The FD program holds 1.9 mV; its noise
+       row lengthened the pair to 0.69 um.
+     - `make offset-pool` (doc/verification.rst, Pooled offset): FD 0.965 mV
+       pooled over 240 samples, sets of 40 from 0.845 to 1.127 mV, the
+       program's model alone 0.876 mV; single-ended 1.512 mV over 120 samples
+       on the schematic against its model's 1.551 mV. Rows fd_ota_offset
+       (0.693 mV) and ota_offset (1.280 mV, reduced extraction).
+       tests/test_offset_pool.py stops a pool of other sizes;
+       tests/test_sizer_fd.py and tests/test_sizer_fit.py hold the length
+       term and the two-term fit.
+   * - 25
+     - The FD gain fell to 60.6 dB at ss_hot with each output at vcm ± 0.6 V
+       (68.1 dB at the operating point): the pMOS cascode at the top of the
+       swing kept 0.115 V over its saturation voltage, where PSP's output
+       conductance had risen eightfold. The program held saturation with
+       0.1 V to spare, but not the gain there.
+     - serious
+     - characterise fits both cascodes at the drop they keep at the swing's
+       ends, and the shared core model holds 62 dB there at every corner (the
+       FD core as gm over the mean conductance of both outputs, calibrated on
+       ota_fd_ac). Both OTA benches print the gain at the swing's ends.
+     - Rows fd_ota_swing_gain (63.62 dB worst, ss_hot) and ota_swing_gain
+       (67.30 dB worst, ss_cold), at least 60 dB at every corner;
+       tests/test_fd_ota_measure.py (swing cases) and
+       tests/test_sizer_fd.py (swing offset and squeezed cascodes).
+   * - 26
+     - At ff, 3.6 V, 105 C with cap bcs the switches' leakage into ctrl
+       through the 1 GOhm holds put ota_fd_ac's held common mode 40.5 mV low,
+       so ota_fd_ac and loop_fd refused every figure there.
+     - moderate
+     - Every FD bench holds ctrl through 10 MOhm from grounded sources: the
+       leakage moves it by under 0.5 mV, and the holds' pole (13 to 20 kHz)
+       lies three decades under the lowest common-mode crossover.
+     - Row fd_ota_output_cm_fast_hot (-3.22 mV at ff, 3.6 V, 105 C);
+       loop_fd's cm_crossover_mhz, 24.0 MHz at ss_hot at the lowest.
+   * - 27
+     - The FD program held no noise bound; the stretch read 74.8 to
+       109.8 nV/rtHz against 60.
+     - moderate
+     - The FD program holds the lowest noise that it finds feasible with
+       every binding row, as the single-ended one does; it holds the
+       specification's 60 nV/rtHz at tt. With this and rows 24 and 25 a
+       core's power rose from 2.54 to 2.65 mW.
+     - Stretch row fd_ota_noise: 60.4 nV/rtHz at tt against the program's
+       60.0, 49.6 to 72.6 over the corners (worst at ss_hot); the noise
+       search is tested in tests/test_sizer_noise.py for both programs.
+   * - 28
+     - The two programs repeated the folded-cascode core's variables,
+       currents and monomial tables in 11 runs of lines, and the two sizers
+       4 more.
+     - minor
+     - sizer/core.py holds the core and its shared rows once; the FD program
+       adds half-tail slewing, the common-mode loop, the CMFB's load and the
+       replica. sizer/sizing.py holds the sequence of programs, the noise
+       search, rounding and the sizes file.
+     - `duplicates` over sizer/ finds no pair between the programs or the
+       sizers; both sizes files rebuild equal in signoff's [[rebuilt]] check.
+
 The review of the plan's reduced extraction and modes found the reduction
 sound: merging fingers and dropping single-net dummies loses nothing that a
 capacitance-only extraction carries. In simulation the offset's share held

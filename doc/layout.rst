@@ -86,7 +86,7 @@ edge and leave it on Metal2 to their trunks.
 
 The pair takes two rows when one row would stand more than 1.4 times as
 long as the widest other row, which is the case with the present sizes
-(30 fingers of 9.955 um each in the schematic, drawn as 9.96 um).
+(30 fingers of 9.70 um each).
 
 Matching and dummies
 --------------------
@@ -188,7 +188,7 @@ Results
 -------
 
 The figures below come from `signoff run signoff/ota.toml` in make test,
-run by .ci/run on a clean clone of 7dbefee on 2026-12-26, on the layout
+run by .ci/run on a clean clone of @RUN@ on 2026-12-26, on the layout
 drawn from the present cells/ota.spice. The run ended SIGNOFF PASS.
 
 .. list-table::
@@ -198,13 +198,13 @@ drawn from the present cells/ota.spice. The run ended SIGNOFF PASS.
    * - Check
      - Result
    * - Size
-     - 165.1 um by 98.7 um, 16289 um2 (ota.area_um2)
+     - 164.7 um by 98.7 um, 16248 um2 (ota.area_um2)
    * - DRC, the kit's KLayout deck
      - no violation (density and antenna rules not run)
    * - LVS
      - 62 devices and 11 ports match, the shorted dummies dropped
    * - Extraction, capacitance only
-     - 532.5 fF of wiring capacitance (ota.wiring_fF)
+     - 525.6 fF of wiring capacitance, summed by layout/reduce.py from `signoff extract`
    * - Planted layout faults tail_gate_on_vbnc and cascode_gate_on_vbp
      - both caught by lvs
 
@@ -220,25 +220,26 @@ its schematic, in unity feedback into 2 pF (benches/ota_gain.sp):
      - Limit
      - Source
    * - tt
-     - 69.32 dB
+     - 69.43 dB
      - at least 66 dB
      - extracted
    * - ss_hot
-     - 69.30 dB
+     - 69.41 dB
      - at least 66 dB
      - extracted
    * - ss_cold
-     - 68.11 dB
+     - 68.21 dB
      - at least 66 dB
      - extracted
    * - ff_cold
-     - 69.00 dB
+     - 69.10 dB
      - at least 66 dB
      - extracted
 
-Extraction found this wiring capacitance on the OTA's inner nets, summed
-over every coupling, beside the estimates that the schematic carried
-before the core was drawn:
+Extraction of the drawing before the last resizing found this wiring
+capacitance on the OTA's inner nets, summed over every coupling, beside the
+estimates that the schematic carried before the core was drawn. The last
+resizing narrowed the fingers by 2 to 3 % and left the floorplan as it was:
 
 .. list-table::
    :header-rows: 1

@@ -10,6 +10,7 @@ import math
 from dataclasses import dataclass
 
 from .fit import monomial_of
+from .gp import GeometricProgram
 from .posynomial import Monomial, condense
 
 # Capacitor unit: cap_cmim 5.77 um square, 1.5 fF/um2 area and 40 aF/um edge
@@ -218,6 +219,14 @@ class FoldedCascode:
         for device, (_, _, count) in self.devices.items():
             total = count * self.names[f"W_{device}"] * self.names[f"L_{device}"] + total
         return total
+
+    def new_program(self, power_cap=None):
+        """The least-power program, or the least-area one under a power cap."""
+        if power_cap is None:
+            return GeometricProgram(self.power())
+        program = GeometricProgram(self.area())
+        program.add("power cap", self.power(), power_cap, group="stage")
+        return program
 
     def lower_bound(self, expression, first):
         """A monomial at or below a load posynomial, condensed at the expansion point.

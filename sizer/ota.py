@@ -11,7 +11,6 @@ from dataclasses import dataclass
 
 from .core import (CAP_FACTOR, INTEGRATING_UNITS, LOW_VDS, SAR_UNITS, SOURCE_VDS, TYPICAL, VCM, CoreFigures,
                    CoreSpecification, FoldedCascode, core_devices, device_current, unit_capacitance)
-from .gp import GeometricProgram
 from .posynomial import Monomial
 
 # Devices of the core: fit role, current variable, count in the core
@@ -94,11 +93,7 @@ class OtaProgram(FoldedCascode):
     def build(self, power_cap=None):
         s = self.spec
         n = self.names
-        if power_cap is None:
-            program = GeometricProgram(self.power())
-        else:
-            program = GeometricProgram(self.area())
-            program.add("power cap", self.power(), power_cap, group="stage")
+        program = self.new_program(power_cap)
 
         margin = s.headroom_margin_v
         for corner, data in self.corners.items():

@@ -10,7 +10,6 @@ from dataclasses import dataclass
 
 from .core import (INTEGRATING_UNITS, LOW_VDS, SAR_UNITS, SOURCE_VDS, THRESHOLD_PAIR_VUM, TYPICAL, CoreFigures,
                    CoreSpecification, FoldedCascode, core_devices)
-from .gp import GeometricProgram
 from .posynomial import Monomial
 
 # Devices of the core: fit role, current variable, count in the core
@@ -163,11 +162,7 @@ class FdProgram(FoldedCascode):
     def build(self, power_cap=None):
         s = self.spec
         n = self.names
-        if power_cap is None:
-            program = GeometricProgram(self.power())
-        else:
-            program = GeometricProgram(self.area())
-            program.add("power cap", self.power(), power_cap, group="stage")
+        program = self.new_program(power_cap)
 
         calibration = self.calibration
         for corner in self.corners:

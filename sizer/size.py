@@ -1,7 +1,5 @@
 """Size the folded-cascode OTA and its bias, and write sizer/ota_sizes.toml."""
 
-import argparse
-import json
 import math
 import sys
 import time
@@ -256,15 +254,9 @@ def figures_table(figures, table):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Size the folded-cascode OTA and its bias.")
-    parser.add_argument("--fits", default=str(BUILD / "fits.json"), help="fits from sizer.characterise")
-    parser.add_argument("--out", default=str(OUTPUT), help="sizes file to write")
-    arguments = parser.parse_args()
-    fits_path = Path(arguments.fits)
+    arguments, fits, fits_path = sizing.command_line("Size the folded-cascode OTA and its bias.",
+                                                     BUILD / "fits.json", OUTPUT)
     output = Path(arguments.out)
-    if not fits_path.is_file():
-        sys.exit(f"{fits_path} is missing: run python3 -m sizer.characterise first")
-    fits = json.loads(fits_path.read_text())
     table = corners()
     base = Specification()
 

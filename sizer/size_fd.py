@@ -1,7 +1,5 @@
 """Size the fully differential OTA, its CMFB and bias_fd, and write sizer/ota_fd_sizes.toml."""
 
-import argparse
-import json
 import math
 import re
 import sys
@@ -363,16 +361,9 @@ def summary(figures, bench, table, specification):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Size the fully differential OTA, its CMFB and bias_fd.")
-    parser.add_argument("--fits", default=str(BUILD / "fits.json"), help="fits from sizer.characterise")
-    parser.add_argument("--out", default=str(OUTPUT), help="sizes file to write")
-    parser.add_argument("--work", default=str(WORK), help="folder of the bench runs")
-    arguments = parser.parse_args()
-    fits_path = Path(arguments.fits)
+    arguments, fits, _ = sizing.command_line("Size the fully differential OTA, its CMFB and bias_fd.",
+                                             BUILD / "fits.json", OUTPUT, WORK)
     output = Path(arguments.out)
-    if not fits_path.is_file():
-        sys.exit(f"{fits_path} is missing: run python3 -m sizer.characterise first")
-    fits = json.loads(fits_path.read_text())
     table = corners()
     fixed, step = bench_units()
     specification = FdSpecification(fixed_units=fixed, step_units=step)

@@ -1,7 +1,10 @@
 """Steps that both sizers take: the sequence of programs, the noise search, rounding and the sizes file."""
 
+import argparse
+import json
 import math
 import re
+import sys
 import tomllib
 from dataclasses import replace
 from pathlib import Path
@@ -18,6 +21,23 @@ GRID_UM = 0.005
 NOISE_RESOLUTION = 0.005
 NOISE_STEP_NV = 1.0
 NOISE_HYSTERESIS_NV = 2.0
+
+
+def command_line(description, fits, output, work=None):
+    """A sizer's arguments, and the device fits of sizer.characterise that --fits names.
+
+    Returns the arguments, the fits and the path of the fits file; the sizer stops where it is missing.
+    """
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--fits", default=str(fits), help="fits from sizer.characterise")
+    parser.add_argument("--out", default=str(output), help="sizes file to write")
+    if work is not None:
+        parser.add_argument("--work", default=str(work), help="folder of the bench runs")
+    arguments = parser.parse_args()
+    path = Path(arguments.fits)
+    if not path.is_file():
+        sys.exit(f"{path} is missing: run python3 -m sizer.characterise first")
+    return arguments, json.loads(path.read_text()), path
 
 
 def on_grid(value_um):

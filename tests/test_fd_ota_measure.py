@@ -53,11 +53,16 @@ def write_operating(path, common_mode):
     path.write_text(f"common_mode_v = {common_mode:.10e}\nvcm_v = {VCM:.10e}\n")
 
 
+def measured_two_phases(tmp_path, **record):
+    """ota_fd_ac's measurement of one two-pole loop written for both held phases."""
+    for phase in (1, 2):
+        write_phase(tmp_path, phase, two_pole(1e6), **record)
+    return run_script(AC_SCRIPT, tmp_path)
+
+
 def test_fd_ac_two_pole_known_answer(tmp_path):
     print("ota_fd_ac test: a two-pole loop gives 60 dB and its closed-form crossing and margin")
-    for phase in (1, 2):
-        write_phase(tmp_path, phase, two_pole(1e6))
-    code, figures, log = run_script(AC_SCRIPT, tmp_path)
+    code, figures, log = measured_two_phases(tmp_path)
     assert code == 0, log
     crossing, margin = exact(1e6)
     assert margin == pytest.approx(51.9, abs=0.05)
@@ -112,9 +117,7 @@ def test_fd_ac_missing_and_garbled_fail(tmp_path):
 
 def test_fd_ac_swing_good_case(tmp_path):
     print("ota_fd_ac test: the good swing case gives the lowest of its four ends, 64 dB, beside the loop figures")
-    for phase in (1, 2):
-        write_phase(tmp_path, phase, two_pole(1e6))
-    code, figures, log = run_script(AC_SCRIPT, tmp_path)
+    code, figures, log = measured_two_phases(tmp_path)
     assert code == 0, log
     assert figures["swing_gain_db"] == pytest.approx(64.0, abs=1e-6)
     assert figures["gain_db"] == pytest.approx(60.0, abs=0.01)
@@ -123,9 +126,7 @@ def test_fd_ac_swing_good_case(tmp_path):
 
 def test_fd_ac_swing_refused_case(tmp_path):
     print("ota_fd_ac test: an end of the swing held 35.5 mV below vcm refuses the swing figure alone")
-    for phase in (1, 2):
-        write_phase(tmp_path, phase, two_pole(1e6), swing=SWING_REFUSED)
-    code, figures, log = run_script(AC_SCRIPT, tmp_path)
+    code, figures, log = measured_two_phases(tmp_path, swing=SWING_REFUSED)
     assert code == 0, log
     assert "swing_gain_db" not in figures
     assert set(figures) == {"output_cm_mv", "gain_db", "ugf_mhz", "pm_deg"}

@@ -1,6 +1,6 @@
 # logsize-biquad
 
-logsize-biquad is a second-order switched-capacitor low-pass filter that drives the SAR ADC input of a microcontroller. It is a Fleischer-Laker biquad of two integrators, clocked at 5 MHz, with a 100 kHz Butterworth response (Q 0.7071) and a DC gain of 0 dB set by the ratio of two capacitors of the same number of units, with no trim. It is built in IHP SG13G2 from sg13_hv MOS transistors and cap_cmim capacitors, and works from 3.0 to 3.6 V and -40 to 105 C. Its folded-cascode OTAs are sized by a geometric program on monomial fits of the kit's own devices, with each constraint's sensitivity read from the dual. The load terms are condensed round by round, and each round's program is solved to its global optimum. Between rounds the sizer runs the project's own OTA benches on the design it found and holds the next program to what they show: how the bias currents track at each corner, the phase lag beyond the pole model, and the settling and offset against the model's.
+logsize-biquad is a second-order switched-capacitor low-pass filter that drives the SAR ADC input of a microcontroller. It is a Fleischer-Laker biquad of two integrators, clocked at 5 MHz, with a 100 kHz Butterworth response (Q 0.7071) and a DC gain of 0 dB set by the ratio of two capacitors of the same number of units, with no trim. It is built in IHP SG13G2 from sg13_hv MOS transistors and cap_cmim capacitors, and works from 3.0 to 3.6 V and -40 to 105 C. Its folded-cascode OTAs are sized by a geometric program on monomial fits of the kit's own devices, with each constraint's sensitivity read from the dual. The load terms are condensed round by round, and each round's program is solved to its global optimum. Between rounds the sizer runs the project's own OTA benches on the design it found and holds the next program to what they show: how the bias currents track at each corner, the phase lag beyond the pole model, and the settling against the model's. Their offset models carry the kit's per-instance length and width draws and are scaled by the offset pooled over seeds other than the offset rows' (`make offset-pool`).
 
 The repository holds two products. The single-ended filter `biquad` is signed off against the specification's rows (`signoff/biquad.toml`, with its drawn OTA core in `signoff/ota.toml`). Its real-number SystemVerilog model (model/biquad.sv) serves the chip's simulations and carries the long frequency and distortion records, and its datasheet is doc/datasheet.rst. The fully differential filter `biquad_fd` is built beside it for a SAR with a differential input, with switched-capacitor common-mode feedback and OTAs sized by the same program. It is held by rows of the project's own in `signoff/biquad_fd.toml`, on the schematic, which carry the specification's limits in differential form. A change to a cell that both use (tgate, clkgen) reruns both.
 
@@ -32,23 +32,24 @@ The repository holds two products. The single-ended filter `biquad` is signed of
 
 ### Results
 
-The figures below come from one run of `make test` by `.ci/run` on a clean clone of 04044ff with an empty HOME on 2026-12-26 (`signoff run signoff/biquad.toml` and `signoff run signoff/ota.toml`, both SIGNOFF PASS). The OTA core is drawn and extracted (capacitance only). The row of signoff/ota.toml simulates Magic's netlist of it, one transistor a finger. Every row of signoff/biquad.toml simulates the reduced extraction of the same netlist (layout/reduce.py), in which parallel fingers are merged into a few instances and the dummies dropped, and which keeps every wiring capacitor (doc/layout.rst, Reduced extraction). The bias network, the switches and the clock generator are simulated from their schematics. Each figure is the worst over the four corners (tt, ss_hot, ss_cold, ff_cold) unless the row names one corner. The sizer's predictions come from `make size` (sizer/ota_sizes.toml, rebuilt equal in the same run). They are model figures from the program's device fits, operating points of the sized core and the tgate, and the sizer's own runs of the OTA benches on the schematic. The page doc/sizer_against_benches.rst sets each beside the benches at every corner and crossing. The datasheet is doc/datasheet.rst.
+The figures below come from one run of `make test` by `.ci/run` on a clean clone of @RUN@ with an empty HOME on 2026-12-26 (`signoff run signoff/biquad.toml` and `signoff run signoff/ota.toml`, both SIGNOFF PASS). The OTA core is drawn and extracted (capacitance only). The row of signoff/ota.toml simulates Magic's netlist of it, one transistor a finger. Every row of signoff/biquad.toml simulates the reduced extraction of the same netlist (layout/reduce.py), in which parallel fingers are merged into a few instances and the dummies dropped, and which keeps every wiring capacitor (doc/layout.rst, Reduced extraction). The bias network, the switches and the clock generator are simulated from their schematics. Each figure is the worst over the four corners (tt, ss_hot, ss_cold, ff_cold) unless the row names one corner. The sizer's predictions come from `make size` (sizer/ota_sizes.toml, rebuilt equal in the same run). They are model figures from the program's device fits, operating points of the sized core and the tgate, and the sizer's own runs of the OTA benches on the schematic. The page doc/sizer_against_benches.rst sets each beside the benches at every corner and crossing. The datasheet is doc/datasheet.rst.
 
 | Row | Limit | Worst figure | Corner | Source | Sizer's prediction |
 | --- | --- | --- | --- | --- | --- |
-| OTA DC gain | at least 66 dB | 68.11 dB | ss_cold | extracted | 67.99 dB at ss_cold |
-| OTA DC gain, signoff/ota.toml | at least 66 dB | 68.11 dB | ss_cold | extracted | 67.99 dB at ss_cold |
-| OTA unity-gain frequency into 2 pF | at least 40 MHz | 105.1 MHz | ss_hot | extracted | 103.2 MHz at ss_hot |
-| OTA phase margin into 2 pF | at least 60 deg | 66.13 deg | ff_cold | extracted | 63.81 deg at ff_cold |
-| OTA phase margin at ff, 3.0 V, 105 C, cap bcs | at least 60 deg | 65.65 deg | crossing | extracted | 63.52 deg |
-| OTA offset sigma, 40 seeds | at most 3 mV | 1.02 mV | tt | extracted | 1.78 mV (schematic) |
+| OTA DC gain | at least 66 dB | 68.21 dB | ss_cold | extracted | 68.02 dB at ss_cold |
+| OTA DC gain, signoff/ota.toml | at least 66 dB | 68.21 dB | ss_cold | extracted | 68.02 dB at ss_cold |
+| OTA DC gain at the ends of the vcm ± 0.6 V swing (own row) | at least 60 dB | 67.30 dB | ss_cold | extracted | 66.69 dB at ss_cold |
+| OTA unity-gain frequency into 2 pF | at least 40 MHz | 105.5 MHz | ss_hot | extracted | 104.3 MHz at ss_hot |
+| OTA phase margin into 2 pF | at least 60 deg | 66.19 deg | ff_cold | extracted | 63.81 deg at ff_cold |
+| OTA phase margin at ff, 3.0 V, 105 C, cap bcs | at least 60 deg | 65.64 deg | crossing | extracted | 63.47 deg |
+| OTA offset sigma, 40 seeds | at most 3 mV | 1.28 mV | tt | extracted | 1.51 mV (schematic, scaled by the pooled runs) |
 | Filter DC gain, two levels | 0 ± 0.1 dB | -0.0074 dB | ss_cold | extracted OTA | exactly 0 dB from the unit counts |
 | Response against Butterworth at 50, 100, 200 kHz, typical | at most 0.2 dB | 0.151 dB | tt | extracted OTA | 0.038 dB from the unit counts |
 | Response against Butterworth, every corner | at most 0.2 dB | 0.170 dB | ff_cold | extracted OTA | 0.038 dB from the unit counts |
-| Supply power | at most 7 mW | 3.24 mW | tt | extracted OTA | 3.02 mW for the two cores alone |
-| Settling to 0.1 % of a 1 V step | at most 90 ns | 80.0 ns | ss_hot | extracted | 80.2 ns at ss_hot |
-| Loop phase margin in the filter, worst of eight | at least 60 deg | 69.57 deg | ff_cold | extracted OTA | 63.84 deg at the crossing, hold phase |
-| Loop phase margin at ff, 3.0 V, 105 C, cap bcs | at least 60 deg | 68.52 deg | crossing | extracted OTA | 63.84 deg, hold phase |
+| Supply power | at most 7 mW | 3.21 mW | tt | extracted OTA | 3.00 mW for the two cores alone |
+| Settling to 0.1 % of a 1 V step | at most 90 ns | 80.0 ns | ss_hot | extracted | 80.0 ns at ss_hot |
+| Loop phase margin in the filter, worst of eight | at least 60 deg | 69.52 deg | ff_cold | extracted OTA | 63.61 deg at the crossing, hold phase |
+| Loop phase margin at ff, 3.0 V, 105 C, cap bcs | at least 60 deg | 68.42 deg | crossing | extracted OTA | 63.61 deg, hold phase |
 | Clock non-overlap (own row) | at least 1.5 ns | 2.82 ns | ff_cold | schematic | |
 | Early phase lead (own row) | at least 1.0 ns | 1.078 ns | ff_cold | schematic | |
 | Settling window (own row) | at least 90 ns | 91.45 ns | ss_hot | schematic | |
@@ -56,21 +57,21 @@ The figures below come from one run of `make test` by `.ci/run` on a clean clone
 | Phase nets high, drop below vdd (own row) | at most 30 mV | 2.6 mV | ss_cold | schematic | |
 | Power-up, vout within 2 mV (own row) | at most 14 us | 12.50 us | every corner | extracted OTA | |
 | Model's settled level against the transistors | at most 0.5 % | 0.159 % | ff_cold | model against extracted OTA | |
-| Model's 1 % settling time against the transistors | at most 10 % | 0.046 % | ff_cold | model against extracted OTA | |
-| Stretch: OTA input noise at 1 kHz | at most 60 nV/rtHz | 141.0 nV/rtHz, missed | ss_hot | extracted (.noise estimate) | 126.1 nV/rtHz at tt |
-| Stretch: THD of 1 Vpp at 10 kHz | at most -70 dBc | -98.4 dBc | ff_cold | model | |
+| Model's 1 % settling time against the transistors | at most 10 % | 0.036 % | tt | model against extracted OTA | |
+| Stretch: OTA input noise at 1 kHz | at most 60 nV/rtHz | 141.0 nV/rtHz, missed | ss_hot | extracted (.noise estimate) | 126.7 nV/rtHz at tt |
+| Stretch: THD of 1 Vpp at 10 kHz | at most -70 dBc | -98.6 dBc | ff_cold | model | |
 
 "Extracted" marks a row of the OTA core alone on its extracted netlist, and "extracted OTA" a whole-filter row in which both OTA cores are the extracted netlist and the other blocks their schematics; in signoff/biquad.toml that netlist is the reduced extraction. "Model against extracted OTA" compares the real-number model, whose parameters come from the model bench's own block runs at that corner, with the transistor filter's response to a 1 V step. In the model bench of the same run, the model runs that step about 220 to 420 times as fast as ngspice runs the transistor filter on the reduced extraction. signoff's own tables label every figure of signoff/biquad.toml "schematic", the model's THD too; the OTA core in those runs is the reduced extraction (build/signoff/biquad/netlists/ota.spice) and the THD is the model's. `signoff/pending` holds a 'tool:' row for that labelling. The settle bench carries the filter's own 34 units of fixed load, the sizer's count (the design failure note "Settle bench carries more fixed load than the filter").
 
-The offset row reads 1.02 mV over its 40 samples on the reduced extraction, where the same samples read 1.78 mV on Magic's netlist, because each netlist takes the samples' draws for other instances. Neither set of 40 is typical: over 1920 samples from other seeds the sigma is 1.40 mV on the reduced extraction and 1.38 mV on Magic's netlist (doc/verification.rst, Reduced extraction, from `make reduced-compare`), and the four sets of 40 in the first 160 samples of the row's own draw read 1.02 to 1.57 mV on the reduced extraction.
+The offset row reads 1.28 mV over its 40 samples on the reduced extraction. No set of 40 is typical, so the sizer scales its offset model by a pooled sigma from other seeds, 1.51 mV over 120 samples on the schematic, which it sizes (`make offset-pool`, doc/verification.rst, Pooled offset). On the reduced extraction of the core before its last resizing, 1920 samples from other seeds read 1.40 mV, and 1.38 mV on Magic's netlist (doc/verification.rst, Reduced extraction, from `make reduced-compare`).
 
-filter_dc also prints the filter's output offset without mismatch, the mean of its two settled outputs less the mean of its two inputs. It has no row and no limit, and reads -1.12 mV at tt and -2.11 to -0.48 mV over the corners (most negative at ff_cold, extracted OTA, same run). It cancels in any two-level measurement.
+filter_dc also prints the filter's output offset without mismatch, the mean of its two settled outputs less the mean of its two inputs. It has no row and no limit, and reads -1.09 mV at tt and -2.12 to -0.48 mV over the corners (most negative at ff_cold, extracted OTA, same run). It cancels in any two-level measurement.
 
-The noise stretch is out of reach with the binding rows held. The sizer holds 126 nV/rtHz at tt, the lowest bound it finds feasible, at 6.3 % more power than without it, and its phase-one problem misses 60 nV/rtHz by a factor of 1.31 (the design failure notes "Noise stretch is out of reach at the OTA's binding rows" and "Noise bound rises once the program is held to the benches"). The specification asks for the noise estimate on the schematic, and the noise bench runs on the extracted core with the other OTA rows, so its figure includes the layout's wiring.
+The noise stretch is out of reach with the binding rows held. The sizer holds 127 nV/rtHz at tt, a whole step above the lowest bound it finds feasible (125.3 nV/rtHz) and the bound it held in an earlier round of its calibration, at 5.5 % more power than without it, and its phase-one problem misses 60 nV/rtHz by a factor of 1.31 (the design failure notes "Noise stretch is out of reach at the OTA's binding rows" and "Noise bound rises once the program is held to the benches"). The specification asks for the noise estimate on the schematic, and the noise bench runs on the extracted core with the other OTA rows, so its figure includes the layout's wiring.
 
 The extracted netlist counts the fringe between each capacitor unit's own plates twice (0.54 fF a unit, 1.1 % of each integrating array, from `signoff extract` of the drawn core), once in the kit's cap_cmim model and once in the extraction, so the response rows read pessimistic. On the charge model (a model), arrays 1.1 % larger move the largest deviation at 50, 100 and 200 kHz from 0.038 dB to 0.137 dB (doc/layout.rst and the design failure note "Filter response misses with the extracted OTA core").
 
-The whole `make test`, which signs off both products side by side, took 20.4 minutes and 122 CPU-minutes on eight cores in that run, where it took 30.5 minutes and 205 CPU-minutes in the run of 4cdc83a with the single-ended core on Magic's netlist (doc/verification.rst, Run time of both products). On Magic's netlist a tone run took 2.3 times as long as on the reduced extraction, which takes 1.2 times its schematic run (doc/verification.rst, Reduced extraction). Both planted circuit faults of the single-ended product are caught in it: the vbnc diode's gate on vbn by ota_gain (40.1 dB at ff_cold), and a tail bias diode typed at twice its width by settling (127.8 ns at ss_hot). The crossings (`make crossings`) and the DC gain under mismatch (`make mismatch`) are recorded in doc/verification.rst, and the layout in doc/layout.rst.
+The whole `make test`, which signs off both products side by side, took 20.4 minutes and 122 CPU-minutes on eight cores in that run, where it took 30.5 minutes and 205 CPU-minutes in the run of 4cdc83a with the single-ended core on Magic's netlist (doc/verification.rst, Run time of both products). On Magic's netlist a tone run took 2.3 times as long as on the reduced extraction, which takes 1.2 times its schematic run (doc/verification.rst, Reduced extraction). Both planted circuit faults of the single-ended product are caught in it: the vbnc diode's gate on vbn by ota_gain (40.3 dB at ff_cold), and a tail bias diode typed at twice its width by settling (127.6 ns at ss_hot). The crossings (`make crossings`) and the DC gain under mismatch (`make mismatch`) are recorded in doc/verification.rst, and the layout in doc/layout.rst.
 
 ## Fully differential filter (biquad_fd)
 
@@ -102,39 +103,41 @@ The fully differential filter is two copies of the single-ended network, one a s
 
 ### Results
 
-The figures below come from `signoff run signoff/biquad_fd.toml` in one run of `make test` by `.ci/run` on a clean clone of 04044ff with an empty HOME on 2026-12-26 (SIGNOFF PASS: spec 24 of 24 rows, the planted fault caught, the FD sizer's result rebuilt equal). Every block of the fully differential filter, its OTA cores included, is simulated from its schematic with estimated wire loads; its OTA core is not drawn yet. Each figure is the worst over the four corners unless the row names one. The limits are the project's own, and they carry the specification's limits in differential form. The FD program's predictions come from `make size-fd` (sizer/ota_fd_sizes.toml), model figures from the same device fits and its calibration on the FD benches.
+The figures below come from `signoff run signoff/biquad_fd.toml` in one run of `make test` by `.ci/run` on a clean clone of @RUN@ with an empty HOME on 2026-12-26 (SIGNOFF PASS: spec 26 of 26 rows, the planted fault caught, the FD sizer's result rebuilt equal). Every block of the fully differential filter, its OTA cores included, is simulated from its schematic with estimated wire loads; its OTA core is not drawn yet. Each figure is the worst over the four corners unless the row names one. The limits are the project's own, and they carry the specification's limits in differential form. The FD program's predictions come from `make size-fd` (sizer/ota_fd_sizes.toml), model figures from the same device fits and its calibration on the FD benches.
 
 | Row | Limit | Worst figure | Corner | Source | FD program's prediction |
 | --- | --- | --- | --- | --- | --- |
-| OTA differential DC gain, with its CMFB | at least 66 dB | 68.10 dB | ss_hot | schematic | 68.01 dB at ss_hot |
-| OTA unity-gain frequency into 2 pF a side | at least 40 MHz | 131.4 MHz | ss_hot | schematic | 131.5 MHz at ss_hot |
-| OTA phase margin into 2 pF a side | at least 60 deg | 69.22 deg | ff_cold | schematic | 69.20 deg at ff_cold |
-| OTA phase margin at ff, 3.0 V, 105 C, cap bcs | at least 60 deg | 70.60 deg | crossing | schematic | |
-| OTA held output common mode, with its CMFB | within vcm ± 30 mV | -13.46 mV | ss_hot | schematic | |
-| OTA differential offset sigma, 40 seeds | at most 3 mV | 1.62 mV | tt | schematic | 1.60 mV |
-| Settling to 0.1 % of a 2 V differential step | at most 90 ns | 80.55 ns | ss_hot | schematic | 80.35 ns at ss_hot |
-| Common mode back within 1 mV after a 1 V kick | at most 45 ns | 33.73 ns | ss_hot | schematic | 34.09 ns at ss_hot |
-| Filter differential DC gain, two levels of ±1 V | 0 ± 0.1 dB | -0.0102 dB | ss_hot | schematic | exactly 0 dB from the unit counts |
-| Response against Butterworth at 50, 100, 200 kHz, typical | at most 0.2 dB | 0.052 dB | tt | schematic | 0.038 dB from the unit counts |
-| Response against Butterworth, every corner | at most 0.2 dB | 0.055 dB | ss_hot | schematic | 0.038 dB from the unit counts |
-| Supply power | at most 7 mW | 5.55 mW | tt | schematic | 5.19 mW for the two cores alone |
-| Output common mode, DC run | within vcm ± 30 mV | 3.20 mV | ff_cold | schematic | |
-| Output common mode, tone run | within vcm ± 30 mV | 3.11 mV | ff_cold | schematic | |
-| Power-up: differential output within 4 mV and common mode within 2 mV | at most 13 us | 12.10 us | every corner | schematic | |
-| Differential loop phase margin in the filter, worst of eight | at least 60 deg | 75.44 deg | ff_cold | schematic | |
-| Common-mode loop phase margin in the filter, worst of eight | at least 60 deg | 74.72 deg | ss_hot | schematic | 88.1 deg (model only) |
-| Differential and common-mode loop margins at ff, 3.0 V, 105 C, cap bcs | at least 60 deg | 76.62 and 75.85 deg | crossing | schematic | |
+| OTA differential DC gain, with its CMFB | at least 66 dB | 70.48 dB | ss_hot | schematic | 70.31 dB at ss_hot |
+| OTA differential DC gain at the ends of the vcm ± 0.6 V swing | at least 60 dB | 63.62 dB | ss_hot | schematic | 63.53 dB at ss_hot |
+| OTA unity-gain frequency into 2 pF a side | at least 40 MHz | 111.7 MHz | ss_hot | schematic | 111.8 MHz at ss_hot |
+| OTA phase margin into 2 pF a side | at least 60 deg | 65.76 deg | ff_cold | schematic | 65.65 deg at ff_cold |
+| OTA phase margin at ff, 3.0 V, 105 C, cap bcs | at least 60 deg | 67.19 deg | crossing | schematic | |
+| OTA held output common mode, with its CMFB | within vcm ± 30 mV | -2.64 mV | ss_hot | schematic | |
+| OTA held output common mode at ff, 3.6 V, 105 C, cap bcs | within vcm ± 30 mV | -3.22 mV | crossing | schematic | |
+| OTA differential offset sigma, 40 seeds | at most 3 mV | 0.69 mV | tt | schematic | 0.97 mV (scaled by the pooled runs) |
+| Settling to 0.1 % of a 2 V differential step | at most 90 ns | 80.67 ns | ss_hot | schematic | 80.52 ns at ss_hot |
+| Common mode back within 1 mV after a 1 V kick | at most 45 ns | 35.21 ns | ss_hot | schematic | 35.07 ns at ss_hot |
+| Filter differential DC gain, two levels of ±1 V | 0 ± 0.1 dB | -0.0078 dB | ss_hot | schematic | exactly 0 dB from the unit counts |
+| Response against Butterworth at 50, 100, 200 kHz, typical | at most 0.2 dB | 0.051 dB | tt | schematic | 0.038 dB from the unit counts |
+| Response against Butterworth, every corner | at most 0.2 dB | 0.053 dB | ss_hot | schematic | 0.038 dB from the unit counts |
+| Supply power | at most 7 mW | 5.64 mW | tt | schematic | 5.29 mW for the two cores alone |
+| Output common mode, DC run | within vcm ± 30 mV | 3.77 mV | tt | schematic | |
+| Output common mode, tone run | within vcm ± 30 mV | 2.55 mV | ss_hot | schematic | |
+| Power-up: differential output within 4 mV and common mode within 2 mV | at most 13 us | 12.30 us | tt, ss_hot, ss_cold | schematic | |
+| Differential loop phase margin in the filter, worst of eight | at least 60 deg | 74.00 deg | ff_cold | schematic | |
+| Common-mode loop phase margin in the filter, worst of eight | at least 60 deg | 79.05 deg | ss_hot | schematic | 88.7 deg (model only) |
+| Differential and common-mode loop margins at ff, 3.0 V, 105 C, cap bcs | at least 60 deg | 75.14 and 79.35 deg | crossing | schematic | |
 | Clock non-overlap under the FD switch load | at least 1.5 ns | 2.86 ns | ff_cold | schematic | |
 | Early phase lead under the FD switch load | at least 1.0 ns | 1.013 ns | ff_cold | schematic | |
 | Settling window under the FD switch load | at least 90 ns | 91.45 ns | ss_hot | schematic | |
 | Phase nets low, highest level | at most 30 mV | 6.8 mV | ff_cold | schematic | |
 | Phase nets high, drop below vdd | at most 30 mV | 11.3 mV | ss_hot | schematic | |
-| Stretch: input common mode ±0.25 V, differential output move | at most 1 mV (printed) | 0.186 mV | ss_cold | schematic | |
-| Stretch: OTA differential input noise at 1 kHz | at most 60 nV/rtHz | 109.8 nV/rtHz, missed | ss_hot | schematic (.noise estimate) | no noise row in the FD program |
+| Stretch: input common mode ±0.25 V, differential output move | at most 1 mV (printed) | 0.185 mV | ss_cold | schematic | |
+| Stretch: OTA differential input noise at 1 kHz | at most 60 nV/rtHz | 72.6 nV/rtHz, missed (60.4 at tt) | ss_hot | schematic (.noise estimate) | 60.0 nV/rtHz at tt |
 
-The differential output offset of the whole filter reads 0.033 to 0.037 mV over the corners (filter_fd_dc's offset_mv, printed, no row). The held output common mode of the OTA benches is the hold's, not the filter's: at 105 C the switches' junction leakage into ctrl flows through the 1 GOhm holds and puts it up to 22 mV low, while in the running filter the refresh restores ctrl every period (the DC and tone runs read at most 3.2 mV). The early phase lead has 13 ps of margin at ff_cold on an estimated 50 fF of wiring on each phase net, where the single-ended product has 78 ps. A switch of one refresh capacitor typed on the charge phase is the planted fault of this product: it puts the held output common mode 234 to 334 mV off, and row fd_ota_output_cm fails at every corner.
+The differential output offset of the whole filter reads 0.040 to 0.048 mV over the corners (filter_fd_dc's offset_mv, printed, no row). The held output common mode of the OTA benches is the hold's, not the filter's: every FD bench holds ctrl through 10 MOhm from a grounded source, so the switches' junction leakage at 105 C moves it by under 0.5 mV, while in the running filter the refresh restores ctrl every period (the DC and tone runs read at most 3.8 mV). The offset row's 40 seeds read low; the FD program scales its offset model by 0.97 mV pooled over 240 samples from other seeds (`make offset-pool`, doc/verification.rst, Pooled offset), where the first cut pooled 2.47 mV. The FD program holds the specification's own 60 nV/rtHz at tt, which it finds feasible; the noise stretch reads 60.4 nV/rtHz at tt and 72.6 at ss_hot, where the program holds no noise row. The early phase lead has 13 ps of margin at ff_cold on an estimated 50 fF of wiring on each phase net, where the single-ended product has 78 ps. A switch of one refresh capacitor typed on the charge phase is the planted fault of this product: it puts the held output common mode 277 to 333 mV off at tt, ss_hot and ss_cold, and row fd_ota_output_cm fails there; at ff_cold the broken loop has no operating point.
 
-The fully differential filter is not drawn, has no real-number model and no datasheet yet, and its crossings and mismatch runs are not made; `signoff/pending` lists these parts. Its noise stretch is missed as the single-ended one is.
+The fully differential filter is not drawn, has no real-number model and no datasheet yet, and its crossings and mismatch runs are not made; `signoff/pending` lists these parts.
 
 ## Commands
 
@@ -145,6 +148,7 @@ You need GNU Make, Python 3 with venv, ngspice 45 with the IHP SG13G2 kit under 
 | `make` | characterises the kit's devices, sizes both OTAs (`make size`, `make size-fd`), draws the single-ended OTA core and runs every bench of both products at the typical corner side by side |
 | `make test` | runs pytest and the layout rule script, builds the reduced extraction, rebuilds both sizers' results while `signoff/ota.toml` runs, then runs `signoff run` on `signoff/biquad.toml` and `signoff/biquad_fd.toml` side by side and prints `signoff/pending` |
 | `make size-fd` | sizes the fully differential OTA core, its CMFB and bias_fd (`sizer/ota_fd_sizes.toml`), about 5 minutes |
+| `make offset-pool` | runs both OTA cores' offset at tt over sets of 40 mismatch samples from seeds other than the offset rows' (120 single-ended, 240 fully differential, on the schematic) and writes `sizer/offset_pool.toml`, on which both sizers calibrate their offset models, and its section of doc/verification.rst, outside CI; run it again after a core is resized |
 | `make layout` | draws the OTA core into `build/layout/ota.gds` (`make layout-plot` renders `doc/ota_layout.png`) |
 | `make reduced` | extracts the drawn core (`signoff extract signoff/ota.toml ota`) and writes the reduced extraction `build/reduced/ota.spice` that `signoff/biquad.toml` simulates |
 | `make reduced-compare` | runs the OTA benches and the tone bench at tt and ss_hot, and the offset over 1920 mismatch samples, on Magic's netlist, the reduced one and the schematic, and writes the comparison into doc/verification.rst, outside CI |

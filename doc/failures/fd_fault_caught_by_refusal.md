@@ -11,3 +11,7 @@ The held output common mode was only a refusal inside the measurement, not a fig
 ## Fix
 
 ota_fd_ac's measurement prints the held output common mode as output_cm_mv in every case and, outside vcm ± 30 mV, withholds the loop figures (gain, unity-gain frequency, phase margin), which then read "not measured". Row fd_ota_output_cm holds output_cm_mv within ± 30 mV at every corner and the crossing, and the fault is aimed at it. On a patched copy, `signoff sim signoff/biquad_fd.toml ota_fd_ac --corner tt,ss_hot` read -334 and -234 mV, and the unpatched cells read 0.38 mV at tt.
+
+## Later: the operating point of the broken loop
+
+When ota_fd_ac turned off ngspice's fallback to a pseudo-transient, so that Newton alone found each operating point, the fault's runs at three corners stopped with "The operating point could not be simulated successfully", gave no value, and the faults check failed again in `make test` by .ci/run on a clean clone of the resized cores. Newton finds the sound core's operating points, but not that of a loop that the fault has broken. The fallback is on again in ota_fd_ac. On a patched copy, `signoff sim signoff/biquad_fd.toml ota_fd_ac --corner tt,ss_hot,ss_cold,ff_cold` read -333 mV at tt and -277 mV at ss_hot and ss_cold; ff_cold found no operating point even by the pseudo-transient. The sound cells read the same figures with the fallback on as without it.
