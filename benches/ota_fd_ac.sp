@@ -1,6 +1,11 @@
 Fully differential OTA loop gain in unity feedback
 .param phase_one=1
 
+* 1 TOhm from every node to ground. A miswired CMFB switch can leave a refresh capacitor's plate with
+* no DC path in a held phase, and the operating point then has no solution; 1.5 V across 1 TOhm is
+* 1.5 pA, under a thirtieth of the switches' leakage at 105 C that the holds carry.
+.option rshunt=1e12
+
 * supply and bench bias current
 vsupply vdd 0 {vdd}
 ibench vdd ibias {ibias}

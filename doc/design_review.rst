@@ -328,11 +328,10 @@ Checks of the fully differential first cut
 Checks of the fully differential first cut, run outside the project's own
 benches, raised five more findings before its core is drawn. Rows 24 to 28
 give the first cut's figures where they were raised; the right-hand column's
-figures come from `make test` by .ci/run on a clean clone of the resized
-cores (both sign-offs' spec rows met; see the closing rows of each product's
-README results for the run), on the schematic for the fully differential core
-and on the reduced extraction for the single-ended one, unless a row names
-another run.
+figures come from `make test` by .ci/run on a clean clone of @RUN@, with both
+cores resized and every configuration at SIGNOFF PASS, on the schematic for
+the fully differential core and on the reduced extraction for the single-ended
+one, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -387,7 +386,7 @@ another run.
      - Every FD bench holds ctrl through 10 MOhm from grounded sources: the
        leakage moves it by under 0.5 mV, and the holds' pole (13 to 20 kHz)
        lies three decades under the lowest common-mode crossover.
-     - Row fd_ota_output_cm_fast_hot (-3.22 mV at ff, 3.6 V, 105 C);
+     - Row fd_ota_output_cm_fast_hot (-3.08 mV at ff, 3.6 V, 105 C);
        loop_fd's cm_crossover_mhz, 24.0 MHz at ss_hot at the lowest.
    * - 27
      - The FD program held no noise bound; the stretch read 74.8 to

@@ -112,8 +112,8 @@ The figures below come from `signoff run signoff/biquad_fd.toml` in one run of `
 | OTA unity-gain frequency into 2 pF a side | at least 40 MHz | 111.7 MHz | ss_hot | schematic | 111.8 MHz at ss_hot |
 | OTA phase margin into 2 pF a side | at least 60 deg | 65.76 deg | ff_cold | schematic | 65.65 deg at ff_cold |
 | OTA phase margin at ff, 3.0 V, 105 C, cap bcs | at least 60 deg | 67.19 deg | crossing | schematic | |
-| OTA held output common mode, with its CMFB | within vcm ± 30 mV | -2.64 mV | ss_hot | schematic | |
-| OTA held output common mode at ff, 3.6 V, 105 C, cap bcs | within vcm ± 30 mV | -3.22 mV | crossing | schematic | |
+| OTA held output common mode, with its CMFB | within vcm ± 30 mV | -2.48 mV | ss_hot | schematic | |
+| OTA held output common mode at ff, 3.6 V, 105 C, cap bcs | within vcm ± 30 mV | -3.08 mV | crossing | schematic | |
 | OTA differential offset sigma, 40 seeds | at most 3 mV | 0.69 mV | tt | schematic | 0.97 mV (scaled by the pooled runs) |
 | Settling to 0.1 % of a 2 V differential step | at most 90 ns | 80.67 ns | ss_hot | schematic | 80.52 ns at ss_hot |
 | Common mode back within 1 mV after a 1 V kick | at most 45 ns | 35.21 ns | ss_hot | schematic | 35.07 ns at ss_hot |
@@ -135,7 +135,7 @@ The figures below come from `signoff run signoff/biquad_fd.toml` in one run of `
 | Stretch: input common mode ±0.25 V, differential output move | at most 1 mV (printed) | 0.185 mV | ss_cold | schematic | |
 | Stretch: OTA differential input noise at 1 kHz | at most 60 nV/rtHz | 72.6 nV/rtHz, missed (60.4 at tt) | ss_hot | schematic (.noise estimate) | 60.0 nV/rtHz at tt |
 
-The differential output offset of the whole filter reads 0.040 to 0.048 mV over the corners (filter_fd_dc's offset_mv, printed, no row). The held output common mode of the OTA benches is the hold's, not the filter's: every FD bench holds ctrl through 10 MOhm from a grounded source, so the switches' junction leakage at 105 C moves it by under 0.5 mV, while in the running filter the refresh restores ctrl every period (the DC and tone runs read at most 3.8 mV). The offset row's 40 seeds read low; the FD program scales its offset model by 0.97 mV pooled over 240 samples from other seeds (`make offset-pool`, doc/verification.rst, Pooled offset), where the first cut pooled 2.47 mV. The FD program holds the specification's own 60 nV/rtHz at tt, which it finds feasible; the noise stretch reads 60.4 nV/rtHz at tt and 72.6 at ss_hot, where the program holds no noise row. The early phase lead has 13 ps of margin at ff_cold on an estimated 50 fF of wiring on each phase net, where the single-ended product has 78 ps. A switch of one refresh capacitor typed on the charge phase is the planted fault of this product: it puts the held output common mode 277 to 333 mV off at tt, ss_hot and ss_cold, and row fd_ota_output_cm fails there; at ff_cold the broken loop has no operating point.
+The differential output offset of the whole filter reads 0.040 to 0.048 mV over the corners (filter_fd_dc's offset_mv, printed, no row). The held output common mode of the OTA benches is the hold's, not the filter's: every FD bench holds ctrl through 10 MOhm from a grounded source, so the switches' junction leakage at 105 C moves it by under 0.5 mV, while in the running filter the refresh restores ctrl every period (the DC and tone runs read at most 3.8 mV). The offset row's 40 seeds read low; the FD program scales its offset model by 0.97 mV pooled over 240 samples from other seeds (`make offset-pool`, doc/verification.rst, Pooled offset), where the first cut pooled 2.47 mV. The FD program holds the specification's own 60 nV/rtHz at tt, which it finds feasible; the noise stretch reads 60.4 nV/rtHz at tt and 72.6 at ss_hot, where the program holds no noise row. The early phase lead has 13 ps of margin at ff_cold on an estimated 50 fF of wiring on each phase net, where the single-ended product has 78 ps. A switch of one refresh capacitor typed on the charge phase is the planted fault of this product: it puts the held output common mode 222 to 321 mV off, and row fd_ota_output_cm fails at every corner.
 
 The fully differential filter is not drawn, has no real-number model and no datasheet yet, and its crossings and mismatch runs are not made; `signoff/pending` lists these parts.
 

@@ -15,3 +15,5 @@ ota_fd_ac's measurement prints the held output common mode as output_cm_mv in ev
 ## Later: the operating point of the broken loop
 
 When ota_fd_ac turned off ngspice's fallback to a pseudo-transient, so that Newton alone found each operating point, the fault's runs at three corners stopped with "The operating point could not be simulated successfully", gave no value, and the faults check failed again in `make test` by .ci/run on a clean clone of the resized cores. Newton finds the sound core's operating points, but not that of a loop that the fault has broken. The fallback is on again in ota_fd_ac. On a patched copy, `signoff sim signoff/biquad_fd.toml ota_fd_ac --corner tt,ss_hot,ss_cold,ff_cold` read -333 mV at tt and -277 mV at ss_hot and ss_cold; ff_cold found no operating point even by the pseudo-transient. The sound cells read the same figures with the fallback on as without it.
+
+A later run of .ci/run still failed the check: at ff_cold the broken loop had no operating point even by the pseudo-transient, so the row had no value there, and signoff counts a row with a missing value as an error rather than as a fail. With the fault, the plate of the miswired refresh capacitor has no DC path in the held phase 2, since both of its switches are open. ota_fd_ac now sets `.option rshunt=1e12`, 1 TOhm from every node to ground, which gives that plate a DC level. On the patched copy the four corners then read -313, -277, -222 and -321 mV (tt, ss_hot, ss_cold, ff_cold), all outside the band. On the sound cells the option moved the gain by under 0.001 dB and the held common mode by under 0.2 mV.
