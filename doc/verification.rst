@@ -1384,7 +1384,7 @@ Written by ``make offset-pool`` (sizer/offset_pool.py), at tt.
      - ``make size-fd``, predicted.offset_sigma_mv in sizer/ota_fd_sizes.toml
      - model
      -
-     - 0.965
+     - 0.964
 
 The single-ended pool reads 0.98 times its program's model alone, the ratio by
 which the sizer scales its prediction; its sets of 40 span 1.371 to 1.624 mV,
@@ -1394,6 +1394,68 @@ by which the sizer scales its prediction; its sets of 40 span 0.845 to 1.127
 mV, and its pooled sigma of 240 samples has a standard error of about 4.6 %.
 
 .. offset-pool: end
+
+Gain at the ends of the swing
+-----------------------------
+
+ota_ac and ota_fd_ac also print the OTA's DC loop gain with its output at
+vcm ± 0.6 V, the swing that the plan holds every device saturated over: a DC
+source in each feedback path moves the output while both inputs stay at vcm,
+as at the filter's summing nodes, and both Tian injections run at 1 Hz. The
+fully differential bench moves the two outputs in antiphase, in both held
+CMFB phases. Rows ota_swing_gain and fd_ota_swing_gain hold the lower end at
+least 60 dB at every corner, 6 dB under the gain row's 66 dB. The figures
+below are `signoff run` in make test by .ci/run on a clean clone of @RUN@
+(the single-ended core on its reduced extraction, the fully differential one
+on its schematic, and the crossing ff, 3.0 V, 105 C with cap bcs from the
+phase margin rows' runs), beside each sizer's prediction (model):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Single-ended, out at vcm + 0.6 V
+     - Single-ended, out at vcm - 0.6 V
+     - Sizer's prediction, lower end
+     - Fully differential, lower end
+     - FD program's prediction
+   * - tt
+     - 69.28 dB
+     - 68.43 dB
+     - 68.13 dB
+     - 70.63 dB
+     - 70.48 dB
+   * - ss_hot
+     - 67.37 dB
+     - 68.30 dB
+     - 65.86 dB
+     - 63.62 dB
+     - 63.52 dB
+   * - ss_cold
+     - 67.65 dB
+     - 67.30 dB
+     - 66.69 dB
+     - 68.81 dB
+     - 68.69 dB
+   * - ff_cold
+     - 69.18 dB
+     - 68.11 dB
+     - 67.61 dB
+     - 71.95 dB
+     - 71.81 dB
+   * - ff, 3.0 V, 105 C, cap bcs
+     - 67.94 dB
+     - 68.92 dB
+     - 66.74 dB
+     - 64.47 dB
+     - 64.37 dB
+
+The fully differential first cut read 60.6 dB at ss_hot and 62.0 dB at the
+crossing in a DC sweep of its schematic (design failure note "FD gain falls
+at the ends of the swing at 3.0 V, 105 C"). The FD program scales its model
+of the swing's ends by what ota_fd_ac showed at each corner, so its
+predictions sit within 0.15 dB of the bench; the single-ended program holds
+its model alone, which reads up to 1.5 dB low.
 
 DC gain under mismatch
 ----------------------

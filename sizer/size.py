@@ -123,9 +123,10 @@ def offset_ratio(fits, table, specification):
     pooled = sizing.pooled_offset("single_ended", sizing.cell_sizes(ROOT / "cells" / "ota.spice"))
     point, tracking = committed_point()
     model = Figures(OtaProgram(fits, table, specification, None, tracking), point).model_offset_sigma_v()
+    ratio = sizing.offset_ratio(pooled, model)
     print(f"offset: pooled sigma {pooled * 1e3:.3f} mV on the committed design, the model's {model * 1e3:.3f} mV, "
-          f"ratio {pooled / model:.3f}", flush=True)
-    return pooled / model
+          f"ratio {ratio:.3f}", flush=True)
+    return ratio
 
 
 def track_bench(fits, table, specification, folder):
@@ -264,7 +265,7 @@ def main():
           "with the noise row held at the lowest bound that the program finds feasible", flush=True)
     try:
         tracking, excess, ratio, tracking_rounds, noise = track_bench(fits, table, base, fits_path.parent / "trim")
-    except InfeasibleError as error:
+    except (InfeasibleError, sizing.PoolError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(2)
 

@@ -183,9 +183,10 @@ def offset_ratio(fits, table, specification):
     point, tracking = committed_point()
     model = FdFigures(FdProgram(fits, table, specification, None, Calibration(tracking=tracking)),
                       point).model_offset_sigma_v()
+    ratio = sizing.offset_ratio(pooled, model)
     print(f"offset: pooled sigma {pooled * 1e3:.3f} mV on the committed design, the model's {model * 1e3:.3f} mV, "
-          f"ratio {pooled / model:.3f}", flush=True)
-    return pooled / model
+          f"ratio {ratio:.3f}", flush=True)
+    return ratio
 
 
 def calibrate(fits, table, specification, candidate, offset, folder):
@@ -372,7 +373,7 @@ def main():
     start = time.time()
     try:
         candidate, used, measured, bench, rounds = track_bench(fits, table, specification, arguments.work)
-    except InfeasibleError as error:
+    except (InfeasibleError, sizing.PoolError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(2)
     except (SweepError, ValueError) as error:

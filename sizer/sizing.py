@@ -23,6 +23,10 @@ NOISE_STEP_NV = 1.0
 NOISE_HYSTERESIS_NV = 2.0
 
 
+class PoolError(Exception):
+    """The pooled offset file is missing, stale or too small."""
+
+
 def command_line(description, fits, output, work=None):
     """A sizer's arguments, and the device fits of sizer.characterise that --fits names.
 
@@ -157,7 +161,7 @@ def cell_sizes(path):
     """Each MOS instance of a cell with its w and l in um and its finger count."""
     sizes = {name: (float(w), float(l), int(ng)) for name, w, l, ng in MOS_LINE.findall(Path(path).read_text())}
     if not sizes:
-        raise InfeasibleError(f"{path}: no MOS instance with w, l and ng")
+        raise PoolError(f"{path}: no MOS instance with w, l and ng")
     return sizes
 
 
@@ -169,20 +173,30 @@ def pooled_offset(product, cells, path=OFFSET_POOL):
     """
     path = Path(path)
     if not path.is_file():
-        raise InfeasibleError(f"{path} is missing: run make offset-pool")
+        raise PoolError(f"{path} is missing: run make offset-pool")
     pool = tomllib.loads(path.read_text())
     if product not in pool:
-        raise InfeasibleError(f"{path} has no {product} section")
+        raise PoolError(f"{path} has no {product} section")
     entry = pool[product]
     recorded = {name: (float(size["w_um"]), float(size["l_um"]), int(size["ng"]))
                 for name, size in entry["devices"].items()}
     if recorded != cells:
         changed = sorted(set(recorded.items()) ^ set(cells.items()))
-        raise InfeasibleError(f"{path}: the {product} pool ran other sizes than the cell's ({changed[:2]}): "
+        raise PoolError(f"{path}: the {product} pool ran other sizes than the cell's ({changed[:2]}): "
                               "run make offset-pool again")
     if entry["samples"] < 120:
-        raise InfeasibleError(f"{path}: the {product} pool holds {entry['samples']} samples, fewer than 120")
+        raise PoolError(f"{path}: the {product} pool holds {entry['samples']} samples, fewer than 120")
     return entry["sigma_mv"] * 1e-3
+
+
+def offset_ratio(pooled, model):
+    """The pooled sigma over the model's, to three digits.
+
+    The pool's own standard error is several percent, so further digits carry nothing; and since the model's
+    sigma is taken at the committed design, unrounded digits would pass the last digits of one sizes file
+    into the next, and the sizes file would never rebuild equal to itself.
+    """
+    return float(f"{pooled / model:.3g}")
 
 
 def toml_value(value):

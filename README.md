@@ -108,7 +108,7 @@ The figures below come from `signoff run signoff/biquad_fd.toml` in one run of `
 | Row | Limit | Worst figure | Corner | Source | FD program's prediction |
 | --- | --- | --- | --- | --- | --- |
 | OTA differential DC gain, with its CMFB | at least 66 dB | 70.48 dB | ss_hot | schematic | 70.31 dB at ss_hot |
-| OTA differential DC gain at the ends of the vcm ± 0.6 V swing | at least 60 dB | 63.62 dB | ss_hot | schematic | 63.53 dB at ss_hot |
+| OTA differential DC gain at the ends of the vcm ± 0.6 V swing | at least 60 dB | 63.62 dB | ss_hot | schematic | 63.52 dB at ss_hot |
 | OTA unity-gain frequency into 2 pF a side | at least 40 MHz | 111.7 MHz | ss_hot | schematic | 111.8 MHz at ss_hot |
 | OTA phase margin into 2 pF a side | at least 60 deg | 65.76 deg | ff_cold | schematic | 65.65 deg at ff_cold |
 | OTA phase margin at ff, 3.0 V, 105 C, cap bcs | at least 60 deg | 67.19 deg | crossing | schematic | |
