@@ -265,9 +265,9 @@ above, is 1.6 mV between the settled levels. The transistor filter already
 drifts from its .ic level to 1.5 mV below the model's before the step, so
 that difference is an output offset of the transistor filter that the
 OTA's transfer curve does not carry. On the step record, the transistor
-filter took 351 to 382 s of ngspice analysis and the model 0.36 to 0.61 s
+filter took 165 to 192 s of ngspice analysis and the model 0.44 to 0.77 s
 of vvp, including 40 us of lead-in at the low level, so the model runs
-about 580 to 1030 times as fast (model bench in the sign-off run above). make model-sweep runs the long records on each corner's
+about 240 to 370 times as fast (model bench in the sign-off run above). make model-sweep runs the long records on each corner's
 parameter file: the frequency response from 1 kHz to 2.5 MHz and the THD
 against amplitude and frequency.
 
@@ -397,8 +397,8 @@ crossing on the page "Sizer against the benches"
 (doc/sizer_against_benches.rst). The predictions are model figures. The
 bench figures at the corners come from the sign-off run above, and those
 at the crossings from the OTA benches run there (make sizer-compare), all
-on the extracted core. Every prediction lies within 1.31 dB in gain, 4.3 %
-in unity-gain frequency, 5.3 % in phase margin and 4.8 % in settling.
+on the extracted core. Every prediction lies within 1.40 dB in gain, 3.6 %
+in unity-gain frequency, 5.1 % in phase margin and 5.0 % in settling.
 
 Mismatch
 --------

@@ -328,7 +328,7 @@ Checks of the fully differential first cut
 Checks of the fully differential first cut, run outside the project's own
 benches, raised five more findings before its core is drawn. Rows 24 to 28
 give the first cut's figures where they were raised; the right-hand column's
-figures come from `make test` by .ci/run on a clean clone of @RUN@, with both
+figures come from `make test` by .ci/run on a clean clone of 13ad707, with both
 cores resized and every configuration at SIGNOFF PASS, on the schematic for
 the fully differential core and on the reduced extraction for the single-ended
 one, unless a row names another run.

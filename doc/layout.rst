@@ -188,7 +188,7 @@ Results
 -------
 
 The figures below come from `signoff run signoff/ota.toml` in make test,
-run by .ci/run on a clean clone of @RUN@ on 2026-12-26, on the layout
+run by .ci/run on a clean clone of 13ad707 on 2026-12-26, on the layout
 drawn from the present cells/ota.spice. The run ended SIGNOFF PASS.
 
 .. list-table::

@@ -724,7 +724,7 @@ deck, and with ``signoff sim signoff/biquad_fd.toml loop_fd``.
 The tables below give ngspice's time for every bench run of both
 configurations, in seconds, summed over the samples of the offset rows and
 over the logs of the model bench, from make test by .ci/run on a clean clone
-of 04044ff with an empty HOME. The two filters' sign-offs ran side by side
+of 13ad707 with an empty HOME. The two filters' sign-offs ran side by side
 with five workers each, so up to ten runs shared the eight cores. The
 tables were written by ``python3 datasheet/run_times.py build/signoff/biquad``
 and ``python3 datasheet/run_times.py build/signoff/biquad_fd``, which read
@@ -746,47 +746,47 @@ Single-ended product (signoff/biquad.toml):
      - crossing
      - Sum
    * - clkgen
-     - 25
-     - 22
-     - 28
-     - 27
+     - 35
+     - 23
+     - 26
+     - 26
      -
-     - 101
+     - 109
    * - filter_dc
-     - 420
-     - 395
+     - 445
      - 430
-     - 439
+     - 484
+     - 492
      -
-     - 1685
+     - 1851
    * - filter_tone
-     - 235
-     - 235
-     - 218
-     - 244
+     - 246
+     - 238
+     - 241
+     - 268
      -
-     - 932
+     - 992
    * - loop
-     - 30
-     - 36
-     - 36
      - 31
-     - 32
-     - 165
+     - 46
+     - 39
+     - 27
+     - 34
+     - 178
    * - model
-     - 189
-     - 180
-     - 181
-     - 172
+     - 206
+     - 194
+     - 208
+     - 182
      -
-     - 722
+     - 790
    * - ota_ac
-     - 0
-     - 0
-     - 0
-     - 0
+     - 1
      - 0
      - 1
+     - 0
+     - 1
+     - 3
    * - ota_noise
      - 0
      - 0
@@ -795,26 +795,26 @@ Single-ended product (signoff/biquad.toml):
      -
      - 0
    * - ota_offset
-     - 2
+     - 3
      -
      -
      -
      -
-     - 2
+     - 3
    * - settle
-     - 14
-     - 14
      - 12
-     - 17
+     - 14
+     - 14
+     - 14
      -
-     - 56
+     - 54
    * - fault tail_diode_double_width
      - 9
      - 9
-     - 10
+     - 11
      - 11
      -
-     - 39
+     - 40
    * - fault vbnc_diode_gate_on_vbn
      - 0
      - 0
@@ -828,7 +828,7 @@ Single-ended product (signoff/biquad.toml):
      -
      -
      -
-     - 3704
+     - 4021
 
 Fully differential product (signoff/biquad_fd.toml):
 
@@ -843,40 +843,40 @@ Fully differential product (signoff/biquad_fd.toml):
      - crossing
      - Sum
    * - clkgen_fd
+     - 41
      - 33
-     - 31
-     - 34
      - 35
+     - 36
      -
-     - 133
+     - 145
    * - filter_fd_dc
-     - 499
-     - 523
-     - 549
-     - 555
+     - 562
+     - 574
+     - 603
+     - 581
      -
-     - 2126
+     - 2319
    * - filter_fd_tone
-     - 301
-     - 293
-     - 260
-     - 257
+     - 315
+     - 318
+     - 299
+     - 289
      -
-     - 1111
+     - 1221
    * - loop_fd
-     - 66
-     - 43
-     - 61
-     - 58
-     - 70
-     - 298
+     - 98
+     - 32
+     - 72
+     - 78
+     - 104
+     - 385
    * - ota_fd_ac
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
      - 1
+     - 2
+     - 1
+     - 2
+     - 2
+     - 7
    * - ota_fd_noise
      - 0
      - 0
@@ -885,55 +885,50 @@ Fully differential product (signoff/biquad_fd.toml):
      -
      - 1
    * - ota_fd_offset
-     - 3
+     - 2
      -
      -
      -
      -
-     - 3
+     - 2
    * - settle_fd
-     - 64
-     - 49
-     - 29
-     - 58
+     - 62
+     - 53
+     - 36
+     - 55
      -
-     - 200
+     - 205
    * - fault cmfb_share_switch_on_charge_phase
-     - 2
      - 1
-     - 2
-     - 2
+     - 1
+     - 1
+     - 1
      -
-     - 7
+     - 4
    * - Sum
      -
      -
      -
      -
      -
-     - 3880
+     - 4289
 
-ngspice spends about 62 CPU-minutes on the single-ended product and 65 on
-the fully differential one. The single-ended whole-filter benches
-(filter_dc, filter_tone, model and loop) took 3504 s, where they took 7663 s
-on Magic's netlist in the run of 7dbefee. The fully differential figures
-read higher than in that run (3880 s against 3177 s) although nothing of
-that product changed, because ngspice's times count time-shared wall time,
-and that run gave the fully differential sign-off three workers where this
-one gives it five. The rest of make test is the two sizers, pytest, the
-device characterisation, the layout, the reduction, the drawn core's
-sign-off and the start of every ngspice run. The whole run took 20 min 23 s
-and 122 CPU-minutes (user and system time of .ci/run under /usr/bin/time
--v), within 30 minutes and 140 CPU-minutes. A run of ada307e, one commit
-earlier, took 20 min 38 s and 123 CPU-minutes and failed only because the
-loop bench found no operating point at tt (design failure note "Tone and
-model step benches reach their operating point only through fallbacks").
-Three later runs of the same circuits and benches (d8fdfa4, e785f11 and
-332f62b, whose commits change only documents and the reduction script's
-tidying, with the reduced netlist equal) took 20 min 33 s to 22 min 23 s and
-123 to 135 CPU-minutes, so the same work varies by about 10 % from run to
-run on this machine. On a machine of two cores it needs about 61 to 68
-minutes at those CPU times, inside CI's 120 minutes.
+ngspice spends about 67 CPU-minutes on the single-ended product and 71 on
+the fully differential one. The whole run took 23 min 43 s and 133
+CPU-minutes (user and system time of .ci/run under /usr/bin/time -v), within
+30 minutes and 140 CPU-minutes. Both cores were resized after the run of
+04044ff, and both products' benches read longer here than there (3704 and
+3880 s). The single-ended filter_dc run at tt counts the same
+work on the old and the new core: its first level took 225888 and 225944
+transient iterations and 160 and 159 s of analysis, each alone on the machine
+(`signoff sim signoff/biquad.toml filter_dc --corner tt` on 1b185bc and on the
+resized cells). Two runs of the same circuits just before this one, with only
+ota_fd_ac's operating-point options different, took 26 min 4 s with 154
+CPU-minutes (eadf1b7) and 21 min 47 s with 125 CPU-minutes (a5489a9), so on
+this machine the same work has varied from 122 to 154 CPU-minutes from run to
+run, and a run can come within 5 % of the 140 CPU-minute budget or pass it.
+On a machine of two cores it needs about 62 to 77 minutes at those CPU times,
+inside CI's 120 minutes.
 
 Reduced extraction
 ------------------
@@ -1405,7 +1400,7 @@ as at the filter's summing nodes, and both Tian injections run at 1 Hz. The
 fully differential bench moves the two outputs in antiphase, in both held
 CMFB phases. Rows ota_swing_gain and fd_ota_swing_gain hold the lower end at
 least 60 dB at every corner, 6 dB under the gain row's 66 dB. The figures
-below are `signoff run` in make test by .ci/run on a clean clone of @RUN@
+below are `signoff run` in make test by .ci/run on a clean clone of 13ad707
 (the single-ended core on its reduced extraction, the fully differential one
 on its schematic, and the crossing ff, 3.0 V, 105 C with cap bcs from the
 phase margin rows' runs), beside each sizer's prediction (model):

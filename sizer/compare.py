@@ -209,7 +209,7 @@ def notes(rows, sizes, places, path):
             "The phase margin is the three-pole model less the excess lag that the sizer's own ota_ac runs "
             "showed at each corner. A passive crossing takes the lag of the corner with the same "
             "transistors, supply and temperature. The sizer's runs use the schematic core with the wire "
-            f"loads in sizer/ota.py, and the prediction lies {margin[0]:+.2f} to {margin[1]:+.2f} degrees "
+            f"loads in sizer/core.py and sizer/ota.py, and the prediction lies {margin[0]:+.2f} to {margin[1]:+.2f} degrees "
             "from the bench. The design failure note \"Sizer predictions miss the benches away from the "
             "settle corner\" records how little of the difference between the schematic and the extracted "
             "core the wire loads explain."),

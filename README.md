@@ -32,7 +32,7 @@ The repository holds two products. The single-ended filter `biquad` is signed of
 
 ### Results
 
-The figures below come from one run of `make test` by `.ci/run` on a clean clone of @RUN@ with an empty HOME on 2026-12-26 (`signoff run signoff/biquad.toml` and `signoff run signoff/ota.toml`, both SIGNOFF PASS). The OTA core is drawn and extracted (capacitance only). The row of signoff/ota.toml simulates Magic's netlist of it, one transistor a finger. Every row of signoff/biquad.toml simulates the reduced extraction of the same netlist (layout/reduce.py), in which parallel fingers are merged into a few instances and the dummies dropped, and which keeps every wiring capacitor (doc/layout.rst, Reduced extraction). The bias network, the switches and the clock generator are simulated from their schematics. Each figure is the worst over the four corners (tt, ss_hot, ss_cold, ff_cold) unless the row names one corner. The sizer's predictions come from `make size` (sizer/ota_sizes.toml, rebuilt equal in the same run). They are model figures from the program's device fits, operating points of the sized core and the tgate, and the sizer's own runs of the OTA benches on the schematic. The page doc/sizer_against_benches.rst sets each beside the benches at every corner and crossing. The datasheet is doc/datasheet.rst.
+The figures below come from one run of `make test` by `.ci/run` on a clean clone of 13ad707 with an empty HOME on 2026-12-26 (`signoff run signoff/biquad.toml` and `signoff run signoff/ota.toml`, both SIGNOFF PASS). The OTA core is drawn and extracted (capacitance only). The row of signoff/ota.toml simulates Magic's netlist of it, one transistor a finger. Every row of signoff/biquad.toml simulates the reduced extraction of the same netlist (layout/reduce.py), in which parallel fingers are merged into a few instances and the dummies dropped, and which keeps every wiring capacitor (doc/layout.rst, Reduced extraction). The bias network, the switches and the clock generator are simulated from their schematics. Each figure is the worst over the four corners (tt, ss_hot, ss_cold, ff_cold) unless the row names one corner. The sizer's predictions come from `make size` (sizer/ota_sizes.toml, rebuilt equal in the same run). They are model figures from the program's device fits, operating points of the sized core and the tgate, and the sizer's own runs of the OTA benches on the schematic. The page doc/sizer_against_benches.rst sets each beside the benches at every corner and crossing. The datasheet is doc/datasheet.rst.
 
 | Row | Limit | Worst figure | Corner | Source | Sizer's prediction |
 | --- | --- | --- | --- | --- | --- |
@@ -61,7 +61,7 @@ The figures below come from one run of `make test` by `.ci/run` on a clean clone
 | Stretch: OTA input noise at 1 kHz | at most 60 nV/rtHz | 141.0 nV/rtHz, missed | ss_hot | extracted (.noise estimate) | 126.7 nV/rtHz at tt |
 | Stretch: THD of 1 Vpp at 10 kHz | at most -70 dBc | -98.6 dBc | ff_cold | model | |
 
-"Extracted" marks a row of the OTA core alone on its extracted netlist, and "extracted OTA" a whole-filter row in which both OTA cores are the extracted netlist and the other blocks their schematics; in signoff/biquad.toml that netlist is the reduced extraction. "Model against extracted OTA" compares the real-number model, whose parameters come from the model bench's own block runs at that corner, with the transistor filter's response to a 1 V step. In the model bench of the same run, the model runs that step about 220 to 420 times as fast as ngspice runs the transistor filter on the reduced extraction. signoff's own tables label every figure of signoff/biquad.toml "schematic", the model's THD too; the OTA core in those runs is the reduced extraction (build/signoff/biquad/netlists/ota.spice) and the THD is the model's. `signoff/pending` holds a 'tool:' row for that labelling. The settle bench carries the filter's own 34 units of fixed load, the sizer's count (the design failure note "Settle bench carries more fixed load than the filter").
+"Extracted" marks a row of the OTA core alone on its extracted netlist, and "extracted OTA" a whole-filter row in which both OTA cores are the extracted netlist and the other blocks their schematics; in signoff/biquad.toml that netlist is the reduced extraction. "Model against extracted OTA" compares the real-number model, whose parameters come from the model bench's own block runs at that corner, with the transistor filter's response to a 1 V step. In the model bench of the same run, the model runs that step about 240 to 370 times as fast as ngspice runs the transistor filter on the reduced extraction. signoff's own tables label every figure of signoff/biquad.toml "schematic", the model's THD too; the OTA core in those runs is the reduced extraction (build/signoff/biquad/netlists/ota.spice) and the THD is the model's. `signoff/pending` holds a 'tool:' row for that labelling. The settle bench carries the filter's own 34 units of fixed load, the sizer's count (the design failure note "Settle bench carries more fixed load than the filter").
 
 The offset row reads 1.28 mV over its 40 samples on the reduced extraction. No set of 40 is typical, so the sizer scales its offset model by a pooled sigma from other seeds, 1.51 mV over 120 samples on the schematic, which it sizes (`make offset-pool`, doc/verification.rst, Pooled offset). On the reduced extraction of the core before its last resizing, 1920 samples from other seeds read 1.40 mV, and 1.38 mV on Magic's netlist (doc/verification.rst, Reduced extraction, from `make reduced-compare`).
 
@@ -71,7 +71,7 @@ The noise stretch is out of reach with the binding rows held. The sizer holds 12
 
 The extracted netlist counts the fringe between each capacitor unit's own plates twice (0.54 fF a unit, 1.1 % of each integrating array, from `signoff extract` of the drawn core), once in the kit's cap_cmim model and once in the extraction, so the response rows read pessimistic. On the charge model (a model), arrays 1.1 % larger move the largest deviation at 50, 100 and 200 kHz from 0.038 dB to 0.137 dB (doc/layout.rst and the design failure note "Filter response misses with the extracted OTA core").
 
-The whole `make test`, which signs off both products side by side, took 20.4 minutes and 122 CPU-minutes on eight cores in that run, where it took 30.5 minutes and 205 CPU-minutes in the run of 4cdc83a with the single-ended core on Magic's netlist (doc/verification.rst, Run time of both products). On Magic's netlist a tone run took 2.3 times as long as on the reduced extraction, which takes 1.2 times its schematic run (doc/verification.rst, Reduced extraction). Both planted circuit faults of the single-ended product are caught in it: the vbnc diode's gate on vbn by ota_gain (40.3 dB at ff_cold), and a tail bias diode typed at twice its width by settling (127.6 ns at ss_hot). The crossings (`make crossings`) and the DC gain under mismatch (`make mismatch`) are recorded in doc/verification.rst, and the layout in doc/layout.rst.
+The whole `make test`, which signs off both products side by side, took 23.7 minutes and 133 CPU-minutes on eight cores in that run; runs of the same work on this machine have taken 122 to 154 CPU-minutes, and it took 30.5 minutes and 205 CPU-minutes in the run of 4cdc83a with the single-ended core on Magic's netlist (doc/verification.rst, Run time of both products). On Magic's netlist a tone run took 2.3 times as long as on the reduced extraction, which takes 1.2 times its schematic run (doc/verification.rst, Reduced extraction). Both planted circuit faults of the single-ended product are caught in it: the vbnc diode's gate on vbn by ota_gain (40.3 dB at ff_cold), and a tail bias diode typed at twice its width by settling (127.6 ns at ss_hot). The crossings (`make crossings`) and the DC gain under mismatch (`make mismatch`) are recorded in doc/verification.rst, and the layout in doc/layout.rst.
 
 ## Fully differential filter (biquad_fd)
 
@@ -103,7 +103,7 @@ The fully differential filter is two copies of the single-ended network, one a s
 
 ### Results
 
-The figures below come from `signoff run signoff/biquad_fd.toml` in one run of `make test` by `.ci/run` on a clean clone of @RUN@ with an empty HOME on 2026-12-26 (SIGNOFF PASS: spec 26 of 26 rows, the planted fault caught, the FD sizer's result rebuilt equal). Every block of the fully differential filter, its OTA cores included, is simulated from its schematic with estimated wire loads; its OTA core is not drawn yet. Each figure is the worst over the four corners unless the row names one. The limits are the project's own, and they carry the specification's limits in differential form. The FD program's predictions come from `make size-fd` (sizer/ota_fd_sizes.toml), model figures from the same device fits and its calibration on the FD benches.
+The figures below come from `signoff run signoff/biquad_fd.toml` in one run of `make test` by `.ci/run` on a clean clone of 13ad707 with an empty HOME on 2026-12-26 (SIGNOFF PASS: spec 26 of 26 rows, the planted fault caught, the FD sizer's result rebuilt equal). Every block of the fully differential filter, its OTA cores included, is simulated from its schematic with estimated wire loads; its OTA core is not drawn yet. Each figure is the worst over the four corners unless the row names one. The limits are the project's own, and they carry the specification's limits in differential form. The FD program's predictions come from `make size-fd` (sizer/ota_fd_sizes.toml), model figures from the same device fits and its calibration on the FD benches.
 
 | Row | Limit | Worst figure | Corner | Source | FD program's prediction |
 | --- | --- | --- | --- | --- | --- |
@@ -114,7 +114,7 @@ The figures below come from `signoff run signoff/biquad_fd.toml` in one run of `
 | OTA phase margin at ff, 3.0 V, 105 C, cap bcs | at least 60 deg | 67.19 deg | crossing | schematic | |
 | OTA held output common mode, with its CMFB | within vcm ± 30 mV | -2.48 mV | ss_hot | schematic | |
 | OTA held output common mode at ff, 3.6 V, 105 C, cap bcs | within vcm ± 30 mV | -3.08 mV | crossing | schematic | |
-| OTA differential offset sigma, 40 seeds | at most 3 mV | 0.69 mV | tt | schematic | 0.97 mV (scaled by the pooled runs) |
+| OTA differential offset sigma, 40 seeds | at most 3 mV | 0.69 mV | tt | schematic | 0.96 mV (scaled by the pooled runs) |
 | Settling to 0.1 % of a 2 V differential step | at most 90 ns | 80.67 ns | ss_hot | schematic | 80.52 ns at ss_hot |
 | Common mode back within 1 mV after a 1 V kick | at most 45 ns | 35.21 ns | ss_hot | schematic | 35.07 ns at ss_hot |
 | Filter differential DC gain, two levels of ±1 V | 0 ± 0.1 dB | -0.0078 dB | ss_hot | schematic | exactly 0 dB from the unit counts |
