@@ -924,10 +924,14 @@ transient iterations and 160 and 159 s of analysis, each alone on the machine
 (`signoff sim signoff/biquad.toml filter_dc --corner tt` on 1b185bc and on the
 resized cells). Two runs of the same circuits just before this one, with only
 ota_fd_ac's operating-point options different, took 26 min 4 s with 154
-CPU-minutes (eadf1b7) and 21 min 47 s with 125 CPU-minutes (a5489a9), so on
-this machine the same work has varied from 122 to 154 CPU-minutes from run to
-run, and a run can come within 5 % of the 140 CPU-minute budget or pass it.
-On a machine of two cores it needs about 62 to 77 minutes at those CPU times,
+CPU-minutes (eadf1b7) and 21 min 47 s with 125 CPU-minutes (a5489a9), and
+the run after it, of the same circuits with only documents changed, took
+25 min 27 s with 157 CPU-minutes (969594c), its filter_dc at tt counting the
+same 225944 and 451808 transient iterations as this one. On this machine the
+same work has varied from 122 to 157 CPU-minutes from run to run, so CI's
+budget of 140 CPU-minutes is missed in two of these four runs; signoff/pending
+lists it.
+On a machine of two cores it needs about 62 to 79 minutes at those CPU times,
 inside CI's 120 minutes.
 
 Reduced extraction
