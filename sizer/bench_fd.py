@@ -123,14 +123,6 @@ def settling(cells, corner, folder):
     return measured("settle_fd_measure.py", folder)
 
 
-def sample_sigma(values):
-    """Sample standard deviation; fewer than two values can't give one."""
-    if len(values) < 2:
-        raise SweepError(f"a sigma needs at least two samples, not {len(values)}")
-    mean = sum(values) / len(values)
-    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
-
-
 def run_benches(cells, corners, settle_corner, folder):
     """ota_fd_ac at every corner and settle_fd at the settle corner, side by side.
 

@@ -120,13 +120,9 @@ def committed_point(path=OUTPUT):
 
 def offset_ratio(fits, table, specification):
     """The pooled offset sigma over the model's, both on the committed design that the pool ran."""
-    pooled = sizing.pooled_offset("single_ended", sizing.cell_sizes(ROOT / "cells" / "ota.spice"))
     point, tracking = committed_point()
     model = Figures(OtaProgram(fits, table, specification, None, tracking), point).model_offset_sigma_v()
-    ratio = sizing.offset_ratio(pooled, model)
-    print(f"offset: pooled sigma {pooled * 1e3:.3f} mV on the committed design, the model's {model * 1e3:.3f} mV, "
-          f"ratio {ratio:.3f}", flush=True)
-    return ratio
+    return sizing.pooled_offset_ratio("single_ended", "ota", model)
 
 
 def track_bench(fits, table, specification, folder):

@@ -179,14 +179,10 @@ def committed_point(path=OUTPUT):
 
 def offset_ratio(fits, table, specification):
     """The pooled offset sigma over the model's, both on the committed design that the pool ran."""
-    pooled = sizing.pooled_offset("fully_differential", sizing.cell_sizes(ROOT / "cells" / "ota_fd.spice"))
     point, tracking = committed_point()
     model = FdFigures(FdProgram(fits, table, specification, None, Calibration(tracking=tracking)),
                       point).model_offset_sigma_v()
-    ratio = sizing.offset_ratio(pooled, model)
-    print(f"offset: pooled sigma {pooled * 1e3:.3f} mV on the committed design, the model's {model * 1e3:.3f} mV, "
-          f"ratio {ratio:.3f}", flush=True)
-    return ratio
+    return sizing.pooled_offset_ratio("fully_differential", "ota_fd", model)
 
 
 def calibrate(fits, table, specification, candidate, offset, folder):

@@ -3,7 +3,6 @@
 import argparse
 import json
 import math
-import re
 import sys
 import tomllib
 from dataclasses import replace
@@ -11,6 +10,7 @@ from pathlib import Path
 
 from .characterise import fingers
 from .gp import InfeasibleError
+from .offset_pool import PoolError, mos_sizes
 
 ROOT = Path(__file__).resolve().parent.parent
 OFFSET_POOL = ROOT / "sizer" / "offset_pool.toml"
@@ -21,10 +21,6 @@ GRID_UM = 0.005
 NOISE_RESOLUTION = 0.005
 NOISE_STEP_NV = 1.0
 NOISE_HYSTERESIS_NV = 2.0
-
-
-class PoolError(Exception):
-    """The pooled offset file is missing, stale or too small."""
 
 
 def command_line(description, fits, output, work=None):
@@ -154,22 +150,13 @@ def noise_record(specification, noise):
             "specification_reason": "held" if missed is None else str(missed)}
 
 
-MOS_LINE = re.compile(r"^(x\w+)\s.*\ssg13_hv_[np]mos\s+w=([0-9.]+)u\s+l=([0-9.]+)u\s+ng=(\d+)\s*$", re.M)
+def pooled_offset_ratio(product, cell, model_sigma, path=OFFSET_POOL):
+    """The pooled offset sigma of one product over its program's model sigma, to three digits.
 
-
-def cell_sizes(path):
-    """Each MOS instance of a cell with its w and l in um and its finger count."""
-    sizes = {name: (float(w), float(l), int(ng)) for name, w, l, ng in MOS_LINE.findall(Path(path).read_text())}
-    if not sizes:
-        raise PoolError(f"{path}: no MOS instance with w, l and ng")
-    return sizes
-
-
-def pooled_offset(product, cells, path=OFFSET_POOL):
-    """The pooled offset sigma in volts of one product, from the generated pool file.
-
-    The pool must have run the cells as they stand (cells maps each MOS instance to its w, l and ng), since
-    the sizer calibrates its offset model on the design that the pool measured.
+    The pool (make offset-pool) must have run cells/CELL.spice as it stands, since the model's sigma is
+    taken at the committed design that the pool measured. The pool's own standard error is several percent,
+    so further digits carry nothing; and unrounded, they would pass the last digits of one sizes file into
+    the next, which would then never rebuild equal to itself.
     """
     path = Path(path)
     if not path.is_file():
@@ -178,25 +165,17 @@ def pooled_offset(product, cells, path=OFFSET_POOL):
     if product not in pool:
         raise PoolError(f"{path} has no {product} section")
     entry = pool[product]
-    recorded = {name: (float(size["w_um"]), float(size["l_um"]), int(size["ng"]))
-                for name, size in entry["devices"].items()}
-    if recorded != cells:
-        changed = sorted(set(recorded.items()) ^ set(cells.items()))
-        raise PoolError(f"{path}: the {product} pool ran other sizes than the cell's ({changed[:2]}): "
-                              "run make offset-pool again")
+    schematic = ROOT / "cells" / f"{cell}.spice"
+    designed = mos_sizes(schematic.read_text(), cell, str(schematic))
+    if entry["devices"] != designed:
+        raise PoolError(f"{path}: the {product} pool ran other sizes than {schematic}: run make offset-pool again")
     if entry["samples"] < 120:
         raise PoolError(f"{path}: the {product} pool holds {entry['samples']} samples, fewer than 120")
-    return entry["sigma_mv"] * 1e-3
-
-
-def offset_ratio(pooled, model):
-    """The pooled sigma over the model's, to three digits.
-
-    The pool's own standard error is several percent, so further digits carry nothing; and since the model's
-    sigma is taken at the committed design, unrounded digits would pass the last digits of one sizes file
-    into the next, and the sizes file would never rebuild equal to itself.
-    """
-    return float(f"{pooled / model:.3g}")
+    pooled = entry["sigma_mv"] * 1e-3
+    ratio = float(f"{pooled / model_sigma:.3g}")
+    print(f"offset: pooled sigma {pooled * 1e3:.3f} mV on the committed design, the model's {model_sigma * 1e3:.3f} mV, "
+          f"ratio {ratio:.3f}", flush=True)
+    return ratio
 
 
 def toml_value(value):

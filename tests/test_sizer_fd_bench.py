@@ -1,13 +1,12 @@
 """The FD sizer's runs of the project's benches"""
 
-import math
 import re
 from pathlib import Path
 
 import pytest
 import tomllib
 
-from sizer.bench_fd import CORE_INSTANCES, candidate_cells, measured, mos_sizes, operating_point, sample_sigma
+from sizer.bench_fd import CORE_INSTANCES, candidate_cells, measured, mos_sizes, operating_point
 from sizer.size_fd import bench_units
 from sizer.sweep import SweepError
 
@@ -46,15 +45,6 @@ def test_a_device_without_a_size_fails():
     with pytest.raises(SweepError):
         mos_sizes(text, {"xa": (1.0, 1.0, 1), "xb": (1.0, 1.0, 1)}, "cell")
     assert mos_sizes(text, {"xa": (4.0, 0.5, 2)}, "cell") == "xa d g s b sg13_hv_nmos w=4.000u l=0.500u ng=2\n"
-
-
-def test_sample_sigma_has_a_known_answer():
-    print("checking the sample sigma of offsets, and that one sample fails")
-    assert sample_sigma([1.0, -1.0, 1.0, -1.0]) == pytest.approx(math.sqrt(4 / 3))
-    assert sample_sigma([3.0, 1.0]) == pytest.approx(math.sqrt(2))
-    assert sample_sigma([1.0, 3.0]) == pytest.approx(math.sqrt(2))
-    with pytest.raises(SweepError):
-        sample_sigma([1.5])
 
 
 def test_a_failed_measurement_fails(tmp_path):

@@ -67,7 +67,7 @@ The offset row reads 1.28 mV over its 40 samples on the reduced extraction. No s
 
 filter_dc also prints the filter's output offset without mismatch, the mean of its two settled outputs less the mean of its two inputs. It has no row and no limit, and reads -1.09 mV at tt and -2.12 to -0.48 mV over the corners (most negative at ff_cold, extracted OTA, same run). It cancels in any two-level measurement.
 
-The noise stretch is out of reach with the binding rows held. The sizer holds 127 nV/rtHz at tt, a whole step above the lowest bound it finds feasible (125.3 nV/rtHz) and the bound it held in an earlier round of its calibration, at 5.5 % more power than without it, and its phase-one problem misses 60 nV/rtHz by a factor of 1.31 (the design failure notes "Noise stretch is out of reach at the OTA's binding rows" and "Noise bound rises once the program is held to the benches"). The specification asks for the noise estimate on the schematic, and the noise bench runs on the extracted core with the other OTA rows, so its figure includes the layout's wiring.
+The noise stretch is out of reach with the binding rows held. The sizer holds 127 nV/rtHz at tt, a whole step above the lowest bound it finds feasible (125.3 nV/rtHz) and the bound it held in an earlier round of its calibration, at 5.5 % more power than without it, and its phase-one problem misses 60 nV/rtHz by a factor of 1.31 (model figures, sizer/ota_sizes.toml) (the design failure notes "Noise stretch is out of reach at the OTA's binding rows" and "Noise bound rises once the program is held to the benches"). The specification asks for the noise estimate on the schematic, and the noise bench runs on the extracted core with the other OTA rows, so its figure includes the layout's wiring.
 
 The extracted netlist counts the fringe between each capacitor unit's own plates twice (0.54 fF a unit, 1.1 % of each integrating array, from `signoff extract` of the drawn core), once in the kit's cap_cmim model and once in the extraction, so the response rows read pessimistic. On the charge model (a model), arrays 1.1 % larger move the largest deviation at 50, 100 and 200 kHz from 0.038 dB to 0.137 dB (doc/layout.rst and the design failure note "Filter response misses with the extracted OTA core").
 
@@ -135,7 +135,7 @@ The figures below come from `signoff run signoff/biquad_fd.toml` in one run of `
 | Stretch: input common mode ±0.25 V, differential output move | at most 1 mV (printed) | 0.185 mV | ss_cold | schematic | |
 | Stretch: OTA differential input noise at 1 kHz | at most 60 nV/rtHz | 72.6 nV/rtHz, missed (60.4 at tt) | ss_hot | schematic (.noise estimate) | 60.0 nV/rtHz at tt |
 
-The differential output offset of the whole filter reads 0.040 to 0.048 mV over the corners (filter_fd_dc's offset_mv, printed, no row). The held output common mode of the OTA benches is the hold's, not the filter's: every FD bench holds ctrl through 10 MOhm from a grounded source, so the switches' junction leakage at 105 C moves it by under 0.5 mV, while in the running filter the refresh restores ctrl every period (the DC and tone runs read at most 3.8 mV). The offset row's 40 seeds read low; the FD program scales its offset model by 0.97 mV pooled over 240 samples from other seeds (`make offset-pool`, doc/verification.rst, Pooled offset), where the first cut pooled 2.47 mV. The FD program holds the specification's own 60 nV/rtHz at tt, which it finds feasible; the noise stretch reads 60.4 nV/rtHz at tt and 72.6 at ss_hot, where the program holds no noise row. The early phase lead has 13 ps of margin at ff_cold on an estimated 50 fF of wiring on each phase net, where the single-ended product has 78 ps. A switch of one refresh capacitor typed on the charge phase is the planted fault of this product: it puts the held output common mode 222 to 321 mV off, and row fd_ota_output_cm fails at every corner.
+The differential output offset of the whole filter reads 0.040 to 0.048 mV over the corners (filter_fd_dc's offset_mv, printed, no row). The held output common mode of the OTA benches is the hold's, not the filter's: every FD bench holds ctrl through 10 MOhm from a grounded source, so the switches' junction leakage at 105 C moves it by under 0.5 mV, while in the running filter the refresh restores ctrl every period (the DC and tone runs read at most 3.8 mV). The offset row's 40 seeds read low; the FD program scales its offset model by 0.97 mV pooled over 240 samples from other seeds on the schematic (`make offset-pool`, doc/verification.rst, Pooled offset), where the first cut pooled 2.47 mV in the same command's first run. The FD program holds the specification's own 60 nV/rtHz at tt, which it finds feasible (a model figure, sizer/ota_fd_sizes.toml); the noise stretch reads 60.4 nV/rtHz at tt and 72.6 at ss_hot, where the program holds no noise row. The early phase lead has 13 ps of margin at ff_cold on an estimated 50 fF of wiring on each phase net, where the single-ended product has 78 ps. A switch of one refresh capacitor typed on the charge phase is the planted fault of this product: it puts the held output common mode 222 to 321 mV off, and row fd_ota_output_cm fails at every corner.
 
 The fully differential filter is not drawn, has no real-number model and no datasheet yet, and its crossings and mismatch runs are not made; `signoff/pending` lists these parts.
 
