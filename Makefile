@@ -45,30 +45,35 @@ size-fd: characterise
 	$(PYTHON) -m sizer.size_fd --fits build/sizer/fits.json --out build/sizer/ota_fd_sizes.toml
 	cp build/sizer/ota_fd_sizes.toml sizer/ota_fd_sizes.toml
 
-# OTA core layout, its picture and the project's own rule measurement
+# Both OTA cores' layouts, their pictures and the project's own rule measurement
 layout:
 	$(MAGIC) layout/ota.tcl
+	$(MAGIC) layout/ota_fd.tcl
 
 layout-plot: layout venv
 	$(PYTHON) layout/plot.py
 
 rules: layout venv
 	$(PYTHON) layout/rules.py build/layout/ota.gds
+	$(PYTHON) layout/rules.py build/layout/ota_fd.gds
 
 # Reduced extraction that the whole-filter runs simulate. Each device whose per-instance length draw sets
 # the offset keeps its fingers in several instances (doc/layout.rst, Reduced extraction).
 REDUCE_INSTANCES := --instances inp=3 --instances inn=3 --instances mirror=3 --instances vbp=4
+FD_REDUCE_INSTANCES := --instances inp=9 --instances inn=9 --instances vbp=6 --instances ctrl=3
 reduced: layout venv
 	$(SIGNOFF) extract signoff/ota.toml ota
+	$(SIGNOFF) extract signoff/ota_fd.toml ota_fd
 	@mkdir -p build/reduced
 	$(PYTHON) layout/reduce.py build/extracted/ota.spice --out build/reduced/ota.spice $(REDUCE_INSTANCES)
+	$(PYTHON) layout/reduce.py build/extracted/ota_fd.spice --out build/reduced/ota_fd.spice $(FD_REDUCE_INSTANCES)
 
 # Typical-corner benches, run side by side
 benches: reduced
 	$(SIGNOFF) sim signoff/biquad.toml $(BENCHES) --corner tt -j $(JOBS)
 	$(SIGNOFF) sim signoff/biquad_fd.toml $(FD_BENCHES) --corner tt -j $(JOBS)
 
-test: pytest rules signoff pending
+test: pytest rules signoff run-times pending
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
@@ -95,15 +100,32 @@ signoff: characterise reduced
 	wait $$single; single_status=$$?; wait $$fd; fd_status=$$?; \
 	[ $$single_status -eq 0 ] && [ $$fd_status -eq 0 ] || { echo "make: a sign-off run failed" >&2; exit 1; }
 
-# Each block's shortest bench, and the DC gain from power-up, at the crossings of the specification's ranges (outside CI)
+# Each block's shortest bench, and the DC gain from power-up, at the crossings of the specification's ranges, for both
+# products (outside CI). The fully differential benches simulate the netlists that signoff/biquad_fd.toml names, and
+# the two whose figures follow the input common mode run again with it 0.25 V above and below vcm. A missed row
+# makes signoff exit 1, so every run is made before the target fails.
+CROSSINGS := ff_hot_low,ss_hot_bcs,ff_cold_wcs
 crossings: reduced
-	$(SIGNOFF) sim benches/crossings.toml ota_ac settle clkgen loop -j $(JOBS) --corner ff_hot_low,ss_hot_bcs,ff_cold_wcs --out build/signoff/crossings
-	$(SIGNOFF) sim benches/crossings.toml filter_dc -j $(JOBS) --corner ff_hot_low,ss_hot_bcs,ff_cold_wcs --out build/signoff/crossings_filter_dc
+	@status=0; \
+	for run in "benches/crossings.toml ota_ac settle clkgen loop --out build/signoff/crossings" \
+	           "benches/crossings.toml filter_dc --out build/signoff/crossings_filter_dc" \
+	           "benches/crossings_fd.toml ota_fd_ac settle_fd clkgen_fd loop_fd filter_fd_dc --out build/signoff/crossings_fd" \
+	           "benches/crossings_fd.toml ota_fd_ac settle_fd --at input_cm=0.25,-0.25 --out build/signoff/crossings_fd_input_cm"; do \
+	  echo "make: $(SIGNOFF) sim $$run -j $(JOBS) --corner $(CROSSINGS)"; \
+	  $(SIGNOFF) sim $$run -j $(JOBS) --corner $(CROSSINGS) || { echo "make: exit $$?: $(SIGNOFF) sim $$run"; status=1; }; \
+	done; \
+	[ $$status -eq 0 ] || { echo "make: a crossing run missed a row or failed" >&2; exit 1; }
 
-# Filter DC gain over 10 fixed-seed mismatch samples at tt, beside the charge model's spread (outside CI)
+# DC gain over 10 fixed-seed mismatch samples at tt for both products, beside the charge model's spread (outside CI)
 mismatch: reduced
-	$(SIGNOFF) sim benches/mismatch.toml filter_dc --corner tt -j $(JOBS) --out build/signoff/mismatch
-	$(PYTHON) filter/mismatch_spread.py
+	@status=0; \
+	for run in "benches/mismatch.toml filter_dc --out build/signoff/mismatch" \
+	           "benches/mismatch_fd.toml filter_fd_dc --out build/signoff/mismatch_fd"; do \
+	  echo "make: $(SIGNOFF) sim $$run --corner tt -j $(JOBS)"; \
+	  $(SIGNOFF) sim $$run --corner tt -j $(JOBS) || { echo "make: exit $$?: $(SIGNOFF) sim $$run"; status=1; }; \
+	done; \
+	$(PYTHON) filter/mismatch_spread.py || status=1; \
+	[ $$status -eq 0 ] || { echo "make: a mismatch run missed a row or failed" >&2; exit 1; }
 
 # The model's parameters from its bench at every corner, then its long records (outside CI)
 model-sweep: reduced
@@ -180,6 +202,12 @@ offset-pool: reduced
 	  --fully-differential $(addprefix $(OFFSET_POOL)/fully_differential/seed_,$(OFFSET_POOL_FULLY_DIFFERENTIAL_SEEDS)) \
 	  --fully-differential-row $(OFFSET_POOL)/fully_differential/row \
 	  --out sizer/offset_pool.toml --doc doc/verification.rst
+
+# Each bench's ngspice time at each corner in every configuration's last sign-off run, for CI's log.
+# A missing run folder or a bench with no time fails.
+.PHONY: run-times
+run-times: venv
+	$(PYTHON) datasheet/run_times.py --configurations $(CONFIGS)
 
 pending:
 	@echo "make: open items in signoff/pending"

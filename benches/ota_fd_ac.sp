@@ -1,5 +1,7 @@
 Fully differential OTA loop gain in unity feedback
 .param phase_one=1
+* Input common mode of the OTA less vcm, 0 V in the sign-off; make crossings sets it with --at
+.param input_cm=0
 
 * 1 TOhm from every node to ground. A miswired CMFB switch can leave a refresh capacitor's plate with
 * no DC path in a held phase, and the operating point then has no solution; 1.5 V across 1 TOhm is
@@ -33,10 +35,13 @@ iprobe_p 0 feedback_p dc 0 ac 0
 vprobe_n feedback_n outn dc 0 ac 0
 iprobe_n 0 feedback_n dc 0 ac 0
 
-* Shifts in the feedback paths hold each output at vcm plus its value while both inputs stay at vcm,
-* as at the filter's summing nodes. They are 0 V for the sweep.
-vshift_p feedback_p return_p dc 0
-vshift_n feedback_n return_n dc 0
+* Shifts in the feedback paths hold each output at vcm plus its value while both inputs stay at vcm
+* plus input_cm, as at the filter's summing nodes. Their level for the sweep, -input_cm, moves both
+* inputs together while the CMFB holds the outputs at vcm, and the ends of the swing add to it. In the
+* filter the input common mode at vcm +- 0.25 V moves the first OTA's summing nodes by about 0.1 V the
+* other way (filter_fd_dc), so +-0.25 V here bounds it.
+vshift_p feedback_p return_p dc {-input_cm}
+vshift_n feedback_n return_n dc {-input_cm}
 
 * The sense capacitors give ctrl no DC path. Each is held at vcm - vref, what the refresh leaves on
 * it without switch charge, by a source that follows its output and 10 MOhm into ctrl. The switches'
@@ -136,7 +141,7 @@ xload_n40 outn 0 cap_cmim w=5.77u l=5.77u
 option num_threads=1
 set wr_singlescale
 set wr_vecnames
-save outp outn feedback_p feedback_n vprobe_p#branch vprobe_n#branch vcm vref ctrl
+save outp outn feedback_p feedback_n return_p return_n vprobe_p#branch vprobe_n#branch vcm vref ctrl
 
 * ngspice's fallback to a pseudo-transient stays on. Newton finds every operating point of the sound
 * core, but not that of a CMFB whose loop is broken, whose outputs sit hundreds of mV off; the
@@ -160,7 +165,8 @@ foreach phase 1 2
   let vcm_v = v(vcm)
   let ctrl_v = v(ctrl)
   let vref_v = v(vref)
-  echo ota_fd_ac: phase $phase held, output common mode $&common_mode_v V, ctrl $&ctrl_v V, vref $&vref_v V
+  let input_common_v = (v(return_p) + v(return_n))/2
+  echo ota_fd_ac: phase $phase held, output common mode $&common_mode_v V, input common mode $&input_common_v V, ctrl $&ctrl_v V, vref $&vref_v V
   print common_mode_v vcm_v > $operating_record
 
   * inject voltage, then current, in antiphase on the two sides
@@ -188,14 +194,17 @@ foreach phase 1 2
   let loop_imaginary = imag(loop)
   wrdata $loop_record loop_real loop_imaginary
 
-  * loop gain at 1 Hz with the outputs at the ends of the swing in antiphase
+  * loop gain at 1 Hz with the outputs at the ends of the swing in antiphase, about the inputs' level
+  let input_shift = @vshift_p[dc]
+  set input_shift = "$&input_shift"
   foreach shift 0.6 -0.6
-    alter vshift_p dc = $shift
+    let shift_p = $input_shift + ($shift)
+    let shift_n = $input_shift - ($shift)
+    alter vshift_p dc = $&shift_p
+    alter vshift_n dc = $&shift_n
     if $shift > 0
-      alter vshift_n dc = -0.6
       set end = high
     else
-      alter vshift_n dc = 0.6
       set end = low
     end
     set swing_record = ota_fd_ac_phase{$phase}_outp_{$end}.out
@@ -251,8 +260,8 @@ foreach phase 1 2
       end
     end
   end
-  alter vshift_p dc = 0
-  alter vshift_n dc = 0
+  alter vshift_p dc = $input_shift
+  alter vshift_n dc = $input_shift
 end
 echo ota_fd_ac: loop gain written for both held phases
 rusage time

@@ -3,7 +3,7 @@
 import os
 import sys
 
-from fd_common_mode import held_common_mode, read_operating
+from fd_common_mode import BAND_V, held_common_mode, read_operating
 from wrdata import RecordError
 
 # bench: (record name, printed figure, figure, least value, most value)
@@ -14,14 +14,24 @@ BENCHES = {
 
 
 def measure(bench, folder):
-    """The bench's figure, printed only when the held output common mode lies within the band."""
+    """The held output common mode less vcm in mV, and the bench's figure where that lies within the band."""
     recorded, figure, least, most = BENCHES[bench]
     label = f"ota_fd_{bench}"
-    common_mode = held_common_mode(os.path.join(folder, f"{label}.op"), label)
+    common_mode = held_common_mode(os.path.join(folder, f"{label}.op"), label, check=False)
+    figures = {"output_cm_mv": 1e3 * common_mode}
+
+    # The held common mode is a figure of its own (row fd_ota_output_cm_mismatch), so it is printed even
+    # where it lies outside the band. The bench's figure is then refused, because it would describe
+    # another operating point.
+    if not abs(common_mode) <= BAND_V:
+        print(f"{label}: error: the held output common mode lies {1e3 * common_mode:+.1f} mV from vcm, outside "
+              f"+-{1e3 * BAND_V:.0f} mV, so no {figure} is printed", file=sys.stderr)
+        return figures
     value = read_operating(os.path.join(folder, f"{label}.out"), (recorded,))[recorded]
     if not least <= value <= most:
         raise RecordError(f"{label}: {recorded} reads {value:g}, outside {least:g} to {most:g}")
-    return {figure: value, "output_cm_mv": 1e3 * common_mode}
+    figures[figure] = value
+    return figures
 
 
 def main(arguments):

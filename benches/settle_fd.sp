@@ -13,15 +13,21 @@ rcommon common_source common 200
 vreference reference_source 0 {vcm}
 rreference reference_source reference 50
 
-* Inputs in antiphase, 1 V each side about VCM, changing while phase 2 holds their switches open.
+* Input common mode less vcm, 0 V in the sign-off; make crossings sets it with --at
+.param input_cm=0
+
+* Inputs in antiphase, 1 V each side about vcm plus input_cm, changing while phase 2 holds their
+* switches open.
 * The sequence makes each side's output toggle by 1 V each period, 2 V differential.
-vinput_a input_a_source 0 pwl(0 {vcm + 1} 150n {vcm + 1} 152n {vcm - 1} 350n {vcm - 1} 352n {vcm + 1}
-+ 1000n {vcm + 1} 1002n {vcm - 1} 2550n {vcm - 1} 2552n {vcm + 1} 2750n {vcm + 1} 2752n {vcm - 1}
-+ 2950n {vcm - 1} 2952n {vcm + 1} 3150n {vcm + 1} 3152n {vcm - 1})
+vinput_a input_a_source 0 pwl(0 {vcm + input_cm + 1} 150n {vcm + input_cm + 1} 152n {vcm + input_cm - 1} 350n {vcm + input_cm - 1}
++ 352n {vcm + input_cm + 1} 1000n {vcm + input_cm + 1} 1002n {vcm + input_cm - 1} 2550n {vcm + input_cm - 1}
++ 2552n {vcm + input_cm + 1} 2750n {vcm + input_cm + 1} 2752n {vcm + input_cm - 1} 2950n {vcm + input_cm - 1}
++ 2952n {vcm + input_cm + 1} 3150n {vcm + input_cm + 1} 3152n {vcm + input_cm - 1})
 rinput_a input_a_source input_a 300
-vinput_b input_b_source 0 pwl(0 {vcm - 1} 150n {vcm - 1} 152n {vcm + 1} 350n {vcm + 1} 352n {vcm - 1}
-+ 1000n {vcm - 1} 1002n {vcm + 1} 2550n {vcm + 1} 2552n {vcm - 1} 2750n {vcm - 1} 2752n {vcm + 1}
-+ 2950n {vcm + 1} 2952n {vcm - 1} 3150n {vcm - 1} 3152n {vcm + 1})
+vinput_b input_b_source 0 pwl(0 {vcm + input_cm - 1} 150n {vcm + input_cm - 1} 152n {vcm + input_cm + 1} 350n {vcm + input_cm + 1}
++ 352n {vcm + input_cm - 1} 1000n {vcm + input_cm - 1} 1002n {vcm + input_cm + 1} 2550n {vcm + input_cm + 1}
++ 2552n {vcm + input_cm - 1} 2750n {vcm + input_cm - 1} 2752n {vcm + input_cm + 1} 2950n {vcm + input_cm + 1}
++ 2952n {vcm + input_cm - 1} 3150n {vcm + input_cm - 1} 3152n {vcm + input_cm + 1})
 rinput_b input_b_source input_b 300
 
 * bench clock, with phase 2 held for 1 us at 500 ns (rising step) and at 1600 ns (falling step),
@@ -431,10 +437,12 @@ xstep_b8 outn step cap_cmim w=5.77u l=5.77u
 xstep_b9 outn step cap_cmim w=5.77u l=5.77u
 xstep_b10 outn step cap_cmim w=5.77u l=5.77u
 
-* Start at the low output level on side a with the summing nodes at VCM. Newton fails on the clock
+* Start at the low output level on side a with the summing nodes at VCM less input_cm. The sampling
+* array is the only switched capacitor on each summing node, so its common-mode charge balances there
+* and the summing nodes start in their steady state. Newton fails on the clock
 * generator's chains and latch from a flat start, so its outputs are also held at their
 * phase 1 levels (clk starts high) for the operating point and released at the first step.
-.ic v(outp)={vcm - 0.5} v(outn)={vcm + 0.5} v(sum_a)={vcm} v(sum_b)={vcm}
+.ic v(outp)={vcm - 0.5} v(outn)={vcm + 0.5} v(sum_a)={vcm - input_cm} v(sum_b)={vcm - input_cm}
 .ic v(p1)={vdd} v(p1b)=0 v(p1e)={vdd} v(p1eb)=0 v(p2)=0 v(p2b)={vdd} v(p2e)=0 v(p2eb)={vdd}
 
 .control

@@ -26,13 +26,6 @@ xncascode_outn outn vbnc low_outn vss sg13_hv_nmos w=60.04u l=0.5u ng=8
 * long for their flicker noise.
 xsink_outp low_outp ctrl vss vss sg13_hv_nmos w=173.07u l=1.08u ng=18
 xsink_outn low_outn ctrl vss vss sg13_hv_nmos w=173.07u l=1.08u ng=18
-* estimated wire loads, the single-ended core's extracted values
-xwire_foldp foldp vss cparasitic c=62f
-xwire_foldn foldn vss cparasitic c=62f
-xwire_outp outp vss cparasitic c=42f
-xwire_outn outn vss cparasitic c=42f
-xwire_inp inp vss cparasitic c=37f
-xwire_inn inn vss cparasitic c=37f
 * integrating array a, 51 units, top plate to inn and bottom plate to outp in the filter
 xcap_a1 cpa cna cap_cmim w=5.77u l=5.77u
 xcap_a2 cpa cna cap_cmim w=5.77u l=5.77u

@@ -15,17 +15,15 @@ LENGTH_SIGMA = 3e-9
 # a step that stays inside signoff's 1 % match of the schematic's lengths
 STEP = 1e-9
 OFFSET = re.compile(r"offset_mv=([-+0-9.eE]+)")
-BEGIN = ".. length-sensitivity: begin"
-END = ".. length-sensitivity: end"
 
 
-def offset(netlist, folder, config):
+def offset(netlist, folder, config, bench="ota_offset", variable="ota_netlist"):
     """The OTA's offset in mV with no mismatch, on one netlist."""
-    done = subprocess.run(["signoff", "sim", config, "ota_offset", "--corner", "tt", "--samples", "0", "-j", "1",
-                           "-D", f"ota_netlist={netlist}", "--out", str(folder)], capture_output=True, text=True)
+    done = subprocess.run(["signoff", "sim", config, bench, "--corner", "tt", "--samples", "0", "-j", "1",
+                           "-D", f"{variable}={netlist}", "--out", str(folder)], capture_output=True, text=True)
     match = OFFSET.search(done.stdout)
     if done.returncode != 0 or not match:
-        raise CompareError(f"ota_offset on {netlist} gave no offset: {done.stdout[-400:]} {done.stderr[-400:]}")
+        raise CompareError(f"{bench} on {netlist} gave no offset: {done.stdout[-400:]} {done.stderr[-400:]}")
     return float(match.group(1))
 
 
@@ -45,8 +43,12 @@ def main():
     parser.add_argument("--instances", action="append", default=[], metavar="NET=COUNT",
                         help="the instance counts of the reduced netlist, as reduce.py takes them")
     parser.add_argument("--config", default="signoff/biquad.toml")
+    parser.add_argument("--bench", default="ota_offset", help="the offset bench of that configuration")
+    parser.add_argument("--variable", default="ota_netlist", help="the configuration's variable that names the netlist")
     parser.add_argument("--out", type=Path, default=Path("build/length_sensitivity"))
     parser.add_argument("--doc", type=Path, help="RST file whose marked section is written")
+    parser.add_argument("--section", default="length-sensitivity", help="the name in the section's marker lines")
+    parser.add_argument("--command", default="``make reduced-compare``", help="the run named in the section, as RST text")
     arguments = parser.parse_args()
     try:
         instances = reduction.parse_instances(arguments.instances)
@@ -66,14 +68,14 @@ def main():
     base.write_text(merged)
     try:
         print("length_sensitivity: offset of the merged netlist")
-        reference = offset(base, arguments.out / "run_merged", arguments.config)
+        reference = offset(base, arguments.out / "run_merged", arguments.config, arguments.bench, arguments.variable)
         rows, excess_merged, excess_reduced = [], 0.0, 0.0
         for index, device in enumerate(devices):
             drain, gate, source_net, _ = device["nets"]
             print(f"length_sensitivity: {drain} {gate} {source_net} one step shorter")
             path = arguments.out / f"shorter_{index}.spice"
             path.write_text(shorter(merged, index))
-            moved = offset(path, arguments.out / f"run_{index}", arguments.config)
+            moved = offset(path, arguments.out / f"run_{index}", arguments.config, arguments.bench, arguments.variable)
             millivolt = (moved - reference) / STEP * LENGTH_SIGMA
             fingers = int(device["numbers"]["ng"])
             count = min(instances.get(gate, 1), fingers)
@@ -88,16 +90,17 @@ def main():
         print(f"length_sensitivity: {error}", file=sys.stderr)
         return 2
 
-    lines = [BEGIN, "", "Written by ``make reduced-compare`` (layout/length_sensitivity.py).", ""]
+    begin, end = f".. {arguments.section}: begin", f".. {arguments.section}: end"
+    lines = [begin, "", f"Written by {arguments.command} (layout/length_sensitivity.py).", ""]
     lines += list_table(("Device (drain, gate, source)", "l, um", "Fingers", "Offset from a 3 nm shorter draw, mV",
                          "Variance finger by finger, mV²", "Instances kept", "Variance added, mV²"), rows)
     lines += ["", f"Fully merged, the length draws add {excess_merged:.3f} mV² to the offset's variance against "
-              f"Magic's netlist; with the instances kept they add {excess_reduced:.3f} mV².", "", END]
+              f"Magic's netlist; with the instances kept they add {excess_reduced:.3f} mV².", "", end]
     section = "\n".join(lines)
     print(section)
     if arguments.doc:
         try:
-            write_section(arguments.doc, section, BEGIN, END)
+            write_section(arguments.doc, section, begin, end)
         except CompareError as error:
             print(f"length_sensitivity: {error}", file=sys.stderr)
             return 2

@@ -1,4 +1,4 @@
-"""OTA core layout plot"""
+"""OTA core layout plots"""
 
 import argparse
 import os
@@ -24,23 +24,22 @@ LAYERS = [
 
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("gds", nargs="?", default="build/layout/ota.gds")
-    parser.add_argument("png", nargs="?", default="doc/ota_layout.png")
-    parser.add_argument("--width", type=int, default=1400)
-    args = parser.parse_args()
+# Each core's GDS and its picture, drawn when no pair is named
+CORES = [("build/layout/ota.gds", "doc/ota_layout.png"), ("build/layout/ota_fd.gds", "doc/ota_fd_layout.png")]
 
-    if not os.path.isfile(args.gds):
-        sys.exit(f"plot: no layout at {args.gds}; build it with layout/ota.tcl first")
 
-    print(f"plot: reading {args.gds}")
+def plot(gds, png, width):
+    """Render one layout to a PNG of the given width and check its size."""
+    if not os.path.isfile(gds):
+        sys.exit(f"plot: no layout at {gds}; build it with make layout first")
+
+    print(f"plot: reading {gds}")
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     # Port texts crowd at the trunk ends, so the ports are listed in the guide instead
     view.set_config("text-visible", "false")
-    view.load_layout(args.gds, True)
+    view.load_layout(gds, True)
     view.max_hier()
     view.clear_layers()
 
@@ -58,15 +57,28 @@ def main():
     view.zoom_fit()
     cell = view.active_cellview().cell
     box = cell.dbbox()
-    height = max(1, int(args.width * box.height() / box.width()))
+    height = max(1, int(width * box.height() / box.width()))
     print(f"plot: cell {cell.name}, {box.width():.1f} um x {box.height():.1f} um")
 
-    os.makedirs(os.path.dirname(args.png) or ".", exist_ok=True)
-    view.save_image(args.png, args.width, height)
-    size = os.path.getsize(args.png)
-    print(f"plot: wrote {args.png}, {args.width} x {height} px, {size // 1024} kB")
+    os.makedirs(os.path.dirname(png) or ".", exist_ok=True)
+    view.save_image(png, width, height)
+    size = os.path.getsize(png)
+    print(f"plot: wrote {png}, {width} x {height} px, {size // 1024} kB")
     if size > 200 * 1024:
-        sys.exit(f"plot: {args.png} is {size // 1024} kB, over the 200 kB limit")
+        sys.exit(f"plot: {png} is {size // 1024} kB, over the 200 kB limit")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("files", nargs="*", metavar="GDS PNG",
+                        help="pairs of a layout and its picture; both cores when none is given")
+    parser.add_argument("--width", type=int, default=1400)
+    args = parser.parse_args()
+    if len(args.files) % 2:
+        parser.error("give each layout with its picture")
+    pairs = list(zip(args.files[::2], args.files[1::2])) or CORES
+    for gds, png in pairs:
+        plot(gds, png, args.width)
 
 
 if __name__ == "__main__":

@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .bench import header
+from .core import WIRE_FOLD_F, WIRE_OUT_F, WIRE_SUM_F
 from .sweep import SweepError, run_deck
 from .trim import printed_value
 
@@ -36,6 +37,12 @@ BIAS_DEVICES = (
     "diode_vbn", "source_vbnc", "cascode_vbnc", "diode_vbnc",
     "source_ref", "pair_ref", "tail_ref", "cascode_ref", "ncascode_ref", "sink_ref",
 )
+
+# The program's wire loads, added to the core before its arrays as the schematic carried them before the core
+# was drawn, so that the sizer's runs stay those of its model whatever the extraction finds
+WIRES = (("foldp", WIRE_FOLD_F), ("foldn", WIRE_FOLD_F), ("outp", WIRE_OUT_F), ("outn", WIRE_OUT_F),
+         ("inp", WIRE_SUM_F), ("inn", WIRE_SUM_F))
+FIRST_UNIT = re.compile(r"^xcap_a1\s", re.M)
 
 MOS_LINE = re.compile(r"^(x\w+)(\s.*\ssg13_hv_[np]mos)\s+w=\S+\s+l=\S+\s+ng=\d+[ \t]*$", re.M)
 SENSE_LINE = re.compile(r"^xsense_([pn])\d+ ctrl (out[pn]) cap_cmim .*\n", re.M)
@@ -70,6 +77,15 @@ def unit_block(pattern, text, lines, what):
     return text[:places[0]] + "".join(lines) + rest
 
 
+def with_wires(text):
+    """The core's text with the program's wire loads before its first array unit."""
+    place = FIRST_UNIT.search(text)
+    if place is None:
+        raise SweepError("ota_fd: the cell has no unit xcap_a1 to put the wire loads before")
+    lines = "".join(f"xwire_{net} {net} vss cparasitic c={farad * 1e15:g}f\n" for net, farad in WIRES)
+    return text[:place.start()] + lines + text[place.start():]
+
+
 def candidate_cells(core, bias, cmfb):
     """The three FD cells with the candidate's sizes, and the project's clock and switch cells.
 
@@ -78,7 +94,7 @@ def candidate_cells(core, bias, cmfb):
     """
     text = {cell: (ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELLS + ("tgate", "clkgen")}
     core_sizes = {instance: core[device] for device, instances in CORE_INSTANCES.items() for instance in instances}
-    text["ota_fd"] = mos_sizes(text["ota_fd"], core_sizes, "ota_fd")
+    text["ota_fd"] = with_wires(mos_sizes(text["ota_fd"], core_sizes, "ota_fd"))
     text["bias_fd"] = mos_sizes(text["bias_fd"], {f"x{name}": size[1:] for name, size in bias.items()}, "bias_fd")
     sense = [f"xsense_{side}{k} ctrl out{side} {UNIT}\n" for side in "pn" for k in range(1, cmfb["sense"] + 1)]
     refresh = [f"xrefresh_{side}{k} refresh_top_{side} refresh_bottom_{side} {UNIT}\n"

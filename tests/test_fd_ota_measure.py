@@ -183,13 +183,25 @@ def test_fd_noise_known_answer(tmp_path):
     assert figures["noise_nv"] == pytest.approx(107.3, abs=1e-6)
 
 
+@pytest.mark.parametrize("common_mode_mv", [-29.5, 0.0, 12.5])
+def test_fd_offset_output_common_mode_known_answer(tmp_path, common_mode_mv):
+    print(f"ota_fd_offset test: a held common mode {common_mode_mv} mV from vcm is printed beside the offset")
+    write_held(tmp_path, "offset", "differential_mv", 0.75, common_mode=VCM + 1e-3 * common_mode_mv)
+    code, figures, log = run_script(HELD_SCRIPT, "offset", tmp_path)
+    assert code == 0, log
+    assert figures == {"output_cm_mv": pytest.approx(common_mode_mv, abs=1e-6),
+                       "offset_mv": pytest.approx(0.75, abs=1e-6)}
+
+
 @pytest.mark.parametrize("bench,name,value", [("offset", "differential_mv", 1.0), ("noise", "noise_nv", 100.0)])
-def test_fd_held_common_mode_off_fails(tmp_path, bench, name, value):
-    print(f"ota_fd_{bench} test: a held common mode 31 mV above vcm fails with no figure")
-    write_held(tmp_path, bench, name, value, common_mode=VCM + 0.031)
+@pytest.mark.parametrize("common_mode_mv", [31.0, -45.0])
+def test_fd_held_common_mode_off_gives_only_the_common_mode(tmp_path, bench, name, value, common_mode_mv):
+    print(f"ota_fd_{bench} test: a held common mode {common_mode_mv} mV from vcm gives only output_cm_mv")
+    write_held(tmp_path, bench, name, value, common_mode=VCM + 1e-3 * common_mode_mv)
     code, figures, log = run_script(HELD_SCRIPT, bench, tmp_path)
-    assert code != 0
-    assert figures == {}
+    assert code == 0, log
+    assert figures == {"output_cm_mv": pytest.approx(common_mode_mv, abs=1e-6)}
+    assert "outside +-30 mV" in log
 
 
 @pytest.mark.parametrize("bench,name", [("offset", "differential_mv"), ("noise", "noise_nv")])

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 import tomllib
 
-from sizer.bench_fd import CORE_INSTANCES, candidate_cells, measured, mos_sizes, operating_point
+from sizer.bench_fd import CORE_INSTANCES, candidate_cells, measured, mos_sizes, operating_point, with_wires
 from sizer.size_fd import bench_units
 from sizer.sweep import SweepError
 
@@ -84,3 +84,15 @@ def test_bench_units_count_each_output(tmp_path):
     (tmp_path / "bench.sp").write_text(text.replace("xfixed_b2 outn 0", "xother outn 0"))
     with pytest.raises(SweepError):
         bench_units(tmp_path / "bench.sp")
+
+
+def test_candidate_keeps_the_program_wire_loads():
+    print("checking the program's wire loads in the candidate core, before its first array unit")
+    text = candidate_cells(CORE, BIAS, CMFB)
+    core = text.split(".ends ota_fd")[0]
+    wires = re.findall(r"^xwire_(\w+) \1 vss cparasitic c=(\S+)$", core, re.M)
+    assert wires == [("foldp", "62f"), ("foldn", "62f"), ("outp", "42f"), ("outn", "42f"), ("inp", "37f"),
+                     ("inn", "37f")]
+    assert core.index("xwire_inn") < core.index("xcap_a1 ")
+    with pytest.raises(SweepError):
+        with_wires(".subckt ota_fd inp\n.ends ota_fd\n")
