@@ -1,13 +1,19 @@
-OTA core layout
-===============
+OTA core layouts
+================
 
-The OTA core (the folded-cascode OTA of cells/ota.spice with its 51-unit
-integrating array) is drawn by one Magic Tcl script, layout/ota.tcl, from
-the kit's device generators (sg13g2::sg13_hv_nmos_draw, sg13_hv_pmos_draw
-and cap_cmim_draw). The script reads w, l and ng of every transistor and
-the count and size of the cap_cmim units from cells/ota.spice each time it
-runs, so the layout follows the schematic. It places the units and draws
-straight wires between them, and writes build/layout/ota.gds.
+Two OTA cores are drawn, each by one Magic Tcl script from the kit's device
+generators (sg13g2::sg13_hv_nmos_draw, sg13_hv_pmos_draw and cap_cmim_draw):
+the single-ended folded-cascode OTA of cells/ota.spice with its 51-unit
+integrating array (layout/ota.tcl), and the fully differential core of
+cells/ota_fd.spice with its two 51-unit arrays (layout/ota_fd.tcl, see
+"Fully differential core" below). Each script reads w, l and ng of every
+transistor and the count and size of the cap_cmim units from its schematic
+each time it runs, so the layout follows the schematic. It places the units
+and draws straight wires between them, and writes build/layout/ota.gds or
+build/layout/ota_fd.gds. The procedures that both scripts use (the schematic
+reader, the rectangle and via helpers, the unit cells, the MOS row drawer,
+the taps, the guard rings with the supply rails, and the pins) stand once,
+in layout/draw.tcl, which both source.
 
 .. image:: ota_layout.png
    :width: 100%
@@ -18,22 +24,26 @@ straps that join the array's top plates (cp) on top.
 Building the layout
 -------------------
 
-Run both commands from the project root:
+Run these commands from the project root, or `make layout` and
+`make layout-plot`, which run the same:
 
 .. code-block:: sh
 
    magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ota.tcl
+   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ota_fd.tcl
    build/venv/bin/python layout/plot.py
 
-The first writes build/layout/ota.gds (and ota.mag beside it) in about
-5 s. The second renders the GDS to doc/ota_layout.png with KLayout and
-fails if the picture grows past 200 kB.
+The first two write build/layout/ota.gds and build/layout/ota_fd.gds (and
+the .mag files beside them) in about a second each. The third renders both
+GDS files to doc/ota_layout.png and doc/ota_fd_layout.png with KLayout and
+fails if a picture grows past 200 kB. A script that stops on one of its
+checks exits with status 1 and leaves no GDS behind.
 
 Floorplan
 ---------
 
-The transistors stand in horizontal rows on the left, the capacitor array
-on the right. From the bottom up the rows are:
+The single-ended core's transistors stand in horizontal rows on the left,
+its capacitor array on the right. From the bottom up the rows are:
 
 .. list-table::
    :header-rows: 1
@@ -356,8 +366,8 @@ Rule script
 -----------
 
 layout/rules.py measures two of the kit's rules on the GDS, as well as the
-kit's DRC. `make rules` runs it on build/layout/ota.gds, and CI runs it in
-`make test`. Add the top cell's name as a second argument if a file has
+kit's DRC. `make rules` runs it on build/layout/ota.gds and build/layout/ota_fd.gds,
+and CI runs it in `make test`. Add the top cell's name as a second argument if a file has
 more than one top cell.
 
 For LU.b, the script takes N+ active outside a well and the substrate ties
@@ -407,9 +417,11 @@ layout with no N+ outside a well ends with RULES FAIL: cannot measure
 (exit 2), and a layout with N+ but no tie fails LU.b. tests/test_layout_rules.py
 draws its own small layouts on each side of every limit.
 
-On the present core (`make rules` in the same make test), lu_b_worst_um
-reads 5.88 um against 20 um and the only wide-metal space under twice its limit is M1.e, 0.40 um
-against 0.22 um. The verdict is RULES PASS.
+On the present core (`make rules` on the working tree of this change, and in
+make test), lu_b_worst_um reads 5.75 um against 20 um and the only wide-metal
+space under twice its limit is M1.e, 0.40 um against 0.22 um. The verdict is
+RULES PASS. An earlier version of this guide gave 5.88 um, a figure of the
+drawing before the last resizing.
 
 Following the schematic
 -----------------------
@@ -420,3 +432,387 @@ on a copy of the configuration that points at it. DRC and LVS passed, with
 the same cell size. Finger widths are rounded to 10 nm and lengths land on
 Magic's 5 nm grid about the finger's centre (a length of 1.135 um, which an earlier sizing gave, was drawn as 1.14 um),
 both well inside LVS's 1 %.
+
+Fully differential core
+-----------------------
+
+layout/ota_fd.tcl draws the fully differential core of cells/ota_fd.spice
+(subcircuit ota_fd): the tail, the input pair, the folding sources, the
+pMOS and nMOS cascodes, the sinks on ctrl, and the two 51-unit integrating
+arrays a (cpa, cna) and b (cpb, cnb) in one interleaved block. It uses the
+single-ended core's unit cells, rows, taps and trunks from layout/draw.tcl
+and writes build/layout/ota_fd.gds with the top cell ota_fd, 201.3 um by
+171.2 um.
+
+.. image:: ota_fd_layout.png
+   :width: 100%
+
+Build it with the second command under "Building the layout". It prints the
+cell size, the row counts, the arrays' columns and their common centroid.
+
+Floorplan of the fully differential core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The transistors stand in rows on the left, each row centred on one vertical
+axis, and the arrays' block on the right, centred on the rows in height.
+From the bottom up the rows are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 18 22 24
+
+   * - Row
+     - Devices
+     - Gate bar
+     - Strips at unit ends
+     - Middle strips
+   * - tail
+     - xtail, one unit of all its 14 fingers
+     - vbn, top
+     - vss, straight into the rail
+     - tail
+   * - pair, two rows
+     - xin_p, xin_n, dummy unit at each end
+     - inp top, inn bottom
+     - tail
+     - foldp, foldn
+   * - sinks
+     - xsink_outp, xsink_outn
+     - ctrl, top
+     - vss, straight into the tap
+     - low_outp, low_outn
+   * - nMOS cascodes
+     - xncascode_outp, xncascode_outn
+     - vbnc, top
+     - low_outp, low_outn
+     - outp, outn
+   * - pMOS cascodes
+     - xcascode_p, xcascode_n
+     - vbpc, bottom
+     - outn, outp
+     - foldp, foldn
+   * - folding sources, four rows
+     - xsource_p, xsource_n
+     - vbp, bottom
+     - vdd, straight into the tap above
+     - foldp, foldn
+
+The sinks, the cascodes and the tail take one row each. A longer pair takes
+as many rows as keep each row within 1.4 times the longest of those, the
+sinks' 64.6 um. With the present sizes the input pair (54 fingers of
+9.94 um a device, 149 um in one row) takes two rows, and the folding
+sources (54 fingers of 9.87 um at 2.41 um length a device, 335 um in one
+row) take four.
+
+The Metal4 trunks stand in the left channel in this order, the folding
+nodes nearest the rows: ctrl, vbn, low_outp, vbnc, low_outn, inp, tail,
+inn, outp, vbpc, outn, foldp, vbp, foldn. No two trunks of opposite sides
+stand side by side, and the trunk between each such pair reaches at least
+as far as they do: vbp, which runs the full height, between the folding
+nodes, and vbpc between the outputs. Over the rows, tail's Metal3 track
+lies between foldp's and foldn's in the input pair rows. A row of two
+devices that has only their two tracks, such as the sinks and the folding
+sources, has them side by side.
+
+Matching and dummies of the fully differential core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every pair is drawn as in the single-ended core: two-finger units, one of
+them split into two single fingers where the count of two-finger units
+would be odd, half of the units in ABBA order. A pair in one row is
+mirror-symmetric. In more rows, layout/draw.tcl cuts the half into pieces
+of about equal length: row k and the row as far from the top hold a piece
+and the same piece reversed, and a middle row of an odd count would hold a
+shorter piece followed by itself reversed. Since the rows are centred on
+one axis, the pair is then point-symmetric and both devices' centroids sit
+at its centre. Measured on the GDS (finger-weighted unit positions), each
+pair's two devices share their centroid in x to 1 nm. Each input pair row
+has a two-finger dummy unit at each end with gate, drain and source on the
+substrate tap, so LVS drops the 8 dummy fingers.
+
+Integrating arrays
+~~~~~~~~~~~~~~~~~~
+
+Both arrays stand in whole columns of equal height, interleaved about a
+middle column of dummies. With k columns a side the columns lie at
+positions -k to k, and array a takes the k positions whose sum is zero,
+so that both arrays' centroids fall on the middle column's centre. Of the
+possible choices the script takes the one whose squared positions split
+most evenly between the arrays, and of the column counts that divide the
+unit count (up to 8 a side) the one that gives the smallest cell. With 51
+units a side that is 3 columns of 17 units each: array a at -3, 1 and 2,
+array b at -2, -1 and 3. The squared positions (14 each) split evenly, so
+a gradient that is linear, or quadratic across the columns, changes both
+arrays alike. A full ring of dummy units surrounds the 7 by 17 block. The
+script computes both centroids from the units it placed and stops if they
+part by more than 1 nm; both lie at (160.985, 61.420) um in the cell.
+
+Array a's wiring leaves the block at the bottom and array b's at the top,
+so the two sides' wires never run side by side, and array b's wiring is
+array a's turned by 180 degrees, so both sides see the same parasitics:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Plates
+     - Net
+     - Wiring
+   * - Active top plates
+     - cpa, cpb
+     - TopVia2 on each plate, a TopMetal2 strap down each column, and a
+       TopMetal2 bus over the ring row below the block (a) or above it
+       (b). A strap beside a column of the other array lies 1.6 um off its
+       column's centre, away from that neighbour.
+   * - Active bottom plates
+     - cna, cnb
+     - Metal5 links between the units down the left edge (a) or right
+       edge (b) of each column, outside the span of the top plates; the
+       end unit leaves through a Metal5 link in the gap beside the column
+       whose neighbour is of the same array or a dummy, through the ring's
+       gap to a Metal5 bus beyond the ring units' tabs
+   * - Dummy top and bottom plates
+     - vss
+     - each ring unit's bottom plate to its top plate through TopVia1 on a
+       Metal5 tab outside the ring, TopMetal1 links between the ring
+       units' top plates all round, the middle column's units to each
+       other and to the ring on Metal5 and TopMetal1 down its centre, the
+       ring to the vss rail through a Metal5 strap and a via stack at the
+       rail's right end
+
+The ring units join on TopMetal1 rather than Metal5, because the exit
+links pass through the ring's gaps. A column's top and bottom plate wiring
+cross only where an exit link passes under the TopMetal2 bus. LVS drops the
+69 dummy units, whose plates are both on vss.
+
+Ties, wells and rails of the fully differential core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+As in the single-ended core, a p+ tap strip of 0.8 um runs below and above
+every nMOS row, and two vertical strips close them into a guard ring
+around each row. The pMOS cascode row and the four rows of folding sources
+sit in one n-well, 2 um above the last substrate tap, with n+ tap strips
+on vdd between and around them. The supply rails are 4 um of Metal1 and
+Metal2 along the bottom (vss) and top (vdd) of the rows, against the
+core's supply current of about 1.2 mA.
+
+Ports of the fully differential core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every port is a labelled pin on metal of the top cell, in the subcircuit's
+order (inp inn outp outn cpa cna cpb cnb ctrl vbn vbnc vbp vbpc vdd vss):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Port
+     - Layer
+     - Place
+   * - inp, inn, outp, outn, ctrl, vbn, vbnc, vbp, vbpc
+     - Metal4
+     - bottom end of the net's trunk in the left channel
+   * - vdd, vss
+     - Metal2
+     - left end of the top and bottom rail
+   * - cpa, cpb
+     - TopMetal2
+     - middle of the array's top-plate bus, below the block (cpa) or above
+       it (cpb)
+   * - cna, cnb
+     - Metal5
+     - middle of the array's bottom-plate bus, below the block (cna) or
+       above it (cnb)
+
+The inner nets foldp, foldn, tail, low_outp and low_outn carry labels on
+their trunks, so that the extracted netlist uses the schematic's names.
+
+Results of the fully differential core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from `signoff run signoff/ota_fd.toml -j 3` on the
+working tree of 3902309 with this layout's changes, on 2026-12-26, on the
+layout drawn from the present cells/ota_fd.spice. The run ended SIGNOFF
+PASS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Check
+     - Result
+   * - Size
+     - 201.3 um by 171.2 um, 34460 um2 (ota_fd.area_um2)
+   * - DRC, the kit's KLayout deck
+     - no violation (density and antenna rules not run)
+   * - LVS
+     - 113 devices and 15 ports match, the shorted dummies dropped
+   * - Extraction, capacitance only
+     - 1337.7 fF of wiring capacitance (ota_fd.wiring_fF)
+   * - Planted layout fault array_bottom_plates_crossed
+     - caught by lvs
+
+The ota_fd_gain row simulates the extracted core in differential unity
+feedback into 2 pF on each side, with its CMFB held in each phase in turn,
+and reads the lower of the two gains (benches/ota_fd_gain.sp). The bias
+network, the CMFB and its switches are not drawn, so the bench includes
+their schematics:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Differential DC gain
+     - Limit
+     - Source
+   * - tt
+     - 72.00 dB
+     - at least 66 dB
+     - extracted
+   * - ss_hot
+     - 70.48 dB
+     - at least 66 dB
+     - extracted
+   * - ss_cold
+     - 71.44 dB
+     - at least 66 dB
+     - extracted
+   * - ff_cold
+     - 72.64 dB
+     - at least 66 dB
+     - extracted
+
+Extraction in the same run found this wiring capacitance on the core's
+inner nets, summed over every coupling, beside the estimated wire loads
+that cells/ota_fd.spice carried before the core was drawn:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Net
+     - Extracted
+     - Largest parts
+   * - foldp
+     - 160.2 fF
+     - 47.4 fF to vbp, 32.8 fF to tail, 23.1 fF to vdd, 12.4 fF to foldn
+       (estimate 62 fF)
+   * - foldn
+     - 154.9 fF
+     - 45.6 fF to vbp, 33.1 fF to tail, 25.2 fF to vdd, 12.4 fF to foldp
+       (estimate 62 fF)
+   * - outp
+     - 40.3 fF
+     - 10.8 fF to low_outp, 5.6 fF to vbpc, 5.0 fF to outn (estimate 42 fF)
+   * - outn
+     - 41.6 fF
+     - 10.2 fF to low_outn, 9.3 fF to foldp, 5.0 fF to outp (estimate 42 fF)
+   * - inp
+     - 107.7 fF
+     - 57.0 fF to vss, 22.7 fF to tail, 17.4 fF to foldp, 4.7 fF to inn
+       (estimate 37 fF)
+   * - inn
+     - 105.1 fF
+     - 53.2 fF to vss, 22.6 fF to tail, 17.4 fF to foldn, 4.7 fF to inp
+       (estimate 37 fF)
+   * - tail
+     - 136.7 fF
+     - about 33 fF to each folding node and 23 fF to each input
+   * - low_outp, low_outn
+     - 53.2 fF, 50.6 fF
+     - 11.9 fF to each other, about 10 fF to their outputs
+
+The capacitance between the two sides' nets is 12.4 fF between foldp and
+foldn, 5.0 fF between outp and outn, 4.7 fF between inp and inn, 4.3 fF
+from each input to the other side's folding node and 11.9 fF between the
+low nodes. The arrays' plates carry this capacitance besides the 102
+cap_cmim devices:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Between
+     - Extracted
+     - Parts
+   * - cpa and cna, cpb and cnb
+     - 26.3 fF each
+     - the units' own edge fringe, less than the 27.5 fF that 51 lone
+       units would give, so no wiring part shows
+   * - cpa and cpb
+     - 9.6 fF
+     - mostly the units of the two arrays that stand side by side in the
+       block, between the summing nodes in the filter
+   * - cna and cnb
+     - 7.8 fF
+     - the same units' bottom plates
+   * - cpa and cnb, cpb and cna
+     - 1.0 fF each
+     - 
+   * - cpa and vss, cpb and vss
+     - 38.3 fF each
+     - active top plates beside the dummies, and the TopMetal2 buses over
+       the ring
+   * - cna and vss, cnb and vss
+     - 47.1 fF each
+     - active bottom plates beside the dummies, and the substrate
+
+The two sides' figures are equal to 0.1 fF on the arrays and within 6 %
+on the inner nets. The rows are not mirror images of each other: the
+input pair's inp gates lie on the top edge of its rows and the inn gates
+on the bottom edge, and each row's tracks stand in one order.
+
+The rows of signoff/biquad_fd.toml simulate the reduced extraction of this
+core (see "Reduced extraction of the fully differential core" below), so
+they see the extracted wiring: about 2.5 times the schematic's former
+estimate on each folding node and 2.9 times on each input. The FD program
+and its bench runs keep the estimates (sizer/core.py).
+
+On the same layout, `make rules` (layout/rules.py on
+build/layout/ota_fd.gds) reads lu_b_worst_um 5.870 um against 20 um, and
+the only wide-metal space under twice its limit is M1.e, 0.400 um against
+0.220 um. The verdict is RULES PASS.
+
+Reduced extraction of the fully differential core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+`make reduced` writes build/reduced/ota_fd.spice from Magic's netlist of
+this core with layout/reduce.py, as for the single-ended core, and
+signoff/biquad_fd.toml names it as the ota_fd cell's extracted netlist (the
+variable fd_ota_netlist). signoff checks in each run that it matches the
+schematic and holds at least half of Magic's wiring capacitance (it holds
+all of it).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - In Magic's netlist
+     - In the reduced netlist
+   * - 298 MOS fingers, 8 of them dummies with every terminal on vss
+     - 41 instances, the dummies dropped
+   * - Fingers of the input pair (gates inp and inn), the folding sources
+       (vbp) and the sinks (ctrl)
+     - dealt in turn to 9, 9, 6 and 3 instances of each device
+   * - 171 cap_cmim units, 69 of them dummies on vss
+     - the 102 active units, unit by unit
+   * - 121 wiring capacitors, 1337.7 fF
+     - kept as they are
+
+The instance counts come from the offset, as in the single-ended core.
+layout/length_sensitivity.py, run on this core with the FD offset bench
+(`--config signoff/biquad_fd.toml --bench ota_fd_offset --variable
+fd_ota_netlist`), finds that a 3 nm shorter draw of one input device moves
+the offset by 0.457 mV, of one folding source by 0.138 mV and of one sink
+by 0.092 mV, and every other device by under 0.03 mV. Fully merged, the
+length draws would add 0.464 mV² to the offset's variance against Magic's
+netlist; dealt to 9, 9, 6 and 3 instances they add 0.050 mV². Over the
+offset row's own 40 seeds at tt (`signoff sim signoff/biquad_fd.toml
+ota_fd_offset --corner tt`, once with `-D
+fd_ota_netlist=build/extracted/ota_fd.spice`), Magic's netlist reads a
+sigma of 0.642 mV and the reduced one 0.670 mV, 4.4 % above it, and the
+worst held output common mode over the same samples reads -7.99 and
+-8.13 mV. Dealt to 3, 3, 4 and 3 instances, as the single-ended core's
+counts would give, the sensitivity adds 0.146 mV², three times as much;
+that netlist's offset over the 40 seeds was not run.

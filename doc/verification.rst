@@ -4,9 +4,10 @@ Verification
 The filter is verified by plain ngspice benches that `signoff` runs at the
 four locked corners (tt, ss_hot, ss_cold, ff_cold). This page covers the
 clock generator's bench, the filter's power-up, the CPU time of the
-whole-filter benches and the runs at the crossings of the specification's
-ranges. Every figure names the run that made it and whether it comes from
-the schematic or from the OTA core's extracted layout.
+whole-filter benches, the runs at the crossings of the specification's
+ranges, and the fully differential filter's crossings and mismatch runs.
+Every figure names the run that made it and whether it comes from the
+schematic or from the OTA core's extracted layout.
 
 Clock generator
 ---------------
@@ -1511,13 +1512,22 @@ Crossings
 ---------
 
 The table below was made on the OTA's earlier sizes. On the present sizes
-(``signoff sim benches/crossings.toml`` with the OTA core extracted, trtol=20,
-run once outside CI) ff_hot_low, ss_hot_bcs and ff_cold_wcs read: OTA gain
-69.87, 69.30 and 69.00 dB, unity-gain frequency 128.1, 121.9 and 143.2 MHz,
-phase margin 65.78, 66.49 and 69.50 deg, settling 60.23, 66.40 and
-61.29 ns, loop margin 68.61, 69.03 and 71.99 deg, DC gain -0.00625,
--0.00685 and -0.00671 dB, start-up 12.50 us at each, output offset -0.443,
--0.498 and -1.790 mV, and the clock rows as before. Every row held.
+(``signoff sim benches/crossings.toml ota_ac settle clkgen loop -j 3
+--corner ff_hot_low,ss_hot_bcs,ff_cold_wcs``, the first command of
+``make crossings``, with the OTA core's reduced extraction, run once outside
+CI on the working tree of the change that drew the FD core, whose
+single-ended layout is the former one to the last shape) ff_hot_low,
+ss_hot_bcs and ff_cold_wcs read: OTA gain 69.98, 69.41 and 69.10 dB, gain
+at the swing's ends 67.94, 67.37 and 68.11 dB, unity-gain frequency 128.7,
+122.4 and 143.8 MHz, phase margin 65.64, 66.37 and 69.38 deg (68.88 deg at
+ff 3.0 V 105 C with cap wcs), settling 60.17, 66.36 and 61.21 ns, loop
+margin 68.42, 68.86 and 71.82 deg, non-overlap 5.41, 6.07 and 2.83 ns,
+early lead 2.235, 2.475 and 1.052 ns, settling window 92.34, 91.41 and
+96.05 ns, and the phase nets' levels within 4.7 mV. Every row held. The
+whole-filter DC run at the crossings (the second command) was not run again
+on the present sizes; on the sizes before the last resizing it read a DC
+gain of -0.00625, -0.00685 and -0.00671 dB and a start-up of 12.50 us at
+each.
 
 Before the corners count as closed, each block's shortest bench is run
 once at the crossings that the specification's ranges allow. Slow and cold
@@ -1650,3 +1660,898 @@ The OTA's phase margin at ff_hot_low, 65.88 deg on the extracted core,
 compares with 62.5 deg on the first cut's schematic. The early lead at
 ff_cold_wcs, 1.05 ns, is the closest figure to its limit, as it is at
 ff_cold.
+
+Crossings of the fully differential filter
+------------------------------------------
+
+The fully differential filter runs each block's shortest bench once at the
+same three crossings as the single-ended one (Crossings, above). They are the
+corners of benches/crossings_fd.toml, which includes signoff/biquad_fd.toml,
+and through it every row of the product, and adds ff_hot_low, ss_hot_bcs and
+ff_cold_wcs. It lies outside signoff/, so CI does not run it. Each bench also
+runs with the input common mode 0.25 V above and below vcm, the pin's range,
+where its figures follow it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 60
+
+   * - Block
+     - Bench
+     - Input common mode
+   * - OTA core, bias_fd and the CMFB held in each phase
+     - ota_fd_ac
+     - parameter input_cm: a source in each feedback path moves both inputs
+       while the CMFB holds the outputs at vcm
+   * - switches, and the clocked CMFB with its OTA
+     - settle_fd
+     - parameter input_cm: both input sources move; the summing nodes start
+       at vcm less input_cm, where the sampling array's common-mode charge
+       balances
+   * - clock generator under the FD switch load
+     - clkgen_fd
+     - not moved
+   * - whole filter, differential and common-mode loops
+     - loop_fd
+     - not moved
+   * - whole filter, DC gain from power-up
+     - filter_fd_dc
+     - moved by the bench itself, +0.25 V and -0.25 V in every run
+
+input_cm is 0 V unless you set it, so the sign-off's figures do not change.
+In the filter the input common mode reaches the first OTA's summing nodes at
+about 0.4 times its move, in the other sense (design failure note "Input
+common mode moves the summing nodes the other way"): filter_fd_dc reads them
+at 1.398 to 1.400 V with the input 0.25 V high and 1.584 to 1.589 V with it
+0.25 V low at the three crossings. ota_fd_ac moves the OTA's inputs by the
+whole 0.25 V. In settle_fd the sampling array is the only switched capacitor
+on each summing node, so the summing nodes move by the whole input_cm the
+other way. Both benches therefore bound what the filter does. loop_fd holds
+each summing node's DC level to its output through 1 MOhm, and its input
+reaches only the input branch's bottom plate in phase 2, so no input level
+moves its operating point. In clkgen_fd the input level reaches only the far
+sides of the two input switches among the 16 on phase 2, and a switch's gate
+load hardly follows its channel's level, so neither bench runs twice.
+
+``make crossings`` runs, after the single-ended commands:
+
+.. code-block:: sh
+
+   signoff sim benches/crossings_fd.toml ota_fd_ac settle_fd clkgen_fd loop_fd filter_fd_dc -j N \
+       --corner ff_hot_low,ss_hot_bcs,ff_cold_wcs --out build/signoff/crossings_fd
+   signoff sim benches/crossings_fd.toml ota_fd_ac settle_fd --at input_cm=0.25,-0.25 -j N \
+       --corner ff_hot_low,ss_hot_bcs,ff_cold_wcs --out build/signoff/crossings_fd_input_cm
+
+Each block runs on the netlist that signoff/biquad_fd.toml names: the FD
+OTA core's reduced extraction (doc/layout.rst, Reduced extraction of the
+fully differential core), with bias_fd, the CMFB, the switches and the clock
+generator on their schematics. The figures below come from these two
+commands with N of 5, run once on the working tree of this change, on the
+extracted core. The rows that name a corner of their own ran again at each
+crossing with their own supply and temperature: ff with cap wcs at 3.0 V and
+105 C reads an OTA phase margin of 70.01 deg and loop margins of 77.11 and
+80.11 deg, and at 3.6 V and 105 C a held output common mode of -3.08 mV.
+Two figures miss: fd_cm_step at ff_hot_low, a fault of the bench, and
+fd_clock_early_lead at ff_cold_wcs, both below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 17 19
+
+With the input common mode 0.25 V above (+) and below (-) vcm:
+
+   * - Figure, input common mode at vcm
+     - ff_hot_low
+     - ss_hot_bcs
+     - ff_cold_wcs
+     - Limit
+   * - ota_fd_ac.gain_db
+     - 71.07
+     - 70.48
+     - 72.64
+     - at least 66
+   * - ota_fd_ac.swing_gain_db
+     - 64.47
+     - 63.62
+     - 71.96
+     - at least 60
+   * - ota_fd_ac.ugf_mhz
+     - 129.8
+     - 127.0
+     - 151.9
+     - at least 40
+   * - ota_fd_ac.pm_deg
+     - 67.85
+     - 67.33
+     - 69.05
+     - at least 60
+   * - ota_fd_ac.output_cm_mv
+     - -3.12
+     - -2.48
+     - -1.57
+     - ±30
+   * - settle_fd.settle_ns
+     - 62.55
+     - 67.38
+     - 62.57
+     - at most 90
+   * - settle_fd.cm_recovery_ns
+     - 48.30, missed
+     - 37.59
+     - 27.81
+     - at most 45
+   * - clkgen_fd.nonoverlap_ns
+     - 5.51
+     - 6.22
+     - 2.87
+     - at least 1.5
+   * - clkgen_fd.early_lead_ns
+     - 2.112
+     - 2.333
+     - 0.980, missed
+     - at least 1.0
+   * - clkgen_fd.settle_window_ns
+     - 92.36
+     - 91.41
+     - 96.08
+     - at least 90
+   * - clkgen_fd.low_level_mv
+     - 3.20
+     - 2.89
+     - 5.89
+     - at most 30
+   * - clkgen_fd.high_level_drop_mv
+     - 2.32
+     - 2.41
+     - 2.42
+     - at most 30
+   * - loop_fd.pm_deg
+     - 75.96
+     - 75.49
+     - 76.27
+     - at least 60
+   * - loop_fd.cm_pm_deg
+     - 79.91
+     - 79.31
+     - 81.44
+     - at least 60
+   * - filter_fd_dc.gain_db
+     - -0.00761
+     - -0.00825
+     - -0.00565
+     - ±0.1
+   * - filter_fd_dc.startup_us
+     - 12.30
+     - 12.30
+     - 12.30
+     - at most 13
+   * - filter_fd_dc.cm_error_mv
+     - 3.88
+     - 3.85
+     - 2.53
+     - at most 30
+   * - filter_fd_dc.input_cm_move_mv (stretch)
+     - 0.277
+     - 0.299
+     - 0.237
+     - at most 1 (printed)
+   * - filter_fd_dc.offset_mv (printed)
+     - 0.038
+     - 0.041
+     - 0.045
+     -
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 10 10 10 10 10 18
+
+   * - Figure
+     - ff_hot_low +
+     - ff_hot_low -
+     - ss_hot_bcs +
+     - ss_hot_bcs -
+     - ff_cold_wcs +
+     - ff_cold_wcs -
+     - Limit
+   * - ota_fd_ac.gain_db
+     - 71.06
+     - 71.02
+     - 70.49
+     - 70.35
+     - 72.68
+     - 72.54
+     - at least 66
+   * - ota_fd_ac.swing_gain_db
+     - 64.35
+     - 64.52
+     - 63.54
+     - 63.58
+     - 72.01
+     - 71.86
+     - at least 60
+   * - ota_fd_ac.ugf_mhz
+     - 130.4
+     - 128.7
+     - 127.8
+     - 125.5
+     - 152.5
+     - 150.9
+     - at least 40
+   * - ota_fd_ac.pm_deg
+     - 67.65
+     - 68.15
+     - 67.11
+     - 67.67
+     - 68.86
+     - 69.29
+     - at least 60
+   * - ota_fd_ac.output_cm_mv
+     - -3.96
+     - -1.95
+     - -3.43
+     - -0.88
+     - -2.29
+     - -0.71
+     - ±30
+   * - settle_fd.settle_ns
+     - 63.19
+     - 62.14
+     - 67.97
+     - 67.00
+     - 63.07
+     - 62.06
+     - at most 90
+   * - settle_fd.cm_recovery_ns
+     - 46.11, missed
+     - 48.82, missed
+     - 37.40
+     - 37.94
+     - 27.82
+     - 28.41
+     - at most 45
+
+Against the input common mode at vcm, the 0.25 V moves the OTA's gain by at
+most 0.13 dB, its phase margin by at most 0.34 deg, its held output common
+mode by at most 1.6 mV and the settling by at most 0.63 ns; the common-mode
+recovery misses at ff_hot_low as it does with the input common mode at vcm.
+
+An earlier run of both commands with ``--schematic`` on the schematic without
+estimated wire loads, made while the core was being drawn, read the OTA's
+phase margin 0.1 to 0.8 deg higher, its unity-gain frequency 2.2 to 2.7 MHz
+higher, the settling 0.6 to 0.7 ns shorter and the common-mode recovery 1.8
+to 9.4 ns shorter (38.90 ns at ff_hot_low, met), and missed
+fd_clock_early_lead at ff_cold_wcs alike. It took 31.5 and 4.3 CPU-minutes
+on three cores, most of it the three filter_fd_dc runs (393 to 444 s of
+ngspice analysis each).
+
+fd_cm_step misses at ff_hot_low by 3.3 ns, 48.30 ns against 45 ns, and by
+1.1 and 3.8 ns with the input common mode moved. The bench, not the common-mode
+loop, misses. settle_fd measures the recovery against the common mode of
+the same moment one clock period earlier, so that the refresh and switch
+charge of each phase drop out; it assumes that the CMFB has converged when
+the step comes at 3020 ns, two periods after the clock resumes at 2602 ns
+following the two held phases of 1 us. At 105 C the switches' leakage moves
+ctrl during the held phases, and at ff_hot_low the common mode still moves by
+0.76 to 0.81 mV from one period to the next just before the step, so the
+reference carries most of the 1 mV band. On a copy of the bench with four
+more clocked periods before the step (the step at 3820 ns, the record to
+4200 ns, every earlier edge as before), the period-to-period move before the
+step reads under 0.13 mV at all three crossings, and the recovery reads
+34.48 ns at ff_hot_low, 34.48 ns at ss_hot_bcs and 26.72 ns at ff_cold_wcs,
+with the settling figures unchanged; at the four corners it reads 36.02 ns at
+ss_hot against the present bench's 38.72 ns. The bench is not changed here,
+because the FD program calibrates its common-mode recovery on settle_fd at
+ss_hot: with the corrected bench it settles on another design (tail
+385.1 uA against 386.7 uA, the input pair 530.82/0.685 um against
+536.49/0.69 um, the nMOS cascodes in 6 fingers against 8, every bias_fd
+device moved), which would redraw the FD core and, through the pooled
+offset, run make offset-pool again. The correction goes with the next
+resizing of the core, and signoff/pending lists it.
+
+fd_clock_early_lead misses at ff_cold_wcs by 20 ps, 0.980 ns against 1.0 ns.
+Each FD phase net carries an estimated 50 fF of wiring, which the kit scales
+to 55 fF under cap wcs and to 45 fF under the cap bcs of ff_cold (1.013 ns).
+An early phase's driver is half as wide as a late phase's and drives 6
+switches against 16, so the wiring slows its fall the most. A copy of
+clkgen_fd with 45 fF of wiring under cap wcs reads 1.013 ns at ff_cold_wcs,
+so the wiring accounts for the whole shortfall. The proposed mend makes the
+drivers of p1e, p1eb, p2e and p2eb 1.5 times as wide. On copies of the cells
+it reads 1.111 ns at ff_cold_wcs and 1.137 ns at ff_cold, with the settling
+window 0.43 ns shorter, 90.99 ns at ss_hot_bcs and 91.02 ns at ss_hot, and
+the single-ended bench reads 1.176 ns and 91.06 ns. It is not made here.
+Both programs calibrate on settle benches that run the clock generator, and
+with the wider drivers each settles on another design: the single-ended
+program moves its folding sources from 130.69 to 130.62 um, its pMOS
+cascodes from 111.42 to 111.36 um and its nMOS cascodes from 57.6 to
+57.57 um, and the FD program its whole core (the input pair from 536.49 to
+537.03 um, the tail from 120.75 to 120.47 um). The mend therefore redraws
+both cores and runs make offset-pool again; it goes with the next resizing
+of both cores, and signoff/pending lists it (design failure note "FD early
+phase lead misses at ff, 3.6 V, -40 C with cap wcs").
+
+Fully differential filter under mismatch
+----------------------------------------
+
+The differential DC gain is the mean of the two sides' gains, and each side's
+is the ratio of its 5-unit input branch to its 5-unit feedback branch, so it
+moves with the mismatch of twenty cap_cmim units. ``make mismatch`` runs, after
+the single-ended command, the FD DC gain bench over 10 fixed-seed samples at
+tt through benches/mismatch_fd.toml, which adds the row
+fd_filter_dc_gain_mismatch (every sample within 0 ± 0.1 dB) to
+signoff/biquad_fd.toml. It then runs filter/mismatch_spread.py, which draws
+every unit of both charge models 4000 times with the kit's unit sigma
+(0.173 %), the single-ended one from cells/biquad.spice and the fully
+differential one from cells/biquad_fd.spice and the arrays of
+cells/ota_fd.spice.
+
+.. code-block:: sh
+
+   signoff sim benches/mismatch_fd.toml filter_fd_dc --corner tt -j N --out build/signoff/mismatch_fd
+   build/venv/bin/python filter/mismatch_spread.py
+
+The run below is that command with N of 4 on the working tree of this
+change, on the FD OTA core's reduced extraction (the arrays' units kept unit
+by unit, so each draws its own mismatch). It also ran the nominal sample,
+which read -0.00619 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - 10 samples, extracted core
+     - Charge model, 4000 draws
+   * - Sigma of the differential DC gain
+     - 0.0089 dB
+     - 0.0067 dB
+   * - Mean
+     - -0.0034 dB
+     - -0.00004 dB
+   * - Extremes
+     - -0.0180 and +0.0090 dB
+     - -0.024 and +0.025 dB
+   * - Samples outside 0 ± 0.1 dB
+     - none
+     - none
+
+The samples read +0.00837, -0.00254, -0.00393, -0.00060, -0.01557, +0.00192,
+-0.00424, -0.01796, +0.00899 and -0.00857 dB (seeds 1 to 10). The charge
+model's sigma is the single-ended one's (0.0097 dB) over the square root of
+two, as the mean of two independent ratios gives, and the ratios alone give
+0.0067 dB. The samples' sigma is 1.33 times the model's, about 1.4 times the
+scatter of a 10-sample sigma (± 24 %) above it, so 10 samples cannot tell
+whether the transistors add to it. The nominal run reads -0.00619 dB where
+the charge model reads exactly 0 dB, and the samples' mean lies within its
+standard error (0.0028 dB) of the nominal run. The runs took 525 to 574 s of
+ngspice analysis each, on four cores of a machine shared with other runs.
+An earlier run of the same command with ``--schematic``, made while the core
+was being drawn, read a sigma of 0.0089 dB and a mean of -0.0031 dB over the
+same seeds, within 0.0005 dB of these samples each, and took 79 CPU-minutes
+and 29 minutes on three cores.
+
+The held output common mode under mismatch is a row of its own,
+fd_ota_output_cm_mismatch in signoff/biquad_fd.toml: ota_fd_offset prints the
+held output common mode less vcm as output_cm_mv beside the offset, in the
+same runs, and every one of the 40 samples must lie within ±30 mV. The bench
+holds the CMFB in phase 1 only; without mismatch, ota_fd_ac reads the two
+held phases within 0.1 mV of each other at tt and at the three crossings.
+Outside ±30 mV the bench prints output_cm_mv alone and refuses the offset, as
+ota_fd_ac refuses its loop figures. The replica in
+bias_fd sets the output common mode with no loop gain to divide its error, so
+the mismatch of the replica and of the sinks reaches the outputs whole.
+
+``signoff sim signoff/biquad_fd.toml ota_fd_offset --corner tt --samples 40``
+on the working tree of 3902309 with this row, every FD block its schematic
+(the FD OTA core with its estimated wire loads, which an operating point does
+not see), ran 40 runs (seeds 1 to 40) and judged both rows from them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Row
+     - 40 samples, schematic
+     - Limit
+   * - fd_ota_offset, sigma
+     - 0.693 mV
+     - at most 3 mV
+   * - fd_ota_output_cm_mismatch, worst sample
+     - -8.82 mV (seed 25)
+     - ±30 mV
+   * - output_cm_mv, extremes, mean and sigma
+     - -8.82 and +2.84 mV, -1.38 mV, 2.62 mV
+     -
+
+The offset row reads as before the new row, 0.693 mV.
+
+Reduced extraction of the fully differential core
+-------------------------------------------------
+
+signoff/biquad_fd.toml simulates the reduced extraction of the drawn FD core
+(doc/layout.rst, Reduced extraction of the fully differential core). The
+table below gives each merged device's share of the offset from the kit's
+length draw, from layout/length_sensitivity.py on Magic's netlist of the core
+with the FD offset bench, run on the working tree of this change:
+
+.. code-block:: sh
+
+   build/venv/bin/python layout/length_sensitivity.py build/extracted/ota_fd.spice \
+       --instances inp=9 --instances inn=9 --instances vbp=6 --instances ctrl=3 \
+       --config signoff/biquad_fd.toml --bench ota_fd_offset --variable fd_ota_netlist \
+       --section length-sensitivity-fd --command "the command above" --doc doc/verification.rst
+
+.. length-sensitivity-fd: begin
+
+Written by the command above (layout/length_sensitivity.py).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device (drain, gate, source)
+     - l, um
+     - Fingers
+     - Offset from a 3 nm shorter draw, mV
+     - Variance finger by finger, mV²
+     - Instances kept
+     - Variance added, mV²
+   * - sg13_hv_nmos tail inp foldp
+     - 0.69
+     - 54
+     - +0.457
+     - 0.0039
+     - 9
+     - 0.0193
+   * - sg13_hv_pmos vdd vbp foldp
+     - 2.41
+     - 54
+     - -0.138
+     - 0.0004
+     - 6
+     - 0.0028
+   * - sg13_hv_nmos low_outp ctrl vss
+     - 1.08
+     - 18
+     - -0.092
+     - 0.0005
+     - 3
+     - 0.0024
+   * - sg13_hv_nmos outp vbnc low_outp
+     - 0.5
+     - 8
+     - -0.012
+     - 0.0000
+     - 1
+     - 0.0001
+   * - sg13_hv_nmos vss vbn tail
+     - 1.86
+     - 14
+     - +0.000
+     - 0.0000
+     - 1
+     - 0.0000
+   * - sg13_hv_nmos tail inn foldn
+     - 0.69
+     - 54
+     - -0.457
+     - 0.0039
+     - 9
+     - 0.0193
+   * - sg13_hv_pmos foldn vbpc outp
+     - 0.5
+     - 4
+     - +0.022
+     - 0.0001
+     - 1
+     - 0.0004
+   * - sg13_hv_pmos foldn vbp vdd
+     - 2.41
+     - 54
+     - +0.138
+     - 0.0004
+     - 6
+     - 0.0028
+   * - sg13_hv_pmos foldp vbpc outn
+     - 0.5
+     - 4
+     - -0.022
+     - 0.0001
+     - 1
+     - 0.0004
+   * - sg13_hv_nmos low_outn vbnc outn
+     - 0.5
+     - 8
+     - +0.012
+     - 0.0000
+     - 1
+     - 0.0001
+   * - sg13_hv_nmos low_outn ctrl vss
+     - 1.08
+     - 18
+     - +0.092
+     - 0.0005
+     - 3
+     - 0.0024
+
+Fully merged, the length draws add 0.464 mV² to the offset's variance against Magic's netlist; with the instances kept they add 0.050 mV².
+
+.. length-sensitivity-fd: end
+
+Row margins of both products
+----------------------------
+
+Each fully differential row keeps the single-ended product's margin or
+better, except where the table says otherwise. The margin is the distance
+from the worst figure to the nearer limit, as a share of the limit (of half
+the band for a two-sided row), over the four corners of the sign-off run,
+its crossing rows, and the crossing runs of ``make crossings``.
+datasheet/margins.py writes the table from those runs' spec/values.csv.
+
+.. row-margins: begin
+
+Written by datasheet/margins.py from ``signoff run`` of signoff/biquad.toml and signoff/biquad_fd.toml and the crossing runs of ``make crossings`` (the single-ended whole-filter DC run left out), all on the working tree of the change that drew the FD core, with both OTA cores' reduced extractions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - FD row
+     - Limit
+     - Worst
+     - Where
+     - Margin
+     - Single-ended row
+     - Worst
+     - Where
+     - Margin
+     - FD thinner
+   * - fd_ota_gain
+     - at least 66 dB
+     - 70.35
+     - crossing ss_hot_bcs input_cm=-0.25
+     - 6.6 %
+     - ota_gain
+     - 68.21
+     - ss_cold
+     - 3.3 %
+     - no
+   * - fd_ota_swing_gain
+     - at least 60 dB
+     - 63.54
+     - crossing ss_hot_bcs input_cm=0.25
+     - 5.9 %
+     - ota_swing_gain
+     - 67.3
+     - ss_cold
+     - 12.2 %
+     - yes
+   * - fd_ota_ugf
+     - at least 40 MHz
+     - 112.9
+     - ss_hot
+     - 182.3 %
+     - ota_ugf
+     - 105.5
+     - ss_hot
+     - 163.8 %
+     - no
+   * - fd_ota_pm
+     - at least 60 deg
+     - 66.85
+     - ff_cold
+     - 11.4 %
+     - ota_pm
+     - 65.64
+     - crossing ff_hot_low
+     - 9.4 %
+     - no
+   * - fd_ota_pm_fast_hot
+     - at least 60 deg
+     - 67.11
+     - crossing ss_hot_bcs input_cm=0.25 temp=105 vdd=3.0
+     - 11.8 %
+     - ota_pm_fast_hot
+     - 65.64
+     - ff_cold temp=105 vdd=3.0
+     - 9.4 %
+     - no
+   * - fd_ota_output_cm
+     - -30 to 30 mV
+     - -3.959
+     - crossing ff_hot_low input_cm=0.25
+     - 86.8 %
+     - none
+     -
+     -
+     -
+     -
+   * - fd_ota_output_cm_fast_hot
+     - -30 to 30 mV
+     - -3.959
+     - crossing ff_hot_low input_cm=0.25 temp=105
+     - 86.8 %
+     - none
+     -
+     -
+     -
+     -
+   * - fd_ota_offset
+     - at most 3 mV
+     - 0.6703
+     - tt, sigma of 40 samples
+     - 77.7 %
+     - ota_offset
+     - 1.28
+     - tt, sigma of 40 samples
+     - 57.3 %
+     - no
+   * - fd_ota_output_cm_mismatch
+     - -30 to 30 mV
+     - -8.13
+     - tt sample 25
+     - 72.9 %
+     - none
+     -
+     -
+     -
+     -
+   * - fd_ota_noise (stretch)
+     - at most 60 nV/rtHz
+     - 72.59
+     - ss_hot
+     - -21.0 %
+     - ota_noise
+     - 141
+     - ss_hot
+     - -135.0 %
+     - no
+   * - fd_settling
+     - at most 90 ns
+     - 80.97
+     - ss_hot
+     - 10.0 %
+     - settling
+     - 80.03
+     - ss_hot
+     - 11.1 %
+     - yes
+   * - fd_cm_step
+     - at most 45 ns
+     - 48.82
+     - crossing ff_hot_low input_cm=-0.25
+     - -8.5 %
+     - none
+     -
+     -
+     -
+     -
+   * - fd_filter_dc_gain
+     - -0.1 to 0.1 dB
+     - -0.00825
+     - crossing ss_hot_bcs
+     - 91.8 %
+     - filter_dc_gain
+     - -0.00736
+     - ss_cold
+     - 92.6 %
+     - yes
+   * - fd_function_typical
+     - at most 0.2 dB
+     - 0.1381
+     - tt
+     - 31.0 %
+     - function_typical
+     - 0.1513
+     - tt
+     - 24.3 %
+     - no
+   * - fd_function
+     - at most 0.2 dB
+     - 0.1538
+     - ff_cold
+     - 23.1 %
+     - function
+     - 0.1697
+     - ff_cold
+     - 15.2 %
+     - no
+   * - fd_power
+     - at most 7 mW
+     - 5.647
+     - tt
+     - 19.3 %
+     - power
+     - 3.205
+     - tt
+     - 54.2 %
+     - yes
+   * - fd_output_cm_dc
+     - at most 30 mV
+     - 3.883
+     - crossing ff_hot_low
+     - 87.1 %
+     - none
+     -
+     -
+     -
+     -
+   * - fd_output_cm_tone
+     - at most 30 mV
+     - 2.56
+     - ss_hot
+     - 91.5 %
+     - none
+     -
+     -
+     -
+     -
+   * - fd_startup
+     - at most 13 us
+     - 12.3
+     - tt
+     - 5.4 %
+     - filter_startup
+     - 12.5
+     - tt
+     - 10.7 %
+     - yes
+   * - fd_input_cm_rejection (stretch)
+     - at most 1 mV
+     - 0.2991
+     - crossing ss_hot_bcs
+     - 70.1 %
+     - none
+     -
+     -
+     -
+     -
+   * - fd_loop_stability
+     - at least 60 deg
+     - 75.09
+     - ff_cold
+     - 25.2 %
+     - loop_stability
+     - 68.42
+     - crossing ff_hot_low
+     - 14.0 %
+     - no
+   * - fd_cm_loop_stability
+     - at least 60 deg
+     - 79.31
+     - crossing ss_hot_bcs
+     - 32.2 %
+     - none
+     -
+     -
+     -
+     -
+   * - fd_loop_stability_fast_hot
+     - at least 60 deg
+     - 75.49
+     - crossing ss_hot_bcs temp=105 vdd=3.0
+     - 25.8 %
+     - loop_stability_fast_hot
+     - 68.42
+     - ff_cold temp=105 vdd=3.0
+     - 14.0 %
+     - no
+   * - fd_cm_loop_stability_fast_hot
+     - at least 60 deg
+     - 79.31
+     - crossing ss_hot_bcs temp=105 vdd=3.0
+     - 32.2 %
+     - none
+     -
+     -
+     -
+     -
+   * - fd_clock_nonoverlap
+     - at least 1.5 ns
+     - 2.863
+     - ff_cold
+     - 90.8 %
+     - clock_nonoverlap
+     - 2.822
+     - ff_cold
+     - 88.2 %
+     - no
+   * - fd_clock_early_lead
+     - at least 1 ns
+     - 0.9796
+     - crossing ff_cold_wcs
+     - -2.0 %
+     - clock_early_lead
+     - 1.052
+     - crossing ff_cold_wcs
+     - 5.2 %
+     - yes
+   * - fd_clock_settle_window
+     - at least 90 ns
+     - 91.41
+     - crossing ss_hot_bcs
+     - 1.6 %
+     - clock_settle_window
+     - 91.41
+     - crossing ss_hot_bcs
+     - 1.6 %
+     - equal
+   * - fd_clock_low_level
+     - at most 30 mV
+     - 6.751
+     - ff_cold
+     - 77.5 %
+     - clock_low_level
+     - 4.827
+     - ff_cold
+     - 83.9 %
+     - yes
+   * - fd_clock_high_level
+     - at most 30 mV
+     - 11.28
+     - ss_hot
+     - 62.4 %
+     - clock_high_level
+     - 2.721
+     - crossing ss_hot_bcs
+     - 90.9 %
+     - yes
+
+.. row-margins: end
+
+Where the fully differential row's margin is thinner, this is why:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - FD row
+     - Why its margin is thinner
+   * - fd_ota_swing_gain
+     - Both outputs stand at the swing's ends at once, one 0.6 V above vcm
+       with its pMOS cascode and folding source squeezed and the other 0.6 V
+       below with its nMOS cascode and sink squeezed, while the single-ended
+       row takes the worse of two separate ends. The FD program holds its
+       swing-end rows at 62 dB and clears them at ss_hot without binding;
+       its binding rows are the phase margin at ff_cold, the settling, the
+       common-mode recovery and the noise (sizer/ota_fd_sizes.toml,
+       sensitivity), so nothing in it asks for more. The single-ended
+       program binds its gain rows at ss_hot and ss_cold, which lifts the
+       gain at the swing's ends with them.
+   * - fd_settling
+     - Both programs size the least power that settles in 80 ns at ss_hot.
+       The drawn FD core puts 105 to 108 fF of wiring on each input against
+       the program's 37 fF, which lowers the feedback factor and adds 0.3 ns
+       (80.67 ns on the schematic with the estimates, 80.97 ns extracted).
+   * - fd_filter_dc_gain
+     - Both read under a tenth of the band (0.0083 against 0.0074 dB). The
+       difference, 0.0009 dB, was not traced to a mechanism; the FD core's
+       larger input pair and its extracted input wiring load its summing
+       nodes more, which raises the finite-gain error, but no run here
+       separates that from the rest.
+   * - fd_power
+     - Each FD output slews on half the tail, so each FD core runs 1.6 times
+       the single-ended tail with folding sources of the whole tail on each
+       side, and the filter has two such cores: 5.65 mW against 3.21 mW,
+       under the specification's 7 mW.
+   * - fd_startup
+     - The FD figure is shorter (12.30 against 12.50 us); its limit is the
+       project's own 13 us, taken from the FD charge model's stillness check,
+       where the single-ended row holds the specification's 14 us.
+   * - fd_clock_early_lead
+     - The early phases carry 6 switches and an estimated 50 fF of wiring a
+       net in the FD filter, and the wiring slows their fall; the row misses
+       at ff_cold_wcs and signoff/pending lists it (Crossings of the fully
+       differential filter, above).
+   * - fd_clock_low_level, fd_clock_high_level
+     - Each late phase drives 16 switches in the FD filter against 4 in the
+       single-ended one, and each early phase 6 against 3, through the same
+       drivers, so the phase nets' levels move further from the rails; both
+       stay under 12 mV against 30 mV.
+
+fd_clock_settle_window reads the same 91.41 ns as the single-ended row,
+because both products use one clock generator and the window's edges do not
+depend on the switch load to the digits shown. The rows of the fully
+differential design alone (held and filter output common mode, common-mode
+step, common-mode loop margins, input common-mode rejection) have no
+single-ended partner. fd_cm_step's negative margin is that of the bench at
+ff_hot_low, whose corrected form reads 34.48 ns (Crossings of the fully
+differential filter, above).
+

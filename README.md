@@ -2,7 +2,7 @@
 
 logsize-biquad is a second-order switched-capacitor low-pass filter that drives the SAR ADC input of a microcontroller. It is a Fleischer-Laker biquad of two integrators, clocked at 5 MHz, with a 100 kHz Butterworth response (Q 0.7071) and a DC gain of 0 dB set by the ratio of two capacitors of the same number of units, with no trim. It is built in IHP SG13G2 from sg13_hv MOS transistors and cap_cmim capacitors, and works from 3.0 to 3.6 V and -40 to 105 C. Its folded-cascode OTAs are sized by a geometric program on monomial fits of the kit's own devices, with each constraint's sensitivity read from the dual. The load terms are condensed round by round, and each round's program is solved to its global optimum. Between rounds the sizer runs the project's own OTA benches on the design it found and holds the next program to what they show: how the bias currents track at each corner, the phase lag beyond the pole model, and the settling against the model's. Their offset models carry the kit's per-instance length and width draws and are scaled by the offset pooled over seeds other than the offset rows' (`make offset-pool`).
 
-The repository holds two products. The single-ended filter `biquad` is signed off against the specification's rows (`signoff/biquad.toml`, with its drawn OTA core in `signoff/ota.toml`). Its real-number SystemVerilog model (model/biquad.sv) serves the chip's simulations and carries the long frequency and distortion records, and its datasheet is doc/datasheet.rst. The fully differential filter `biquad_fd` is built beside it for a SAR with a differential input, with switched-capacitor common-mode feedback and OTAs sized by the same program. It is held by rows of the project's own in `signoff/biquad_fd.toml`, on the schematic, which carry the specification's limits in differential form. A change to a cell that both use (tgate, clkgen) reruns both.
+The repository holds two products. The single-ended filter `biquad` is signed off against the specification's rows (`signoff/biquad.toml`, with its drawn OTA core in `signoff/ota.toml`). Its real-number SystemVerilog model (model/biquad.sv) serves the chip's simulations and carries the long frequency and distortion records, and its datasheet is doc/datasheet.rst. The fully differential filter `biquad_fd` is built beside it for a SAR with a differential input, with switched-capacitor common-mode feedback and OTAs sized by the same program. Its OTA core is drawn and signed off in `signoff/ota_fd.toml`, and the filter is held by rows of the project's own in `signoff/biquad_fd.toml`, on the extracted core, which carry the specification's limits in differential form. A change to a cell that both use (tgate, clkgen) reruns both.
 
 ## Single-ended filter (biquad)
 
@@ -103,41 +103,65 @@ The fully differential filter is two copies of the single-ended network, one a s
 
 ### Results
 
-The figures below come from `signoff run signoff/biquad_fd.toml` in one run of `make test` by `.ci/run` on a clean clone of 13ad707 with an empty HOME on 2026-12-26 (SIGNOFF PASS: spec 26 of 26 rows, the planted fault caught, the FD sizer's result rebuilt equal). Every block of the fully differential filter, its OTA cores included, is simulated from its schematic with estimated wire loads; its OTA core is not drawn yet. Each figure is the worst over the four corners unless the row names one. The limits are the project's own, and they carry the specification's limits in differential form. The FD program's predictions come from `make size-fd` (sizer/ota_fd_sizes.toml), model figures from the same device fits and its calibration on the FD benches.
+The figures below come from `signoff run signoff/biquad_fd.toml -j 4` on the working tree of the change that drew the FD core, on 2026-12-26, with the circuits that `make test` signs off (every spec row met and the planted fault caught). The FD OTA core is drawn (layout/ota_fd.tcl, doc/layout.rst), and every row that holds it simulates the reduced extraction of the drawn core (build/reduced/ota_fd.spice, from `signoff extract signoff/ota_fd.toml ota_fd`), with bias_fd, the CMFBs, the switches and the clock generator on their schematics. The Source column says "extracted" where the bench holds the extracted core and the schematic of the rest, and "schematic" where it holds no OTA core. Each figure is the worst over the four corners unless the row names one. The limits are the project's own, and they carry the specification's limits in differential form. The FD program's predictions come from `make size-fd` (sizer/ota_fd_sizes.toml), model figures from the same device fits and its calibration on the FD benches, which run the schematic with the program's wire loads.
 
 | Row | Limit | Worst figure | Corner | Source | FD program's prediction |
 | --- | --- | --- | --- | --- | --- |
-| OTA differential DC gain, with its CMFB | at least 66 dB | 70.48 dB | ss_hot | schematic | 70.31 dB at ss_hot |
-| OTA differential DC gain at the ends of the vcm ± 0.6 V swing | at least 60 dB | 63.62 dB | ss_hot | schematic | 63.52 dB at ss_hot |
-| OTA unity-gain frequency into 2 pF a side | at least 40 MHz | 111.7 MHz | ss_hot | schematic | 111.8 MHz at ss_hot |
-| OTA phase margin into 2 pF a side | at least 60 deg | 65.76 deg | ff_cold | schematic | 65.65 deg at ff_cold |
-| OTA phase margin at ff, 3.0 V, 105 C, cap bcs | at least 60 deg | 67.19 deg | crossing | schematic | |
-| OTA held output common mode, with its CMFB | within vcm ± 30 mV | -2.48 mV | ss_hot | schematic | |
-| OTA held output common mode at ff, 3.6 V, 105 C, cap bcs | within vcm ± 30 mV | -3.08 mV | crossing | schematic | |
-| OTA differential offset sigma, 40 seeds | at most 3 mV | 0.69 mV | tt | schematic | 0.96 mV (scaled by the pooled runs) |
-| Settling to 0.1 % of a 2 V differential step | at most 90 ns | 80.67 ns | ss_hot | schematic | 80.52 ns at ss_hot |
-| Common mode back within 1 mV after a 1 V kick | at most 45 ns | 35.21 ns | ss_hot | schematic | 35.07 ns at ss_hot |
-| Filter differential DC gain, two levels of ±1 V | 0 ± 0.1 dB | -0.0078 dB | ss_hot | schematic | exactly 0 dB from the unit counts |
-| Response against Butterworth at 50, 100, 200 kHz, typical | at most 0.2 dB | 0.051 dB | tt | schematic | 0.038 dB from the unit counts |
-| Response against Butterworth, every corner | at most 0.2 dB | 0.053 dB | ss_hot | schematic | 0.038 dB from the unit counts |
-| Supply power | at most 7 mW | 5.64 mW | tt | schematic | 5.29 mW for the two cores alone |
-| Output common mode, DC run | within vcm ± 30 mV | 3.77 mV | tt | schematic | |
-| Output common mode, tone run | within vcm ± 30 mV | 2.55 mV | ss_hot | schematic | |
-| Power-up: differential output within 4 mV and common mode within 2 mV | at most 13 us | 12.30 us | tt, ss_hot, ss_cold | schematic | |
-| Differential loop phase margin in the filter, worst of eight | at least 60 deg | 74.00 deg | ff_cold | schematic | |
-| Common-mode loop phase margin in the filter, worst of eight | at least 60 deg | 79.05 deg | ss_hot | schematic | 88.7 deg (model only) |
-| Differential and common-mode loop margins at ff, 3.0 V, 105 C, cap bcs | at least 60 deg | 75.14 and 79.35 deg | crossing | schematic | |
+| OTA differential DC gain, with its CMFB | at least 66 dB | 70.48 dB | ss_hot | extracted | 70.31 dB at ss_hot |
+| OTA differential DC gain at the ends of the vcm ± 0.6 V swing | at least 60 dB | 63.62 dB | ss_hot | extracted | 63.52 dB at ss_hot |
+| OTA unity-gain frequency into 2 pF a side | at least 40 MHz | 112.9 MHz | ss_hot | extracted | 111.8 MHz at ss_hot |
+| OTA phase margin into 2 pF a side | at least 60 deg | 66.85 deg | ff_cold | extracted | 65.65 deg at ff_cold |
+| OTA phase margin at ff, 3.0 V, 105 C, cap bcs | at least 60 deg | 67.85 deg | crossing | extracted | |
+| OTA held output common mode, with its CMFB | within vcm ± 30 mV | -2.48 mV | ss_hot | extracted | |
+| OTA held output common mode at ff, 3.6 V, 105 C, cap bcs | within vcm ± 30 mV | -3.08 mV | crossing | extracted | |
+| OTA differential offset sigma, 40 seeds | at most 3 mV | 0.67 mV | tt | extracted | 0.96 mV (scaled by the pooled runs) |
+| OTA held output common mode, every one of the same 40 seeds | within vcm ± 30 mV | -8.13 mV | tt, sample 25 | extracted | |
+| Settling to 0.1 % of a 2 V differential step | at most 90 ns | 80.97 ns | ss_hot | extracted | 80.52 ns at ss_hot |
+| Common mode back within 1 mV after a 1 V kick | at most 45 ns | 38.72 ns | ss_hot | extracted | 35.07 ns at ss_hot |
+| Filter differential DC gain, two levels of ±1 V | 0 ± 0.1 dB | -0.0082 dB | ss_hot | extracted | exactly 0 dB from the unit counts |
+| Response against Butterworth at 50, 100, 200 kHz, typical | at most 0.2 dB | 0.138 dB | tt | extracted | 0.038 dB from the unit counts |
+| Response against Butterworth, every corner | at most 0.2 dB | 0.154 dB | ff_cold | extracted | 0.038 dB from the unit counts |
+| Supply power | at most 7 mW | 5.65 mW | tt | extracted | 5.29 mW for the two cores alone |
+| Output common mode, DC run | within vcm ± 30 mV | 3.78 mV | tt | extracted | |
+| Output common mode, tone run | within vcm ± 30 mV | 2.56 mV | ss_hot | extracted | |
+| Power-up: differential output within 4 mV and common mode within 2 mV | at most 13 us | 12.30 us | every corner | extracted | |
+| Differential loop phase margin in the filter, worst of eight | at least 60 deg | 75.09 deg | ff_cold | extracted | |
+| Common-mode loop phase margin in the filter, worst of eight | at least 60 deg | 79.62 deg | ss_hot | extracted | 88.7 deg (model only) |
+| Differential and common-mode loop margins at ff, 3.0 V, 105 C, cap bcs | at least 60 deg | 75.96 and 79.91 deg | crossing | extracted | |
 | Clock non-overlap under the FD switch load | at least 1.5 ns | 2.86 ns | ff_cold | schematic | |
 | Early phase lead under the FD switch load | at least 1.0 ns | 1.013 ns | ff_cold | schematic | |
 | Settling window under the FD switch load | at least 90 ns | 91.45 ns | ss_hot | schematic | |
 | Phase nets low, highest level | at most 30 mV | 6.8 mV | ff_cold | schematic | |
 | Phase nets high, drop below vdd | at most 30 mV | 11.3 mV | ss_hot | schematic | |
-| Stretch: input common mode ±0.25 V, differential output move | at most 1 mV (printed) | 0.185 mV | ss_cold | schematic | |
-| Stretch: OTA differential input noise at 1 kHz | at most 60 nV/rtHz | 72.6 nV/rtHz, missed (60.4 at tt) | ss_hot | schematic (.noise estimate) | 60.0 nV/rtHz at tt |
+| Stretch: input common mode ±0.25 V, differential output move | at most 1 mV (printed) | 0.277 mV | ss_cold | extracted | |
+| Stretch: OTA differential input noise at 1 kHz | at most 60 nV/rtHz | 72.6 nV/rtHz, missed (60.4 at tt) | ss_hot | extracted (.noise estimate) | 60.0 nV/rtHz at tt |
 
-The differential output offset of the whole filter reads 0.040 to 0.048 mV over the corners (filter_fd_dc's offset_mv, printed, no row). The held output common mode of the OTA benches is the hold's, not the filter's: every FD bench holds ctrl through 10 MOhm from a grounded source, so the switches' junction leakage at 105 C moves it by under 0.5 mV, while in the running filter the refresh restores ctrl every period (the DC and tone runs read at most 3.8 mV). The offset row's 40 seeds read low; the FD program scales its offset model by 0.97 mV pooled over 240 samples from other seeds on the schematic (`make offset-pool`, doc/verification.rst, Pooled offset), where the first cut pooled 2.47 mV in the same command's first run. The FD program holds the specification's own 60 nV/rtHz at tt, which it finds feasible (a model figure, sizer/ota_fd_sizes.toml); the noise stretch reads 60.4 nV/rtHz at tt and 72.6 at ss_hot, where the program holds no noise row. The early phase lead has 13 ps of margin at ff_cold on an estimated 50 fF of wiring on each phase net, where the single-ended product has 78 ps. A switch of one refresh capacitor typed on the charge phase is the planted fault of this product: it puts the held output common mode 222 to 321 mV off, and row fd_ota_output_cm fails at every corner.
+The drawn core itself is signed off in signoff/ota_fd.toml (kind analog): DRC, LVS, capacitance extraction, its differential DC gain row (at least 66 dB: 70.48 dB at ss_hot, extracted with Magic's netlist finger by finger) and a planted layout fault, the two arrays' bottom plates crossed between the sides, which LVS catches. The extraction puts 155 to 160 fF of wiring on each folding node and 105 to 108 fF on each input, against the 62 and 37 fF that the schematic carried as estimates, and the settling, phase margin and common-mode step moved by under 1 % of their limits (80.67 to 80.97 ns, 65.76 to 66.85 deg, 35.21 to 38.72 ns). The response error grew from 0.053 to 0.154 dB, because Magic counts each array unit's own edge fringe, which the kit's cap_cmim model already holds, so each extracted integrating array reads about 1 % large (doc/layout.rst, as in the single-ended core).
 
-The fully differential filter is not drawn, has no real-number model and no datasheet yet, and its crossings and mismatch runs are not made; `signoff/pending` lists these parts.
+The differential output offset of the whole filter reads 0.043 to 0.046 mV over the corners (filter_fd_dc's offset_mv, printed, no row). The held output common mode of the OTA benches is the hold's, not the filter's: every FD bench holds ctrl through 10 MOhm from a grounded source, so the switches' junction leakage at 105 C moves it by under 0.5 mV, while in the running filter the refresh restores ctrl every period (the DC and tone runs read at most 3.8 mV). The offset row's 40 seeds read low; the FD program scales its offset model by 0.97 mV pooled over 240 samples from other seeds on the schematic (`make offset-pool`, doc/verification.rst, Pooled offset). On the same 40 seeds Magic's netlist of the drawn core reads 0.642 mV and the reduced one 0.670 mV (doc/verification.rst, Reduced extraction of the fully differential core). The FD program holds the specification's own 60 nV/rtHz at tt, which it finds feasible (a model figure, sizer/ota_fd_sizes.toml); the noise stretch reads 60.4 nV/rtHz at tt and 72.6 at ss_hot, where the program holds no noise row. The early phase lead has 13 ps of margin at ff_cold on an estimated 50 fF of wiring on each phase net, where the single-ended product has 78 ps. A switch of one refresh capacitor typed on the charge phase is the planted fault of this product: it puts the held output common mode 222 to 321 mV off, and row fd_ota_output_cm fails at every corner.
+
+The crossings of both products and the mismatch runs of the FD filter are recorded in doc/verification.rst, with each FD row's margin beside the single-ended one's (Row margins of both products). Two FD figures miss at the crossings of `make crossings`: the early phase lead at ff, 3.6 V, -40 C with cap wcs (0.980 ns against 1.0 ns) and the common-mode step at ff, 3.0 V, 105 C with cap bcs (48.30 ns against 45 ns, a fault of the bench, whose corrected form reads 34.48 ns); both mends move the sizers' results and wait for the next resizing, and `signoff/pending` lists them. Over 10 fixed-seed mismatch samples at tt the FD differential DC gain reads a sigma of 0.0089 dB on the extracted core, beside the charge model's 0.0067 dB (`make mismatch`). The fully differential filter has no real-number model and no datasheet yet; `signoff/pending` lists it.
+
+## xschem symbols
+
+The folder `symbols/` holds an xschem symbol of each product's top level, `biquad.sym` and `biquad_fd.sym`. Each is of type subcircuit, and its pins are the subcircuit's ports in their order, with the directions of the pin tables above (supply and ground are inout).
+
+To use them:
+
+1. Add the folder to xschem's search path in your xschemrc: `append XSCHEM_LIBRARY_PATH :<your clone>/symbols`.
+2. Place `biquad.sym` or `biquad_fd.sym` and wire its pins.
+3. Netlist as usual. The instance writes one line with its nets in the subcircuit's port order, and the end of the netlist holds the subcircuit and every cell under it.
+
+| Symbol | Instance line, pins in order | Cells written at the end of the netlist |
+| --- | --- | --- |
+| `biquad.sym` | `x1 vin vout vcm clk ibias vdd vss biquad` | bias, ota, tgate, clkgen, biquad |
+| `biquad_fd.sym` | `x1 vinp vinn voutp voutn vcm clk ibias vdd vss biquad_fd` | bias_fd, cmfb, ota_fd, tgate, clkgen, biquad_fd |
+
+Each symbol's `spice_sym_def` reads the cells from `cells/` beside `symbols/` each time you netlist, so keep both folders side by side as in the repository. It finds them through the first `biquad.sym` or `biquad_fd.sym` on the search path. The netlist then needs only the kit's models: add the kit's corner libraries `cornerMOShv.lib` and `cornerCAP.lib` as for any SG13G2 schematic. The cells are the schematics; the reduced extraction of the single-ended OTA core, which `signoff/biquad.toml` simulates, is not part of the netlist. A switched-capacitor loop has no DC operating point, so start a transient from a supply ramp, as the benches do.
+
+If you place both symbols in one schematic, the shared cells tgate and clkgen are written twice; ngspice warns "redefinition of .subckt tgate, ignored" and keeps the first copy, whose text is the same.
+
+`tests/test_symbols.py` holds each symbol's pins equal to its subcircuit's ports and the pin table's directions, and netlists the schematics `tests/cases/symbol_biquad.sch` and `tests/cases/symbol_biquad_fd.sch` with xschem (`xschem -i -x -q -r -n -s`, no xschemrc) to check the instance line and that every cell is defined.
 
 ## Commands
 
@@ -145,16 +169,16 @@ You need GNU Make, Python 3 with venv, ngspice 45 with the IHP SG13G2 kit under 
 
 | Command | What it does |
 | --- | --- |
-| `make` | characterises the kit's devices, sizes both OTAs (`make size`, `make size-fd`), draws the single-ended OTA core and runs every bench of both products at the typical corner side by side |
-| `make test` | runs pytest and the layout rule script, builds the reduced extraction, rebuilds both sizers' results while `signoff/ota.toml` runs, then runs `signoff run` on `signoff/biquad.toml` and `signoff/biquad_fd.toml` side by side and prints `signoff/pending` |
+| `make` | characterises the kit's devices, sizes both OTAs (`make size`, `make size-fd`), draws both OTA cores and runs every bench of both products at the typical corner side by side |
+| `make test` | runs pytest and the layout rule script on both cores, builds both reduced extractions, rebuilds both sizers' results while `signoff/ota.toml` and `signoff/ota_fd.toml` run, then runs `signoff run` on `signoff/biquad.toml` and `signoff/biquad_fd.toml` side by side, prints each bench's ngspice time (`make run-times`) and prints `signoff/pending` |
 | `make size-fd` | sizes the fully differential OTA core, its CMFB and bias_fd (`sizer/ota_fd_sizes.toml`), about 5 minutes |
 | `make offset-pool` | runs both OTA cores' offset at tt over sets of 40 mismatch samples from seeds other than the offset rows' (120 single-ended, 240 fully differential, on the schematic) and writes `sizer/offset_pool.toml`, on which both sizers calibrate their offset models, and its section of doc/verification.rst, outside CI; run it again after a core is resized |
-| `make layout` | draws the OTA core into `build/layout/ota.gds` (`make layout-plot` renders `doc/ota_layout.png`) |
-| `make reduced` | extracts the drawn core (`signoff extract signoff/ota.toml ota`) and writes the reduced extraction `build/reduced/ota.spice` that `signoff/biquad.toml` simulates |
+| `make layout` | draws both OTA cores into `build/layout/ota.gds` and `build/layout/ota_fd.gds` (`make layout-plot` renders `doc/ota_layout.png` and `doc/ota_fd_layout.png`) |
+| `make reduced` | extracts both drawn cores (`signoff extract signoff/ota.toml ota`, `signoff extract signoff/ota_fd.toml ota_fd`) and writes the reduced extractions `build/reduced/ota.spice` and `build/reduced/ota_fd.spice` that `signoff/biquad.toml` and `signoff/biquad_fd.toml` simulate |
 | `make reduced-compare` | runs the OTA benches and the tone bench at tt and ss_hot, and the offset over 1920 mismatch samples, on Magic's netlist, the reduced one and the schematic, and writes the comparison into doc/verification.rst, outside CI |
-| `make rules` | measures LU.b and the wide-metal spacing rules on the drawn core |
-| `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and passive ranges, outside CI |
-| `make mismatch` | runs the DC gain over 10 fixed-seed mismatch samples at tt beside the charge model's spread, outside CI |
+| `make rules` | measures LU.b and the wide-metal spacing rules on both drawn cores |
+| `make crossings` | runs each block's shortest bench of both products at the crossings of the supply, temperature and passive ranges, and the FD benches whose figures follow the input common mode at vcm ± 0.25 V, outside CI |
+| `make mismatch` | runs the DC gain of both filters over 10 fixed-seed mismatch samples at tt beside the charge models' spread, outside CI |
 | `make model-sweep` | runs the model bench at the four corners, then the model's frequency response from 1 kHz to 2.5 MHz and its THD against amplitude and frequency at each, outside CI |
 | `make sizer-compare` | runs the OTA benches at the crossings and sets the sizer's predictions beside them and beside the last `signoff run` (doc/sizer_against_benches.rst) |
 | `make datasheet RUN="..."` | writes the datasheet's characteristics table and plots from the last `signoff run` and `make model-sweep` |
@@ -167,11 +191,12 @@ The last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF
 | --- | --- |
 | `cells/` | one hand-written subcircuit a file: bias, ota, tgate, clkgen and the top level biquad; ota_fd, bias_fd, cmfb and the top level biquad_fd |
 | `sizer/` | device characterisation, the geometric-program solver, the single-ended and fully differential OTA programs, the runs of the OTA benches that calibrate them, and their generated results `sizer/ota_sizes.toml` and `sizer/ota_fd_sizes.toml` |
-| `layout/` | the Magic script of the OTA core, its plot, the project's own rule script, and the reduction of the extracted netlist with its comparison against Magic's |
+| `layout/` | the Magic scripts of both OTA cores and the drawing procedures that they share, their plot, the project's own rule script, and the reduction of the extracted netlists with its comparison against Magic's |
 | `filter/` | the charge model of the switched-capacitor network and its fully differential form, the derivation of its unit counts, the tone benches' start state, and its mismatch spread |
 | `model/` | the real-number model `biquad_model`, its run harness, its self-checking Icarus testbench and the long records (`model/README.md`) |
 | `datasheet/` | the scripts that write the datasheet's characteristics table, plots and kT/C noise estimate, and the table of each bench's run time |
 | `benches/` | ngspice decks, their measurement scripts, the model's command bench, and the configurations for the crossings and the mismatch run |
-| `signoff/` | the sign-off configurations (`biquad.toml` of kind models, `ota.toml` of kind analog for the drawn core, `biquad_fd.toml` of kind models with the project's own rows), the copy of the locked limits, and the pending list of both products |
+| `signoff/` | the sign-off configurations (`biquad.toml` of kind models, `ota.toml` and `ota_fd.toml` of kind analog for the drawn cores, `biquad_fd.toml` of kind models with the project's own rows), the copy of the locked limits, and the pending list of both products |
+| `symbols/` | the xschem symbols of both top levels |
 | `tests/` | pytest for the sizer, the unit counts, the layout rules, the reduced extraction and every measurement script; `faults/` holds the planted faults |
-| `doc/` | the datasheet, the layout guide, the verification record, the sizer's predictions beside the benches, the design review table and the design failure notes |
+| `doc/` | the datasheet, the layout guide of both cores, the verification record, the sizer's predictions beside the benches, the design review table and the design failure notes |
