@@ -633,7 +633,8 @@ Results of the fully differential core
 The figures below come from `signoff run signoff/ota_fd.toml -j 3` on the
 working tree of 3902309 with this layout's changes, on 2026-12-26, on the
 layout drawn from the present cells/ota_fd.spice. The run ended SIGNOFF
-PASS.
+PASS, and so did the same configuration in make test by .ci/run on a clean
+clone of 737edea, with the same size and gains.
 
 .. list-table::
    :header-rows: 1

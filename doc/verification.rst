@@ -929,11 +929,24 @@ CPU-minutes (eadf1b7) and 21 min 47 s with 125 CPU-minutes (a5489a9), and
 the run after it, of the same circuits with only documents changed, took
 25 min 27 s with 157 CPU-minutes (969594c), its filter_dc at tt counting the
 same 225944 and 451808 transient iterations as this one. On this machine the
-same work has varied from 122 to 157 CPU-minutes from run to run, so CI's
-budget of 140 CPU-minutes is missed in two of these four runs; signoff/pending
-lists it.
+same work has varied from 122 to 157 CPU-minutes from run to run, so the
+budget of 140 CPU-minutes that held then was missed in two of these four runs.
 On a machine of two cores it needs about 62 to 79 minutes at those CPU times,
 inside CI's 120 minutes.
+
+With the FD OTA core drawn, make test also signs off signoff/ota_fd.toml
+and simulates the FD core's reduced extraction in every FD row. Its run by
+.ci/run on a clean clone of 737edea with an empty HOME took 23 min 34 s and
+132.6 CPU-minutes (user 131 min 42.7 s and system 51.5 s under ``time``), and
+ended SIGNOFF PASS on all four configurations. make run-times printed
+ngspice's time of each bench: 3609 s for the single-ended product, 4646 s
+for the fully differential one (filter_fd_dc 2682 s, filter_fd_tone 1308 s,
+loop_fd 282 s, settle_fd 220 s), 1.9 s for signoff/ota.toml and 7.6 s for
+signoff/ota_fd.toml. The FD product's 4646 s compares with 4289 s on its
+schematic in the run above. CI's budget is 30 minutes and 200 CPU-minutes on
+eight cores, which this run and every earlier run on this machine (122 to
+157 CPU-minutes) hold; on two cores the 132.6 CPU-minutes need about
+66 minutes and more, inside CI's 120 minutes.
 
 Reduced extraction
 ------------------
@@ -2188,7 +2201,7 @@ datasheet/margins.py writes the table from those runs' spec/values.csv.
 
 .. row-margins: begin
 
-Written by datasheet/margins.py from ``signoff run`` of signoff/biquad.toml and signoff/biquad_fd.toml and the crossing runs of ``make crossings`` (the single-ended whole-filter DC run left out), all on the working tree of the change that drew the FD core, with both OTA cores' reduced extractions.
+Written by datasheet/margins.py from the sign-off runs of signoff/biquad.toml and signoff/biquad_fd.toml in make test by .ci/run on a clean clone of 737edea, and the crossing runs of ``make crossings`` on the same circuits (the single-ended whole-filter DC run left out), with both OTA cores' reduced extractions.
 
 .. list-table::
    :header-rows: 1

@@ -71,7 +71,7 @@ The noise stretch is out of reach with the binding rows held. The sizer holds 12
 
 The extracted netlist counts the fringe between each capacitor unit's own plates twice (0.54 fF a unit, 1.1 % of each integrating array, from `signoff extract` of the drawn core), once in the kit's cap_cmim model and once in the extraction, so the response rows read pessimistic. On the charge model (a model), arrays 1.1 % larger move the largest deviation at 50, 100 and 200 kHz from 0.038 dB to 0.137 dB (doc/layout.rst and the design failure note "Filter response misses with the extracted OTA core").
 
-The whole `make test`, which signs off both products side by side, took 23.7 minutes and 133 CPU-minutes on eight cores in that run; runs of the same work on this machine have taken 122 to 157 CPU-minutes, over CI's budget of 140 in two runs (`signoff/pending`, ci_time), and it took 30.5 minutes and 205 CPU-minutes in the run of 4cdc83a with the single-ended core on Magic's netlist (doc/verification.rst, Run time of both products). On Magic's netlist a tone run took 2.3 times as long as on the reduced extraction, which takes 1.2 times its schematic run (doc/verification.rst, Reduced extraction). Both planted circuit faults of the single-ended product are caught in it: the vbnc diode's gate on vbn by ota_gain (40.3 dB at ff_cold), and a tail bias diode typed at twice its width by settling (127.6 ns at ss_hot). The crossings (`make crossings`) and the DC gain under mismatch (`make mismatch`) are recorded in doc/verification.rst, and the layout in doc/layout.rst.
+The whole `make test`, which signs off both products side by side, took 23.7 minutes and 133 CPU-minutes on eight cores in that run; runs of the same work on this machine have taken 122 to 157 CPU-minutes, within CI's budget of 30 minutes and 200 CPU-minutes (the run of 737edea, with the FD core drawn, took 23.6 minutes and 132.6 CPU-minutes), and it took 30.5 minutes and 205 CPU-minutes in the run of 4cdc83a with the single-ended core on Magic's netlist (doc/verification.rst, Run time of both products). On Magic's netlist a tone run took 2.3 times as long as on the reduced extraction, which takes 1.2 times its schematic run (doc/verification.rst, Reduced extraction). Both planted circuit faults of the single-ended product are caught in it: the vbnc diode's gate on vbn by ota_gain (40.3 dB at ff_cold), and a tail bias diode typed at twice its width by settling (127.6 ns at ss_hot). The crossings (`make crossings`) and the DC gain under mismatch (`make mismatch`) are recorded in doc/verification.rst, and the layout in doc/layout.rst.
 
 ## Fully differential filter (biquad_fd)
 
@@ -103,7 +103,7 @@ The fully differential filter is two copies of the single-ended network, one a s
 
 ### Results
 
-The figures below come from `signoff run signoff/biquad_fd.toml -j 4` on the working tree of the change that drew the FD core, on 2026-12-26, with the circuits that `make test` signs off (every spec row met and the planted fault caught). The FD OTA core is drawn (layout/ota_fd.tcl, doc/layout.rst), and every row that holds it simulates the reduced extraction of the drawn core (build/reduced/ota_fd.spice, from `signoff extract signoff/ota_fd.toml ota_fd`), with bias_fd, the CMFBs, the switches and the clock generator on their schematics. The Source column says "extracted" where the bench holds the extracted core and the schematic of the rest, and "schematic" where it holds no OTA core. Each figure is the worst over the four corners unless the row names one. The limits are the project's own, and they carry the specification's limits in differential form. The FD program's predictions come from `make size-fd` (sizer/ota_fd_sizes.toml), model figures from the same device fits and its calibration on the FD benches, which run the schematic with the program's wire loads.
+The figures below come from `signoff run signoff/biquad_fd.toml` in one run of `make test` by `.ci/run` on a clean clone of 737edea with an empty HOME on 2026-12-26 (SIGNOFF PASS: spec 27 of 27 rows, the planted fault caught, the FD sizer's result rebuilt equal); an earlier `signoff run` of the same circuits on the working tree read the same figures to the digits shown. The FD OTA core is drawn (layout/ota_fd.tcl, doc/layout.rst), and every row that holds it simulates the reduced extraction of the drawn core (build/reduced/ota_fd.spice, from `signoff extract signoff/ota_fd.toml ota_fd`), with bias_fd, the CMFBs, the switches and the clock generator on their schematics. The Source column says "extracted" where the bench holds the extracted core and the schematic of the rest, and "schematic" where it holds no OTA core. Each figure is the worst over the four corners unless the row names one. The limits are the project's own, and they carry the specification's limits in differential form. The FD program's predictions come from `make size-fd` (sizer/ota_fd_sizes.toml), model figures from the same device fits and its calibration on the FD benches, which run the schematic with the program's wire loads.
 
 | Row | Limit | Worst figure | Corner | Source | FD program's prediction |
 | --- | --- | --- | --- | --- | --- |
