@@ -446,3 +446,94 @@ proc guard_rings_and_rails {} {
         via via1 [expr {$ring_left + 0.3}] [expr {$low + 0.3}] [expr {$rail_right - 0.3}] [expr {$high - 0.3}]
     }
 }
+
+# Metal4 trunks in the channel left of the rows, one a net in the order
+# given, each spanning the rows that touch it (touch_trunk)
+proc place_trunks {nets} {
+    global trunks trunk_x trunk_low trunk_high trunk_width trunk_pitch
+    set trunks $nets
+    set index 0
+    foreach net $trunks {
+        set trunk_x($net) [expr {0.5 + $trunk_width / 2.0 + $index * $trunk_pitch}]
+        set trunk_low($net) 1e9
+        set trunk_high($net) -1e9
+        incr index
+    }
+}
+
+# Draw the trunks; port trunks run down to the bottom edge
+proc draw_trunks {ports} {
+    global trunks trunk_x trunk_low trunk_high trunk_width vss_low
+    foreach net $trunks {
+        if {$trunk_high($net) < $trunk_low($net)} {
+            if {$net ni $ports} continue
+            set trunk_low($net) [expr {$vss_low + 2.0}]
+            set trunk_high($net) $trunk_low($net)
+        }
+        set low [expr {$trunk_low($net) - 1.2}]
+        if {$net in $ports} {set low $vss_low}
+        set x $trunk_x($net)
+        rect m4 [expr {$x - $trunk_width / 2.0}] $low [expr {$x + $trunk_width / 2.0}] [expr {$trunk_high($net) + 0.6}]
+    }
+}
+
+# Tab of a dummy ring unit at x, y in ring row r and column c: Metal5 from
+# its bottom plate outward (sideways at the corners) to a TopVia1 that
+# ties its top plate to it through TopMetal1
+proc dummy_tab {x y r c} {
+    global columns half_bottom half_top
+    if {$c < 0 || $c >= $columns} {
+        set dx [expr {$c < 0 ? -1 : 1}]
+        set dy 0
+    } else {
+        set dx 0
+        set dy [expr {$r < 0 ? -1 : 1}]
+    }
+    set reach [expr {$half_bottom + 3.0}]
+    set tx [expr {$x + $dx * ($reach - 1.3)}]
+    set ty [expr {$y + $dy * ($reach - 1.3)}]
+    rect m5 [expr {min($x, $x + $dx * $reach) - ($dy != 0 ? 1.3 : 0)}] [expr {min($y, $y + $dy * $reach) - ($dx != 0 ? 1.3 : 0)}] \
+        [expr {max($x, $x + $dx * $reach) + ($dy != 0 ? 1.3 : 0)}] [expr {max($y, $y + $dy * $reach) + ($dx != 0 ? 1.3 : 0)}]
+    set ex [expr {$tx + $dx * 1.0}]
+    set ey [expr {$ty + $dy * 1.0}]
+    rect m6 [expr {min($x + $dx * $half_top, $ex) - ($dy != 0 ? 1.0 : 0)}] [expr {min($y + $dy * $half_top, $ey) - ($dx != 0 ? 1.0 : 0)}] \
+        [expr {max($x + $dx * $half_top, $ex) + ($dy != 0 ? 1.0 : 0)}] [expr {max($y + $dy * $half_top, $ey) + ($dx != 0 ? 1.0 : 0)}]
+    via via5 [expr {$tx - 0.32}] [expr {$ty - 0.32}] [expr {$tx + 0.32}] [expr {$ty + 0.32}]
+}
+
+# Dummy ring to the vss rail: Metal5 from the lower left ring unit's tab
+# to a via stack on the rail's right end
+proc ring_to_vss {} {
+    global rail_right vss_low p_low tap_height
+    set tie_x [expr {$rail_right - 1.5}]
+    set tie_y [expr {($vss_low + $p_low + $tap_height) / 2.0}]
+    set ring_y [cap_y -1]
+    rect m5 [expr {$tie_x - 1.0}] [expr {$ring_y - 1.3}] [cap_x -1] [expr {$ring_y + 1.3}]
+    rect m5 [expr {$tie_x - 1.0}] [expr {min($ring_y, $tie_y) - 1.0}] [expr {$tie_x + 1.0}] [expr {max($ring_y, $tie_y) + 1.0}]
+    rect m3 [expr {$tie_x - 1.0}] [expr {$tie_y - 1.0}] [expr {$tie_x + 1.0}] [expr {$tie_y + 1.0}]
+    rect m4 [expr {$tie_x - 1.0}] [expr {$tie_y - 1.0}] [expr {$tie_x + 1.0}] [expr {$tie_y + 1.0}]
+    foreach kind {via2 via3 via4} {
+        via $kind [expr {$tie_x - 0.7}] [expr {$tie_y - 0.7}] [expr {$tie_x + 0.7}] [expr {$tie_y + 0.7}]
+    }
+}
+
+# Pin of a port that the rows or rails carry: the supplies on the rails'
+# left ends, every other port at the bottom end of its trunk
+proc core_pin {net index} {
+    global ring_left vss_low vdd_high trunk_x
+    switch $net {
+        vss {pin vss m2 [expr {$ring_left + 1.0}] [expr {$vss_low + 1.0}] $index}
+        vdd {pin vdd m2 [expr {$ring_left + 1.0}] [expr {$vdd_high - 1.0}] $index}
+        default {pin $net m4 $trunk_x($net) [expr {$vss_low + 0.5}] $index}
+    }
+}
+
+# Inner nets named on their trunks for probes and for the extracted netlist
+proc label_inner_nets {nets} {
+    global trunk_x trunk_low
+    foreach net $nets {
+        set y [expr {$trunk_low($net) - 0.9}]
+        box values $trunk_x($net)um ${y}um $trunk_x($net)um ${y}um
+        label $net c m4
+    }
+}

@@ -29,14 +29,7 @@ set trunk_pitch 1.8
 set trunk_width 1.0
 
 # Trunks on Metal4 in the channel, the most sensitive nets nearest the rows
-set trunks {vbp vbpc vbnc vbn low2 low1 tail inp inn mirror out fold2 fold1}
-set index 0
-foreach net $trunks {
-    set trunk_x($net) [expr {0.5 + $trunk_width / 2.0 + $index * $trunk_pitch}]
-    set trunk_low($net) 1e9
-    set trunk_high($net) -1e9
-    incr index
-}
+place_trunks {vbp vbpc vbnc vbn low2 low1 tail inp inn mirror out fold2 fold1}
 set row_left [expr {$trunk_x(fold1) + $trunk_width / 2.0 + 1.5}]
 
 load ota -silent
@@ -121,18 +114,7 @@ lappend n_taps $tap_y
 guard_rings_and_rails
 
 # Metal4 trunks; port trunks run down to the bottom edge
-set ports {inp inn out vbn vbnc vbp vbpc}
-foreach net $trunks {
-    if {$trunk_high($net) < $trunk_low($net)} {
-        if {$net ni $ports} continue
-        set trunk_low($net) [expr {$vss_low + 2.0}]
-        set trunk_high($net) $trunk_low($net)
-    }
-    set low [expr {$trunk_low($net) - 1.2}]
-    if {$net in $ports} {set low $vss_low}
-    set x $trunk_x($net)
-    rect m4 [expr {$x - $trunk_width / 2.0}] $low [expr {$x + $trunk_width / 2.0}] [expr {$trunk_high($net) + 0.6}]
-}
+draw_trunks {inp inn out vbn vbnc vbp vbpc}
 
 # Integrating array: unit cell from the kit's cap_cmim generator
 set cap_w $cap(w)
@@ -290,38 +272,12 @@ for {set r -1} {$r <= $rows} {incr r} {
             rect m5 [expr {$x - 1.0}] [expr {$y + $half_bottom - 0.1}] \
                 [expr {$x + 1.0}] [expr {[cap_y [expr {$r + 1}]] - $half_bottom + 0.1}]
         }
-        if {$c < 0 || $c >= $columns} {
-            set dx [expr {$c < 0 ? -1 : 1}]
-            set dy 0
-        } else {
-            set dx 0
-            set dy [expr {$r < 0 ? -1 : 1}]
-        }
-        set reach [expr {$half_bottom + 3.0}]
-        set tx [expr {$x + $dx * ($reach - 1.3)}]
-        set ty [expr {$y + $dy * ($reach - 1.3)}]
-        rect m5 [expr {min($x, $x + $dx * $reach) - ($dy != 0 ? 1.3 : 0)}] [expr {min($y, $y + $dy * $reach) - ($dx != 0 ? 1.3 : 0)}] \
-            [expr {max($x, $x + $dx * $reach) + ($dy != 0 ? 1.3 : 0)}] [expr {max($y, $y + $dy * $reach) + ($dx != 0 ? 1.3 : 0)}]
-        set ex [expr {$tx + $dx * 1.0}]
-        set ey [expr {$ty + $dy * 1.0}]
-        rect m6 [expr {min($x + $dx * $half_top, $ex) - ($dy != 0 ? 1.0 : 0)}] [expr {min($y + $dy * $half_top, $ey) - ($dx != 0 ? 1.0 : 0)}] \
-            [expr {max($x + $dx * $half_top, $ex) + ($dy != 0 ? 1.0 : 0)}] [expr {max($y + $dy * $half_top, $ey) + ($dx != 0 ? 1.0 : 0)}]
-        via via5 [expr {$tx - 0.32}] [expr {$ty - 0.32}] [expr {$tx + 0.32}] [expr {$ty + 0.32}]
+        dummy_tab $x $y $r $c
     }
 }
 
-# Dummy ring to the vss rail: Metal5 from the lower left ring unit's tab
-# to a via stack on the rail's right end
-set tie_x [expr {$rail_right - 1.5}]
-set tie_y [expr {($vss_low + $p_low + $tap_height) / 2.0}]
-set ring_y [cap_y -1]
-rect m5 [expr {$tie_x - 1.0}] [expr {$ring_y - 1.3}] [cap_x -1] [expr {$ring_y + 1.3}]
-rect m5 [expr {$tie_x - 1.0}] [expr {min($ring_y, $tie_y) - 1.0}] [expr {$tie_x + 1.0}] [expr {max($ring_y, $tie_y) + 1.0}]
-rect m3 [expr {$tie_x - 1.0}] [expr {$tie_y - 1.0}] [expr {$tie_x + 1.0}] [expr {$tie_y + 1.0}]
-rect m4 [expr {$tie_x - 1.0}] [expr {$tie_y - 1.0}] [expr {$tie_x + 1.0}] [expr {$tie_y + 1.0}]
-foreach kind {via2 via3 via4} {
-    via $kind [expr {$tie_x - 0.7}] [expr {$tie_y - 0.7}] [expr {$tie_x + 0.7}] [expr {$tie_y + 0.7}]
-}
+# Dummy ring to the vss rail
+ring_to_vss
 
 set strap_x [expr {[cap_x $middle] + $half_top + 0.8}]
 set strap_y [cap_y $middle_row]
@@ -332,19 +288,13 @@ foreach net {inp inn out cp cn vbn vbnc vbp vbpc vdd vss} {
     switch $net {
         cp {pin cp m7 $strap_x $strap_y $index}
         cn {pin cn m5 $mesh_x $mesh_y $index}
-        vss {pin vss m2 [expr {$ring_left + 1.0}] [expr {$vss_low + 1.0}] $index}
-        vdd {pin vdd m2 [expr {$ring_left + 1.0}] [expr {$vdd_high - 1.0}] $index}
-        default {pin $net m4 $trunk_x($net) [expr {$vss_low + 0.5}] $index}
+        default {core_pin $net $index}
     }
     incr index
 }
 
 # Inner nets named for probes and for the extracted netlist
-foreach net {fold1 fold2 mirror tail low1 low2} {
-    set y [expr {$trunk_low($net) - 0.9}]
-    box values $trunk_x($net)um ${y}um $trunk_x($net)um ${y}um
-    label $net c m4
-}
+label_inner_nets {fold1 fold2 mirror tail low1 low2}
 
 select top cell
 puts "ota: [box width] um x [box height] um, array of $columns x $rows units with $spare inner spares"

@@ -50,14 +50,7 @@ set trunk_width 1.0
 # The two sides' trunks never stand side by side: each pair of them has
 # a trunk of the common mode or a bias between that reaches as far as
 # they do (vbp between the folding nodes, vbpc between the outputs).
-set trunks {ctrl vbn low_outp vbnc low_outn inp tail inn outp vbpc outn foldp vbp foldn}
-set index 0
-foreach net $trunks {
-    set trunk_x($net) [expr {0.5 + $trunk_width / 2.0 + $index * $trunk_pitch}]
-    set trunk_low($net) 1e9
-    set trunk_high($net) -1e9
-    incr index
-}
+place_trunks {ctrl vbn low_outp vbnc low_outn inp tail inn outp vbpc outn foldp vbp foldn}
 set row_left [expr {$trunk_x([lindex $trunks end]) + $trunk_width / 2.0 + 1.5}]
 
 load ota_fd -silent
@@ -194,18 +187,7 @@ lappend n_taps $tap_y
 guard_rings_and_rails
 
 # Metal4 trunks; port trunks run down to the bottom edge
-set ports {inp inn outp outn ctrl vbn vbnc vbp vbpc}
-foreach net $trunks {
-    if {$trunk_high($net) < $trunk_low($net)} {
-        if {$net ni $ports} continue
-        set trunk_low($net) [expr {$vss_low + 2.0}]
-        set trunk_high($net) $trunk_low($net)
-    }
-    set low [expr {$trunk_low($net) - 1.2}]
-    if {$net in $ports} {set low $vss_low}
-    set x $trunk_x($net)
-    rect m4 [expr {$x - $trunk_width / 2.0}] $low [expr {$x + $trunk_width / 2.0}] [expr {$trunk_high($net) + 0.6}]
-}
+draw_trunks {inp inn outp outn ctrl vbn vbnc vbp vbpc}
 
 # Integrating arrays: unit cell from the kit's cap_cmim generator
 load ota_fd_cap -silent
@@ -455,37 +437,12 @@ for {set r -1} {$r <= $rows} {incr r} {
             rect m6 [expr {$x - 1.0}] [expr {$y + $half_top}] [expr {$x + 1.0}] [expr {[cap_y [expr {$r + 1}]] - $half_top}]
         }
         # Tab outward, sideways at the corners
-        if {$c < 0 || $c >= $columns} {
-            set dx [expr {$c < 0 ? -1 : 1}]
-            set dy 0
-        } else {
-            set dx 0
-            set dy [expr {$r < 0 ? -1 : 1}]
-        }
-        set tx [expr {$x + $dx * ($tab_reach - 1.3)}]
-        set ty [expr {$y + $dy * ($tab_reach - 1.3)}]
-        rect m5 [expr {min($x, $x + $dx * $tab_reach) - ($dy != 0 ? 1.3 : 0)}] [expr {min($y, $y + $dy * $tab_reach) - ($dx != 0 ? 1.3 : 0)}] \
-            [expr {max($x, $x + $dx * $tab_reach) + ($dy != 0 ? 1.3 : 0)}] [expr {max($y, $y + $dy * $tab_reach) + ($dx != 0 ? 1.3 : 0)}]
-        set ex [expr {$tx + $dx * 1.0}]
-        set ey [expr {$ty + $dy * 1.0}]
-        rect m6 [expr {min($x + $dx * $half_top, $ex) - ($dy != 0 ? 1.0 : 0)}] [expr {min($y + $dy * $half_top, $ey) - ($dx != 0 ? 1.0 : 0)}] \
-            [expr {max($x + $dx * $half_top, $ex) + ($dy != 0 ? 1.0 : 0)}] [expr {max($y + $dy * $half_top, $ey) + ($dx != 0 ? 1.0 : 0)}]
-        via via5 [expr {$tx - 0.32}] [expr {$ty - 0.32}] [expr {$tx + 0.32}] [expr {$ty + 0.32}]
+        dummy_tab $x $y $r $c
     }
 }
 
-# Dummy ring to the vss rail: Metal5 from the lower left ring unit to a
-# via stack on the rail's right end
-set tie_x [expr {$rail_right - 1.5}]
-set tie_y [expr {($vss_low + $p_low + $tap_height) / 2.0}]
-set corner_y [cap_y -1]
-rect m5 [expr {$tie_x - 1.0}] [expr {$corner_y - 1.3}] [cap_x -1] [expr {$corner_y + 1.3}]
-rect m5 [expr {$tie_x - 1.0}] [expr {min($corner_y, $tie_y) - 1.0}] [expr {$tie_x + 1.0}] [expr {max($corner_y, $tie_y) + 1.0}]
-rect m3 [expr {$tie_x - 1.0}] [expr {$tie_y - 1.0}] [expr {$tie_x + 1.0}] [expr {$tie_y + 1.0}]
-rect m4 [expr {$tie_x - 1.0}] [expr {$tie_y - 1.0}] [expr {$tie_x + 1.0}] [expr {$tie_y + 1.0}]
-foreach kind {via2 via3 via4} {
-    via $kind [expr {$tie_x - 0.7}] [expr {$tie_y - 0.7}] [expr {$tie_x + 0.7}] [expr {$tie_y + 0.7}]
-}
+# Dummy ring to the vss rail
+ring_to_vss
 
 # Pins on metal of the top cell, in the schematic's order; each array's
 # pins on its own buses, at their middle
@@ -500,19 +457,13 @@ foreach net {inp inn outp outn cpa cna cpb cnb ctrl vbn vbnc vbp vbpc vdd vss} {
         cna {pin $cna m5 [middle $link_span(a)] $bus_y(a) $index}
         cpb {pin $cpb m7 [middle $strap_span(b)] $ring_y(b) $index}
         cnb {pin $cnb m5 [middle $link_span(b)] $bus_y(b) $index}
-        vss {pin vss m2 [expr {$ring_left + 1.0}] [expr {$vss_low + 1.0}] $index}
-        vdd {pin vdd m2 [expr {$ring_left + 1.0}] [expr {$vdd_high - 1.0}] $index}
-        default {pin $net m4 $trunk_x($net) [expr {$vss_low + 0.5}] $index}
+        default {core_pin $net $index}
     }
     incr index
 }
 
 # Inner nets named for probes and for the extracted netlist
-foreach net {foldp foldn tail low_outp low_outn} {
-    set y [expr {$trunk_low($net) - 0.9}]
-    box values $trunk_x($net)um ${y}um $trunk_x($net)um ${y}um
-    label $net c m4
-}
+label_inner_nets {foldp foldn tail low_outp low_outn}
 
 select top cell
 puts "ota_fd: [box width] um x [box height] um, input pair in [llength $pair_orders] rows,\
