@@ -12,8 +12,9 @@ each time it runs, so the layout follows the schematic. It places the units
 and draws straight wires between them, and writes build/layout/ota.gds or
 build/layout/ota_fd.gds. The procedures that both scripts use (the schematic
 reader, the rectangle and via helpers, the unit cells, the MOS row drawer,
-the taps, the guard rings with the supply rails, and the pins) stand once,
-in layout/draw.tcl, which both source.
+the taps, the guard rings with the supply rails, the channel's trunks, the
+dummy ring's tabs and its tie to vss, the pins and the inner nets' labels)
+stand once, in layout/draw.tcl, which both source.
 
 .. image:: ota_layout.png
    :width: 100%
