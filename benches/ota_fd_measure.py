@@ -3,7 +3,7 @@
 import os
 import sys
 
-from fd_common_mode import BAND_V, held_common_mode, read_operating
+from fd_common_mode import check_band, held_common_mode, read_operating
 from wrdata import RecordError
 
 # bench: (record name, printed figure, figure, least value, most value)
@@ -23,9 +23,10 @@ def measure(bench, folder):
     # The held common mode is a figure of its own (row fd_ota_output_cm_mismatch), so it is printed even
     # where it lies outside the band. The bench's figure is then refused, because it would describe
     # another operating point.
-    if not abs(common_mode) <= BAND_V:
-        print(f"{label}: error: the held output common mode lies {1e3 * common_mode:+.1f} mV from vcm, outside "
-              f"+-{1e3 * BAND_V:.0f} mV, so no {figure} is printed", file=sys.stderr)
+    try:
+        check_band(common_mode, label)
+    except RecordError as error:
+        print(f"error: {error}, so no {figure} is printed", file=sys.stderr)
         return figures
     value = read_operating(os.path.join(folder, f"{label}.out"), (recorded,))[recorded]
     if not least <= value <= most:

@@ -136,11 +136,11 @@ The figures below come from `signoff run signoff/biquad_fd.toml` in one run of `
 | Stretch: input common mode ±0.25 V, differential output move | at most 1 mV (printed) | 0.277 mV | ss_cold | extracted | |
 | Stretch: OTA differential input noise at 1 kHz | at most 60 nV/rtHz | 72.6 nV/rtHz, missed (60.4 at tt) | ss_hot | extracted (.noise estimate) | 60.0 nV/rtHz at tt |
 
-The drawn core itself is signed off in signoff/ota_fd.toml (kind analog): DRC, LVS, capacitance extraction, its differential DC gain row (at least 66 dB: 70.48 dB at ss_hot, extracted with Magic's netlist finger by finger) and a planted layout fault, the two arrays' bottom plates crossed between the sides, which LVS catches. The extraction puts 155 to 160 fF of wiring on each folding node and 105 to 108 fF on each input, against the 62 and 37 fF that the schematic carried as estimates, and against the schematic with those estimates the settling moved from 80.67 to 80.97 ns, the phase margin from 65.76 to 66.85 deg and the common-mode step from 35.21 to 38.72 ns. The response error grew from 0.053 to 0.154 dB. Magic counts each array unit's own edge fringe, which the kit's cap_cmim model already holds, so each extracted integrating array reads about 1 % large, as in the single-ended core (doc/layout.rst); no run here separates that from the rest of the wiring's share.
+The drawn core itself is signed off in signoff/ota_fd.toml (kind analog): DRC, LVS, capacitance extraction, its differential DC gain row (at least 66 dB: 70.48 dB at ss_hot in the same make test run, extracted, on Magic's netlist finger by finger) and a planted layout fault, the two arrays' bottom plates crossed between the sides, which LVS catches. The extraction puts 155 to 160 fF of wiring on each folding node and 105 to 108 fF on each input, against the 62 and 37 fF that the schematic carried as estimates, and from the schematic with those estimates (the run of 13ad707) to the extracted core (this run) the settling moved from 80.67 to 80.97 ns, the phase margin from 65.76 to 66.85 deg and the common-mode step from 35.21 to 38.72 ns, and the response error grew from 0.053 to 0.154 dB. Magic counts each array unit's own edge fringe, which the kit's cap_cmim model already holds, so each extracted integrating array reads about 1 % large, as in the single-ended core (doc/layout.rst); no run here separates that from the rest of the wiring's share.
 
-The differential output offset of the whole filter reads 0.043 to 0.046 mV over the corners (filter_fd_dc's offset_mv, printed, no row). The held output common mode of the OTA benches is the hold's, not the filter's: every FD bench holds ctrl through 10 MOhm from a grounded source, so the switches' junction leakage at 105 C moves it by under 0.5 mV, while in the running filter the refresh restores ctrl every period (the DC and tone runs read at most 3.8 mV). The offset row's 40 seeds read low; the FD program scales its offset model by 0.97 mV pooled over 240 samples from other seeds on the schematic (`make offset-pool`, doc/verification.rst, Pooled offset). On the same 40 seeds Magic's netlist of the drawn core reads 0.642 mV and the reduced one 0.670 mV (doc/verification.rst, Reduced extraction of the fully differential core). The FD program holds the specification's own 60 nV/rtHz at tt, which it finds feasible (a model figure, sizer/ota_fd_sizes.toml); the noise stretch reads 60.4 nV/rtHz at tt and 72.6 at ss_hot, where the program holds no noise row. The early phase lead has 13 ps of margin at ff_cold on an estimated 50 fF of wiring on each phase net, where the single-ended product has 78 ps. A switch of one refresh capacitor typed on the charge phase is the planted fault of this product: it puts the held output common mode 222 to 321 mV off, and row fd_ota_output_cm fails at every corner.
+The differential output offset of the whole filter reads 0.043 to 0.046 mV over the corners in this run, extracted (filter_fd_dc's offset_mv, printed, no row). The held output common mode of the OTA benches is the hold's, not the filter's: every FD bench holds ctrl through 10 MOhm from a grounded source, so the switches' junction leakage at 105 C moves it by under 0.5 mV, while in the running filter the refresh restores ctrl every period (the DC and tone runs read at most 3.8 mV). The offset row's 40 seeds read low; the FD program scales its offset model by 0.97 mV pooled over 240 samples from other seeds on the schematic (`make offset-pool`, doc/verification.rst, Pooled offset). On the same 40 seeds Magic's netlist of the drawn core reads 0.642 mV and the reduced one 0.670 mV (doc/verification.rst, Reduced extraction of the fully differential core). The FD program holds the specification's own 60 nV/rtHz at tt, which it finds feasible (a model figure, sizer/ota_fd_sizes.toml); the noise stretch reads 60.4 nV/rtHz at tt and 72.6 at ss_hot, where the program holds no noise row. The early phase lead has 13 ps of margin at ff_cold in this run (schematic clock generator) on an estimated 50 fF of wiring on each phase net, where the single-ended product has 78 ps. A switch of one refresh capacitor typed on the charge phase is the planted fault of this product: in the run of 13ad707, on the schematic, it put the held output common mode 222 to 321 mV off and row fd_ota_output_cm failed at every corner, and in this run, with the extracted core, signoff finds the row failed under it again.
 
-The crossings of both products and the mismatch runs of the FD filter are recorded in doc/verification.rst, with each FD row's margin beside the single-ended one's (Row margins of both products). Two FD figures miss at the crossings of `make crossings`: the early phase lead at ff, 3.6 V, -40 C with cap wcs (0.980 ns against 1.0 ns) and the common-mode step at ff, 3.0 V, 105 C with cap bcs (48.30 ns against 45 ns, a fault of the bench, whose corrected form reads 34.48 ns); both mends move the sizers' results and wait for the next resizing, and `signoff/pending` lists them. Over 10 fixed-seed mismatch samples at tt the FD differential DC gain reads a sigma of 0.0089 dB on the extracted core, beside the charge model's 0.0067 dB (`make mismatch`). The fully differential filter has no real-number model and no datasheet yet; `signoff/pending` lists it.
+The crossings of both products and the mismatch runs of the FD filter are recorded in doc/verification.rst, with each FD row's margin beside the single-ended one's (Row margins of both products). Two FD figures miss at the crossings of `make crossings`, run on the working tree of the change that drew the FD core (extracted core, schematic clock generator): the early phase lead at ff, 3.6 V, -40 C with cap wcs (0.980 ns against 1.0 ns) and the common-mode step at ff, 3.0 V, 105 C with cap bcs (48.30 ns against 45 ns, a fault of the bench, whose corrected form reads 34.48 ns); both mends move the sizers' results and wait for the next resizing, and `signoff/pending` lists them. Over 10 fixed-seed mismatch samples at tt the FD differential DC gain reads a sigma of 0.0089 dB on the extracted core, beside the charge model's 0.0067 dB (the FD command of `make mismatch`, run on the same working tree). The fully differential filter has no real-number model and no datasheet yet; `signoff/pending` lists it.
 
 ## xschem symbols
 
