@@ -5,8 +5,9 @@
 xbias ibias vbn vbnc vbp vbpc vdd vss bias
 xclock clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss clkgen
 
-* Phase 1 is high while clk is high. Every top plate is switched on the early phases (p1e, p2e), so it is
-* isolated before its bottom plate lets go, and the bottom plate's switch charge never reaches an integrator.
+* Phase 1 follows clk high, delayed by clkgen, and ends a few ns after clk falls. Every top plate is
+* switched on the early phases (p1e, p2e), so it is isolated before its bottom plate lets go, and the
+* bottom plate's switch charge never reaches an integrator.
 
 * input: samples vin on phase 2, integrates into sum1 on phase 1
 xinput_vin input_bottom vin p2 p2b vdd vss tgate

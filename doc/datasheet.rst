@@ -26,10 +26,11 @@ Block diagram
     vcm (1.5 V) ─► non-inverting OTA inputs and the reference plate of every switched capacitor
 
 The numbers are the unit counts of each capacitor (one unit is a 5.77 um
-square cap_cmim of about 50 fF). Phase 1 is high while clk is high. The
-first integrator takes the input and the feedback branches in phase 1, the
-second takes the coupling and the damping branches in phase 2, and vout is
-valid at the end of phase 2, where the SAR samples it. Every top plate is
+square cap_cmim of about 50 fF). Phase 1 follows clk high, delayed by the
+clock generator, and ends a few ns after clk falls. The first integrator
+takes the input and the feedback branches in phase 1, the second takes the
+coupling and the damping branches in phase 2, and vout is valid at the end
+of phase 2, where the SAR samples it. Every top plate is
 switched on an early phase (p1e, p2e), so bottom-plate sampling leaves only
 signal-independent charge on the integrators. Each OTA output carries a
 fixed load of 34 units, so that every loop keeps its phase margin with the
@@ -73,7 +74,8 @@ Pins
    * - clk
      - input
      - 0 to vdd, 5 MHz, 50 %
-     - clock, phase 1 while high
+     - clock; phase 1 follows clk high, delayed by the clock generator, and
+       ends a few ns after clk falls
 
 Operating conditions
 --------------------
@@ -187,8 +189,17 @@ Feed clk at 5 MHz with a 50 % duty cycle, 10 uA into ibias and 1.5 V on
 vcm, and sample vout at the rising edge of clk. The output settles to its
 new value during phase 2. Early in phase 1 the feedback branch's bottom
 plate is switched onto vout and kicks it, and the second OTA restores it
-within its settling, so take the SAR's sample at the end of phase 2. The
-filter needs about 12.5 us from power-up (the supply ramp with the clock
+within its settling, so take the SAR's sample at the end of phase 2.
+Connect the SAR's sampling capacitor to vout no earlier than 10 ns after clk
+falls, and end its tracking at the rising edge of clk. A sampler that
+connects before phase 1 has ended, or late in phase 1, pulls vout while the
+feedback branch still joins it to the first summing node. The first
+integrator takes in that charge, the output's DC level moves by hundreds of
+millivolts, and the filter fails its DC gain row. The 10 ns is a usage
+limit, not a measured figure: every filter bench loads vout with a fixed
+2 pF.
+
+The filter needs about 12.5 us from power-up (the supply ramp with the clock
 running) until vout stays within 2 mV of its level (filter_startup,
 extracted OTA, the sign-off run above).
 
@@ -229,7 +240,7 @@ chip simulations. Its ports are the filter's signal pins:
      - input and reference, volts
    * - clk
      - input logic
-     - clock, phase 1 while high
+     - clock; the model takes phase 1 as clk high
    * - v1, vout
      - output real
      - first integrator's output and the filter's output, volts, with the

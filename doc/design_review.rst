@@ -410,6 +410,12 @@ one, unless a row names another run.
        search, rounding and the sizes file.
      - `duplicates` over sizer/ finds no pair between the programs or the
        sizers; both sizes files rebuild equal in signoff's [[rebuilt]] check.
+   * - 29
+     - A SAR that connects to vout before phase 1 ends moves the DC level.
+     - serious
+     - Datasheet and README: connect it from 10 ns after clk falls until clk
+       rises.
+     - No bench: every filter bench loads a fixed 2 pF.
 
 The review of the plan's reduced extraction and modes found the reduction
 sound: merging fingers and dropping single-net dummies loses nothing that a

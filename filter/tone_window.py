@@ -8,7 +8,7 @@ import numpy as np
 from charge_model import CLOCK_HZ, TONES_HZ, responses, simulate
 from unit_counts import DESIGN
 
-# Bench timing: clk rises first at 100 ns, phase 1 is high while clk is high, vout is read at each rising edge
+# Bench timing: clk rises first at 100 ns, vout is read at each rising edge; the charge model takes phase 1 as clk high
 FIRST_READING_S = 100e-9
 TONE_AMPLITUDE_V = 0.15
 WINDOW_PERIODS = 100

@@ -28,7 +28,9 @@ The repository holds two products. The single-ended filter `biquad` is signed of
 | vout | output | VCM ± 0.5 V | filter output, valid at the end of phase 2 (clk rising), loaded by the SAR's 2 pF |
 | vcm | input | 1.5 V | common-mode reference, decoupled inside the IP |
 | ibias | input | 10 uA into the pin | bias current, sunk by an nMOS diode |
-| clk | input | 0 to vdd, 5 MHz, 50 % | clock; phase 1 is high while clk is high |
+| clk | input | 0 to vdd, 5 MHz, 50 % | clock; phase 1 follows clk high, delayed by the clock generator, and ends a few ns after clk falls |
+
+Sample vout at the rising edge of clk. Connect the SAR's sampling capacitor to vout no earlier than 10 ns after clk falls, and end its tracking at the rising edge of clk. A sampler that connects before phase 1 has ended, or late in phase 1, pulls vout while the feedback branch still joins it to the first summing node. The first integrator takes in that charge, the output's DC level moves by hundreds of millivolts, and the filter fails its DC gain row. The 10 ns is a usage limit, not a measured figure: every filter bench loads vout with a fixed 2 pF.
 
 ### Results
 
@@ -99,7 +101,9 @@ The fully differential filter is two copies of the single-ended network, one a s
 | voutp, voutn | output | vcm ± 0.5 V each | differential output, valid at the end of phase 2 (clk rising), each side loaded by the SAR's 2 pF |
 | vcm | input | 1.5 V | common-mode reference and output common-mode target, decoupled inside the IP |
 | ibias | input | 10 uA into the pin | bias current, sunk by an nMOS diode |
-| clk | input | 0 to vdd, 5 MHz, 50 % | clock; phase 1 is high while clk is high |
+| clk | input | 0 to vdd, 5 MHz, 50 % | clock; phase 1 follows clk high, delayed by the clock generator, and ends a few ns after clk falls |
+
+Sample voutp and voutn at the rising edge of clk. The single-ended rule holds for each side: connect each side's SAR sampling capacitor no earlier than 10 ns after clk falls, and end its tracking at the rising edge of clk. A sampler that connects before phase 1 has ended, or late in phase 1, moves the outputs' DC levels by hundreds of millivolts, and the filter fails its differential DC gain row.
 
 ### Results
 

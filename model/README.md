@@ -1,6 +1,6 @@
 # Real-number model of the biquad
 
-`biquad_model` in `biquad.sv` is a SystemVerilog model of the filter for the chip's simulations and for the long records that the transistor filter can't carry. It follows the filter's charge equations phase by phase, with the switch assignment and the unit counts of the top-level schematic (cells/biquad.spice). Phase 1 is high while clk is high. The first integrator takes the input and feedback branches in phase 1, and the second takes the coupling and damping branches in phase 2. The SAR samples vout at the rising edge of clk, where phase 2 ends.
+`biquad_model` in `biquad.sv` is a SystemVerilog model of the filter for the chip's simulations and for the long records that the transistor filter can't carry. It follows the filter's charge equations phase by phase, with the switch assignment and the unit counts of the top-level schematic (cells/biquad.spice). The model takes phase 1 as clk high; in the filter, phase 1 follows clk high, delayed by the clock generator, and ends a few ns after clk falls. The first integrator takes the input and feedback branches in phase 1, and the second takes the coupling and damping branches in phase 2. The SAR samples vout at the rising edge of clk, where phase 2 ends.
 
 At each summing node the charge held by the integrating array, by the node's own capacitance and by every branch switched onto the node is conserved when the switches close. The OTA's output then moves until the node's error equals the OTA's DC transfer curve read backwards, so finite gain, systematic offset and the static nonlinearity all come from the transfer table. The crossing is found by bisection over the table's points and solved exactly in the segment found. Beyond the table's ends the curve is held flat.
 
@@ -12,7 +12,7 @@ Within a phase the output slews at the slew current over the effective load and 
 | --- | --- | --- | --- |
 | vin | input real | V, absolute | filter input, sampled at each rising edge of clk |
 | vcm | input real | V, absolute | common-mode reference |
-| clk | input logic | | clock, phase 1 while high; only clean 0 to 1 and 1 to 0 edges count |
+| clk | input logic | | clock, phase 1 taken as clk high; only clean 0 to 1 and 1 to 0 edges count |
 | v1 | output real | V, absolute | first integrator's output, with its settling waveform |
 | vout | output real | V, absolute | filter output, with its settling waveform |
 
