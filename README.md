@@ -30,7 +30,7 @@ The repository holds two products. The single-ended filter `biquad` is signed of
 | ibias | input | 10 uA into the pin | bias current, sunk by an nMOS diode |
 | clk | input | 0 to vdd, 5 MHz, 50 % | clock; phase 1 follows clk high, delayed by the clock generator, and ends a few ns after clk falls |
 
-Sample vout at the rising edge of clk. Connect the SAR's sampling capacitor to vout no earlier than 10 ns after clk falls, and end its tracking at the rising edge of clk. A sampler that connects before phase 1 has ended, or late in phase 1, pulls vout while the feedback branch still joins it to the first summing node. The first integrator takes in that charge, the output's DC level moves by hundreds of millivolts, and the filter fails its DC gain row. The 10 ns is a usage limit, not a measured figure: every filter bench loads vout with a fixed 2 pF.
+Connect the SAR's sampling capacitor to vout no earlier than 10 ns after clk falls, and end its tracking at the rising edge of clk, where vout is valid. A sampler that connects before phase 1 has ended, or late in phase 1, pulls vout while the feedback branch still joins it to the first summing node. The first integrator takes in that charge, the output's DC level moves by hundreds of millivolts, and the filter fails its DC gain row. The 10 ns is a usage limit, not a measured figure: every filter bench loads vout with a fixed 2 pF.
 
 ### Results
 
@@ -73,7 +73,7 @@ The noise stretch is out of reach with the binding rows held. The sizer holds 12
 
 The extracted netlist counts the fringe between each capacitor unit's own plates twice (0.54 fF a unit, 1.1 % of each integrating array, from `signoff extract` of the drawn core), once in the kit's cap_cmim model and once in the extraction, so the response rows read pessimistic. On the charge model (a model), arrays 1.1 % larger move the largest deviation at 50, 100 and 200 kHz from 0.038 dB to 0.137 dB (doc/layout.rst and the design failure note "Filter response misses with the extracted OTA core").
 
-The whole `make test`, which signs off both products side by side, took 23.7 minutes and 133 CPU-minutes on eight cores in that run; runs of the same work on this machine have taken 122 to 157 CPU-minutes, within CI's budget of 30 minutes and 200 CPU-minutes (the run of 737edea, with the FD core drawn, took 23.6 minutes and 132.6 CPU-minutes), and it took 30.5 minutes and 205 CPU-minutes in the run of 4cdc83a with the single-ended core on Magic's netlist (doc/verification.rst, Run time of both products). The run of `make test` by `.ci/run` on a clean clone of c747db0 with an empty HOME on 2026-12-27, whose circuits and decks are those of 737edea, took 42.6 minutes and 237 CPU-minutes, over that budget: its ngspice time was 6227 s for the single-ended product and 8692 s for the FD product, against 3609 and 4646 s in the run of 737edea, so the machine ran slower (signoff/pending, ci_time). On Magic's netlist a tone run took 2.3 times as long as on the reduced extraction, which takes 1.2 times its schematic run (doc/verification.rst, Reduced extraction). Both planted circuit faults of the single-ended product are caught in it: the vbnc diode's gate on vbn by ota_gain (40.3 dB at ff_cold), and a tail bias diode typed at twice its width by settling (127.6 ns at ss_hot). The crossings (`make crossings`) and the DC gain under mismatch (`make mismatch`) are recorded in doc/verification.rst, and the layout in doc/layout.rst.
+The whole `make test`, which signs off both products side by side, took 23.7 minutes and 133 CPU-minutes on eight cores in that run; runs of the same work on this machine have taken 122 to 157 CPU-minutes, within CI's budget of 30 minutes and 200 CPU-minutes (the run of 737edea, with the FD core drawn, took 23.6 minutes and 132.6 CPU-minutes), and it took 30.5 minutes and 205 CPU-minutes in the run of 4cdc83a with the single-ended core on Magic's netlist (doc/verification.rst, Run time of both products). The run of `make test` by `.ci/run` on a clean clone of c747db0 with an empty HOME on 2026-12-27 took 42.6 minutes and 237 CPU-minutes, over that budget, on the circuits and decks of 737edea; both products' ngspice time rose alike, 1.7 and 1.9 times, so the machine ran slower (signoff/pending, ci_time). On Magic's netlist a tone run took 2.3 times as long as on the reduced extraction, which takes 1.2 times its schematic run (doc/verification.rst, Reduced extraction). Both planted circuit faults of the single-ended product are caught in it: the vbnc diode's gate on vbn by ota_gain (40.3 dB at ff_cold), and a tail bias diode typed at twice its width by settling (127.6 ns at ss_hot). The crossings (`make crossings`) and the DC gain under mismatch (`make mismatch`) are recorded in doc/verification.rst, and the layout in doc/layout.rst.
 
 ## Fully differential filter (biquad_fd)
 
@@ -103,7 +103,7 @@ The fully differential filter is two copies of the single-ended network, one a s
 | ibias | input | 10 uA into the pin | bias current, sunk by an nMOS diode |
 | clk | input | 0 to vdd, 5 MHz, 50 % | clock; phase 1 follows clk high, delayed by the clock generator, and ends a few ns after clk falls |
 
-Sample voutp and voutn at the rising edge of clk. The single-ended rule holds for each side: connect each side's SAR sampling capacitor no earlier than 10 ns after clk falls, and end its tracking at the rising edge of clk. A sampler that connects before phase 1 has ended, or late in phase 1, moves the outputs' DC levels by hundreds of millivolts, and the filter fails its differential DC gain row.
+As in the single-ended filter, connect each side's SAR sampling capacitor no earlier than 10 ns after clk falls, and end its tracking at the rising edge of clk. An earlier connection moves the outputs' DC levels by hundreds of millivolts, and the filter fails its differential DC gain row.
 
 ### Results
 
