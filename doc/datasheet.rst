@@ -30,8 +30,8 @@ square cap_cmim of about 50 fF). Phase 1 follows clk high, delayed by the
 clock generator, and ends a few ns after clk falls. The first integrator
 takes the input and the feedback branches in phase 1, the second takes the
 coupling and the damping branches in phase 2, and vout is valid at the end
-of phase 2, where the SAR samples it. Every top plate is
-switched on an early phase (p1e, p2e), so bottom-plate sampling leaves only
+of phase 2, where the SAR samples it. Every top plate is switched on an
+early phase (p1e, p2e), so bottom-plate sampling leaves only
 signal-independent charge on the integrators. Each OTA output carries a
 fixed load of 34 units, so that every loop keeps its phase margin with the
 SAR's input connected or not.
